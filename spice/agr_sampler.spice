@@ -1,0 +1,28 @@
+* agr_sampler
+.subckt agr_sampler avdd vss vin out x p1 p1b p1a p1ab p2 p2b
+
+* s1 input switch, vin to bottom plate
+* 63 to 185 ohm over 0.7 to 2.3 V at ss_cold, AVDD 3.0
+XM1N vin p1 b vss sg13_hv_nmos w=30u l=0.45u ng=6
+XM1P vin p1b b avdd sg13_hv_pmos w=60u l=0.4u ng=12
+
+* s2 flip switch, bottom plate to out
+* 94 to 270 ohm at ss_cold, under the 500 ohm budget
+XM2N b p2 out vss sg13_hv_nmos w=20u l=0.45u ng=4
+XM2P b p2b out avdd sg13_hv_pmos w=40u l=0.4u ng=8
+
+* s3 reset switch, out to top plate
+* only sees VCM, so the smallest gate that keeps the track pole above 300 MHz
+XM3N out p1a x vss sg13_hv_nmos w=10u l=0.45u ng=2
+XM3P out p1ab x avdd sg13_hv_pmos w=20u l=0.4u ng=4
+
+* sampling capacitor, 25.8 um square for 1 pF
+* top plate (PLUS) on x because its parasitic lowers the feedback factor
+XCS x b cap_cmim w=25.8u l=25.8u
+
+* estimated wiring and bottom-plate parasitics
+Cw_b b vss 25f
+Cw_x x vss 8f
+Cw_out out vss 20f
+Cw_vin vin vss 10f
+.ends agr_sampler
