@@ -1,0 +1,29 @@
+* supplies, ramped from zero
+Vavdd avdd 0 PWL(0 0 20n {vdd})
+Vdvdd dvdd 0 PWL(0 0 20n {dvdd})
+
+* clock and test enable pins, driven by kit buffers
+Xclkdrv clk clk_src dvdd 0 sg13g2_buf_1
+Xtendrv test_en ten_src dvdd 0 sg13g2_buf_1
+
+* reference current with its source impedance
+Iref avdd iref PWL(0 0 20n 10u)
+Rref avdd iref 10Meg
+Cref avdd iref 0.5p
+
+* common mode
+Vcm vcm_src 0 PWL(0 0 20n {vdd/2})
+Rcm vcm_src vcm 1k
+
+* pixel column
+Rcolumn vsrc vin 2k
+Ccolumn vin 0 2p
+
+Xdut avdd dvdd 0 vin clk iref vcm test_en out flag agr_top
+
+* next stage: switch opens at CLK rising and closes as hold begins
+Bnext next_gate 0 V = v(avdd) * (1 - v(clk) / {dvdd})
+Bnextb next_gateb 0 V = v(avdd) - v(next_gate)
+XMnextn out next_gate next_plate 0 sg13_hv_nmos w=10u l=0.45u ng=2
+XMnextp out next_gateb next_plate avdd sg13_hv_pmos w=20u l=0.4u ng=4
+XCnext next_plate 0 cap_cmim w=25.8u l=25.8u

@@ -1,0 +1,25 @@
+agrtrackhold droop, 50-clock stretched hold
+.include spice/agr_top.spice
+.include benches/agr_logic.spice
+.include benches/agr_fixture.spice
+.model agr_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/agr_logic"]
+
+Vclk clk_src 0 PULSE(0 {dvdd} 0 0.5n 0.5n 99.5n 200n)
+
+* test enable low for three clocks after power-up, then raised in mid-hold
+Vten ten_src 0 PWL(0 0 650n 0 650.5n {dvdd})
+
+* top of the range, so the open reset switch sees 0.8 V across it
+Vsrc vsrc 0 PWL(0 0 20n {vdd/2+0.8})
+
+.options method=gear reltol=1e-4
+.control
+save clk dvdd out xdut.p2 avdd
+tran 0.5n 12400n 0 2n
+let vdd = v(avdd)
+let p2 = v(xdut.p2)
+set wr_singlescale
+set wr_vecnames
+wrdata droop.txt vdd dvdd p2 clk out
+.endc
+.end

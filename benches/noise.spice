@@ -1,0 +1,65 @@
+agrtrackhold noise, .noise estimate of the track sample and the hold phase
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Iref avdd iref 10u
+Rref avdd iref 10Meg
+Cref avdd iref 0.5p
+Vcm vcm_src 0 {vdd/2}
+Rcm vcm_src vcm 1k noisy=0
+
+* the column's own noise belongs to the pixel, not to the sample-and-hold
+Vsrc vsrc 0 {vdd/2} ac 1
+Rcolumn vsrc vin 2k noisy=0
+Ccolumn vin 0 2p
+
+* track to start with
+Vp1 p1 0 {vdd}
+Vp1b p1b 0 0
+Vp1a p1a 0 {vdd}
+Vp1ab p1ab 0 0
+Vp2 p2 0 0
+Vp2b p2b 0 {vdd}
+Xsampler avdd 0 vin out x p1 p1b p1a p1ab p2 p2b agr_sampler
+Xcore avdd 0 iref vcm x out agr_core
+
+* dc path at x for the hold phase, open at every analysed frequency
+Vhold out fixture dc 0
+Lfixture fixture x 1G
+
+Vnext next_gate 0 0
+Vnextb next_gateb 0 {vdd}
+XMnextn out next_gate next_plate 0 sg13_hv_nmos w=10u l=0.45u ng=2
+XMnextp out next_gateb next_plate avdd sg13_hv_pmos w=20u l=0.4u ng=4
+XCnext next_plate 0 cap_cmim w=25.8u l=25.8u
+
+.control
+op
+let supply = v(avdd)
+set supply_volts = $&supply
+
+* noise across cs in track is what p1a freezes
+noise v(x, xsampler.b) vsrc dec 20 10k 10G
+let track = onoise_total
+set track_run = $curplot
+
+* hold, flip switch and next stage closed
+alter vp1 dc = 0
+alter vp1b dc = $supply_volts
+alter vp1a dc = 0
+alter vp1ab dc = $supply_volts
+alter vp2 dc = $supply_volts
+alter vp2b dc = 0
+alter vnext dc = $supply_volts
+alter vnextb dc = 0
+noise v(out) vsrc dec 20 10k 10G
+let hold = onoise_total
+
+* sampled charge reaches out scaled by 1/beta, beta = Cs/(Cs + Cx) estimated at 0.9
+let sampled = 1e6 * {$track_run}.track / 0.9
+let held = 1e6 * hold
+let total = sqrt(sampled^2 + held^2)
+echo "track_sampled_uv = $&sampled"
+echo "hold_uv = $&held"
+echo "output_noise_uv = $&total"
+.endc
+.end

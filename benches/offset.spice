@@ -1,0 +1,19 @@
+agrtrackhold offset, input at VCM
+.include spice/agr_top.spice
+.include benches/agr_logic.spice
+.include benches/agr_fixture.spice
+.model agr_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/agr_logic"]
+
+Vclk clk_src 0 PULSE(0 {dvdd} 0 0.5n 0.5n 99.5n 200n)
+Vten ten_src 0 0
+Vsrc vsrc 0 PWL(0 0 20n {vdd/2})
+
+.options method=gear reltol=1e-4
+.control
+save clk dvdd vsrc out
+tran 0.2n 1410n 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata offset.txt clk dvdd vsrc out
+.endc
+.end

@@ -1,0 +1,207 @@
+import io
+import math
+import os
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+
+import numpy as np
+
+import agr_measure as measure
+
+PERIOD = 200e-9
+DVDD = 1.2
+VDD = 3.3
+
+
+def clock(time, lows=None):
+    """1.2 V clock, high in the first half of each 200 ns period, with 0.5 ns edges."""
+    phase = np.mod(time, PERIOD)
+    return DVDD * np.clip(np.minimum(phase / 0.5e-9, (100e-9 - phase) / 0.5e-9 + 1), 0, 1)
+
+
+def write(columns, directory):
+    path = os.path.join(directory, "bench.txt")
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return path
+
+
+def run(argv):
+    out, err = io.StringIO(), io.StringIO()
+    with redirect_stdout(out), redirect_stderr(err):
+        status = measure.main(argv)
+    figures = {}
+    for line in out.getvalue().splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return status, figures, err.getvalue()
+
+
+class Thd(unittest.TestCase):
+    def held(self, second, third):
+        n = np.arange(64)
+        x = 2 * math.pi * 7 * n / 64
+        return 0.8 * np.sin(x) + second * np.cos(2 * x) + third * np.sin(3 * x)
+
+    def test_known_harmonics(self):
+        # 8 mV and 4 mV against 0.8 V: 10 log10((1e-4 + 2.5e-5)) = -39.03 dBc
+        self.assertAlmostEqual(measure.thd_db(self.held(8e-3, 4e-3), 7), -39.031, places=2)
+
+    def test_factor_two_in_amplitude_moves_six_db(self):
+        single = measure.thd_db(self.held(8e-3, 0), 7)
+        double = measure.thd_db(self.held(16e-3, 0), 7)
+        self.assertAlmostEqual(single, -40.0, places=2)
+        self.assertAlmostEqual(double - single, 6.02, places=2)
+
+    def test_ninth_harmonic_counted_tenth_not(self):
+        n = np.arange(64)
+        x = 2 * math.pi * 7 * n / 64
+        ninth = 0.8 * np.sin(x) + 8e-3 * np.sin(9 * x)
+        tenth = 0.8 * np.sin(x) + 8e-3 * np.sin(10 * x)
+        self.assertAlmostEqual(measure.thd_db(ninth, 7), -40.0, places=2)
+        self.assertLess(measure.thd_db(tenth, 7), -200)
+
+    def test_incoherent_record_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.thd_db(np.zeros(64), 8)
+
+
+class Edges(unittest.TestCase):
+    def test_rising_and_falling_are_not_swapped(self):
+        time = np.linspace(0, 1e-6, 20001)
+        rises = measure.crossings(time, clock(time), DVDD / 2, +1)
+        falls = measure.crossings(time, clock(time), DVDD / 2, -1)
+        self.assertAlmostEqual(rises[1] * 1e9, 200.25, places=2)
+        self.assertAlmostEqual(falls[0] * 1e9, 100.25, places=2)
+
+    def test_worst_keeps_largest_magnitude_in_either_order(self):
+        self.assertEqual(measure.worst([0.2, -0.7]), -0.7)
+        self.assertEqual(measure.worst([-0.7, 0.2]), -0.7)
+        self.assertEqual(measure.worst([0.3, 0.9]), 0.9)
+        self.assertEqual(measure.worst([0.9, 0.3]), 0.9)
+
+
+class Benches(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.time = np.linspace(0, 2.4e-6, 48001)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def transfer_table(self, error):
+        time = self.time
+        index = np.floor(time / PERIOD)
+        vsrc = 1.65 + 0.1 * index
+        # the sample taken at the end of each track is held until the next one
+        held = 1.65 + 0.1 * index + error
+        out = np.where(np.mod(time, PERIOD) < 100e-9, held - 0.1, held)
+        return {"time": time, "clk": clock(time), "dvdd": np.full_like(time, DVDD), "vsrc": vsrc, "out": out}
+
+    def test_transfer_error_sign_and_size(self):
+        path = write(self.transfer_table(3e-3), self.folder.name)
+        status, figures, _ = run(["transfer", "--file", path, "--first", "3", "--count", "6"])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["max_error_mv"], 3.0, places=2)
+        self.assertAlmostEqual(figures["mean_error_mv"], 3.0, places=2)
+        path = write(self.transfer_table(-1.5e-3), self.folder.name)
+        status, figures, _ = run(["offset", "--file", path, "--first", "3", "--count", "6"])
+        self.assertAlmostEqual(figures["offset_mv"], -1.5, places=2)
+
+    def test_missing_file_fails(self):
+        status, _, error = run(["transfer", "--file", os.path.join(self.folder.name, "none.txt")])
+        self.assertEqual(status, 1)
+        self.assertIn("no such file", error)
+
+    def test_missing_column_fails(self):
+        table = self.transfer_table(0)
+        del table["vsrc"]
+        status, _, error = run(["transfer", "--file", write(table, self.folder.name)])
+        self.assertEqual(status, 1)
+        self.assertIn("missing column vsrc", error)
+
+    def test_garbled_line_fails(self):
+        path = write(self.transfer_table(0), self.folder.name)
+        with open(path, "a") as handle:
+            handle.write("1e-6 0.5 nonsense 1 2\n")
+        status, _, error = run(["transfer", "--file", path])
+        self.assertEqual(status, 1)
+        self.assertIn("not a number", error)
+
+    def test_too_few_edges_fails(self):
+        path = write(self.transfer_table(0), self.folder.name)
+        status, _, error = run(["transfer", "--file", path, "--first", "3", "--count", "40"])
+        self.assertEqual(status, 1)
+        self.assertIn("falling CLK edges", error)
+
+    def settling_table(self, up_error, down_error):
+        time = np.linspace(0, 3.3e-6, 66001)
+        p2 = np.zeros_like(time)
+        out = np.full_like(time, 1.65)
+        for start, target, error in ((1.1e-6, 2.45, up_error), (2.2e-6, 0.85, down_error)):
+            hold = (time >= start) & (time < start + 1e-6)
+            p2[hold] = VDD
+            tau = 10e-9
+            # exponential tail sized so that the error at 80 ns is exactly the given value
+            elapsed = time[hold] - start
+            out[hold] = target + error * np.exp(-(elapsed - 80e-9) / tau)
+        return {"time": time, "vdd": np.full_like(time, VDD), "p2": p2, "out": out}
+
+    def test_settling_picks_worse_direction_in_both_orders(self):
+        for up, down in ((0.4e-3, -1.2e-3), (-1.2e-3, 0.4e-3)):
+            path = write(self.settling_table(up, down), self.folder.name)
+            status, figures, _ = run(["settling", "--file", path])
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(figures["error_80ns_mv"], 1.2, places=2)
+            self.assertAlmostEqual(figures["error_60ns_mv"], 1.2 * math.exp(2), places=1)
+
+    def test_settling_needs_two_long_holds(self):
+        table = self.settling_table(1e-3, 1e-3)
+        table["p2"][table["time"] > 2.1e-6] = 0
+        status, _, error = run(["settling", "--file", write(table, self.folder.name)])
+        self.assertEqual(status, 1)
+        self.assertIn("1 long holds", error)
+
+    def test_startup_settle_time(self):
+        time = np.linspace(0, 1e-6, 10001)
+        vdd = np.clip(time / 20e-9, 0, 1) * VDD
+        # vbn is within 1 % at 20 + 10 ns ln(100) = 66.1 ns, and vbp, counted from the
+        # supply, at 20 + 20 ns ln(100) = 112.1 ns (92.5 ns if counted from ground)
+        vbn = 0.8 * (1 - np.exp(-np.clip(time - 20e-9, 0, None) / 10e-9))
+        vbp = vdd - 0.9 * (1 - np.exp(-np.clip(time - 20e-9, 0, None) / 20e-9))
+        table = {"time": time, "vdd": vdd, "vbn": vbn, "vbp": vbp}
+        status, figures, _ = run(["startup", "--file", write(table, self.folder.name),
+                                  "--nodes", "vbn", "vbp", "--from-supply", "vbp"])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["bias_settle_ns"], 112.1 - 0.2, delta=0.3)
+
+    def test_droop_over_stretched_hold(self):
+        time = np.linspace(0, 12e-6, 120001)
+        clk = np.where((time > 0.6e-6) & (time < 10.9e-6), 0.0, clock(time))
+        p2 = VDD * (clk < DVDD / 2)
+        # 0.1 mV/us from 0.6 us, read from 80 ns into the hold (no droop yet) to the
+        # rising edge at 10.9 us that ends it
+        out = 2.45 - np.where(time > 0.6e-6, (time - 0.6e-6) * 100.0, 0)
+        table = {"time": time, "vdd": np.full_like(time, VDD), "dvdd": np.full_like(time, DVDD),
+                 "p2": p2, "clk": clk, "out": out}
+        status, figures, _ = run(["droop", "--file", write(table, self.folder.name)])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["droop_mv"], 100.0 * (10.9e-6 - 0.6e-6) * 1e3, delta=0.002)
+
+    def test_power_sign_and_value(self):
+        time = self.time
+        table = {"time": time, "clk": clock(time), "dvdd": np.full_like(time, DVDD),
+                 "vdd": np.full_like(time, VDD), "i_avdd": np.full_like(time, -200e-6),
+                 "i_dvdd": np.full_like(time, -10e-6)}
+        status, figures, _ = run(["power", "--file", write(table, self.folder.name),
+                                  "--first", "2", "--count", "4"])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["total_mw"], 0.66 + 0.012, places=4)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,19 @@
+* agr_top
+.subckt agr_top avdd dvdd vss vin clk iref vcm test_en out flag
+
+* test logic
+Xlogic dvdd vss clk test_en stretch flag agr_logic
+
+* phases
+Xclock avdd dvdd vss clk stretch p1 p1b p1a p1ab p2 p2b agr_clockgen
+
+* switches and sampling capacitor
+Xsampler avdd vss vin out x p1 p1b p1a p1ab p2 p2b agr_sampler
+
+* amplifier and bias
+Xcore avdd vss iref vcm x out agr_core
+
+* pin and routing estimates
+Cw_vcm vcm vss 15f
+Cw_iref iref vss 10f
+.ends agr_top
