@@ -2,7 +2,8 @@ agrtrackhold offset, input at VCM
 .include spice/agr_top.spice
 .include benches/agr_logic.spice
 .include benches/agr_fixture.spice
-.model agr_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/agr_logic"]
+.model agr_logic_cosim d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/agr_logic.vvp"] delay=200p
 
 Vclk clk_src 0 PULSE(0 {dvdd} 0 0.5n 0.5n 99.5n 200n)
 Vten ten_src 0 0

@@ -2,7 +2,8 @@ agrtrackhold settling, 1.6 V steps in both directions
 .include spice/agr_top.spice
 .include benches/agr_logic.spice
 .include benches/agr_fixture.spice
-.model agr_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/agr_logic"]
+.model agr_logic_cosim d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/agr_logic.vvp"] delay=200p
 
 * five normal periods, then two samples each held for 1 us
 Vclk clk_src 0 PWL(0 0 0.5n {dvdd} 100n {dvdd} 100.5n 0

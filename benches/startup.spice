@@ -2,7 +2,8 @@ agrtrackhold startup, supplies and reference current ramped from zero in 20 ns
 .include spice/agr_top.spice
 .include benches/agr_logic.spice
 .include benches/agr_fixture.spice
-.model agr_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/agr_logic"]
+.model agr_logic_cosim d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/agr_logic.vvp"] delay=200p
 
 * clock held high, so the amplifier sits in its reset loop
 Vclk clk_src 0 PWL(0 0 20n {dvdd})

@@ -2,7 +2,8 @@ agrtrackhold transfer, nine-level staircase
 .include spice/agr_top.spice
 .include benches/agr_logic.spice
 .include benches/agr_fixture.spice
-.model agr_logic_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/agr_logic"]
+.model agr_logic_cosim d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/agr_logic.vvp"] delay=200p
 
 * clock, tracking in the first half of each 200 ns period
 Vclk clk_src 0 PULSE(0 {dvdd} 0 0.5n 0.5n 99.5n 200n)

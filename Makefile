@@ -1,0 +1,33 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_RUN := build/signoff/agrtrackhold.sim.transfer/spec/transfer/tt
+
+.PHONY: all rtl test signoff check main clean
+
+all: rtl
+
+rtl: build/rtl/agr_logic.vvp
+
+build/rtl/agr_logic.vvp: rtl/agr_logic.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s agr_logic -o $@ $<
+
+test:
+	cd measure && $(PYTHON) -m unittest -v test_agr_measure
+	cd tests && $(PYTHON) -m unittest -v test_loop_gain
+
+signoff: rtl
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+check: test signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+main: rtl
+	$(SIGNOFF) sim signoff/agrtrackhold.toml transfer --corner tt
+	cd measure && $(PYTHON) plot_held.py ../$(MAIN_RUN)/transfer.txt ../doc/held_output.png \
+		"transfer bench, typical corner, schematic transistors"
+
+clean:
+	rm -rf build

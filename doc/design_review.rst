@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+specification and the plan. Each finding below was worked through by hand
+calculation. Severity is the reviewers' own. The last column names the bench or
+run of this project that covers the finding, and says plainly where nothing
+covers it yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - In the hold-phase .ac and .noise decks the top plate X has no DC path,
+       so a few fA of leakage rails OUT and the margin is computed on a dead
+       amplifier.
+     - high
+     - The hold decks tie OUT to X through a 1 GH inductor in series with a DC
+       source that sets OUT at VCM and at VCM ± 0.8 V.
+     - loop bench (three output levels, every corner) and noise bench
+   * - DR-2
+     - The noise budget counted the input pair only. With the folding sources
+       and mirror the noise factor is 4 to 5.4 and the total reaches the
+       250 uV limit.
+     - high
+     - Noise factor at most 3 at ss_hot, with the largest Vdsat the headroom
+       allows on the folding sources and the mirror.
+     - block .noise of the OTA at ss_hot and ff_hot (block_ota_noise), noise
+       bench at every corner
+   * - DR-3
+     - Four THD contributors at -70 dBc add to about -62 dBc, because gain and
+       settling errors add in amplitude.
+     - medium
+     - Each contributor held to -74 dBc, -66 dBc in all.
+     - thd bench at every corner. The share of each contributor needs the
+       model, which is not built yet.
+   * - DR-4
+     - OUT read after S2 opens carries the signal-dependent channel charge of
+       S2, near -48 dBc of THD.
+     - medium
+     - OUT is valid until the rising edge of CLK at the pin, and the benches
+       read it there. p2 falls after that edge at every corner.
+     - transfer and thd benches read at the CLK pin. Clock generator delays
+       from the phases bench at every corner are in the design notes.
+   * - DR-5
+     - TEST_EN falling mid-stretch resets the stretch at once and cuts a track
+       pulse short.
+     - medium
+     - STRETCH enters the clock generator through a latch that is transparent
+       only while CLK is low. A stretch is armed only by a synchronised
+       rising edge of TEST_EN, and counter states of 50 and above are idle.
+     - logic_abort deck (TEST_EN falling 1 ns and 50 ns into CLK high) on the
+       logic alone, and the phases bench with the latch. The logic's
+       self-checking bench is not built yet.
+   * - DR-6
+     - At AVDD 3.6 V the shifter, non-overlap gates and drivers exceed the
+       3.3 V gate rating of short hv devices.
+     - medium
+     - Every device that can see full AVDD from gate to source is at least
+       0.6 um (NMOS) or 0.5 um (PMOS) long. Above 3.3 V the kit's rating is
+       exceeded, and the datasheet will say so.
+     - sizes in agr_clockgen. The stress run at ff_hot is not done yet.
+   * - DR-7
+     - Equal tail and folding currents let a fully steered pair empty a
+       cascode during the flip.
+     - medium
+     - Tail 68 uA, folding sources 85 uA.
+     - settling bench in both directions at every corner
+   * - DR-8
+     - Model THD compared with its noise on leaks noise into the harmonic
+       bins.
+     - medium
+     - The model's THD is compared with noise and droop off.
+     - none yet, the model is not built
+   * - DR-9
+     - One long hold cannot serve as the settling reference of both step
+       directions.
+     - medium
+     - Each stepped sample has its own 1 us hold.
+     - settling bench, worst of the two directions
+   * - DR-10
+     - At ss_hot the track reset needs about 98 ns against a 96 ns p1a
+       window.
+     - low
+     - p1a high for at least 93 ns, track crossover at least 17 MHz at
+       ss_hot.
+     - phases bench (p1a high time), loop bench (track crossover), settling
+       and thd at ss_hot
+   * - DR-11
+     - The droop budget was off by a factor of 1000.
+     - low
+     - 10 pA into X at ff_hot, against the 100 pA that the 1 mV limit
+       allows.
+     - droop bench at ff_hot
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - A load that stays connected and is reset to VCM in every track phase
+       hides the step of up to 1.6 V that a real next stage makes by charge
+       sharing, so the settling bench passes while the circuit in use misses.
+     - high
+     - Every transient bench drives the next stage's 1 pF through a kit
+       transmission gate that opens at the rising edge of CLK and closes as
+       hold begins, so the capacitor keeps the previous sample.
+     - settling, thd, transfer and every other transient bench
+   * - DR-13
+     - No transistor bench measured the clock phases, so an overlap of p1 and
+       p2 at ff_hot would join OUT to the pixel column unseen.
+     - medium
+     - A phases bench with the switch gates as load reports the smallest
+       gaps, the p1a advance and the CLK to p2 delays at every corner, as
+       rows of the project's configuration.
+     - phases bench at every corner. The comparison with the model waits
+       for the model.

@@ -1,0 +1,111 @@
+* agr_clockgen
+.subckt agr_clockgen avdd dvdd vss clk stretch p1 p1b p1a p1ab p2 p2b
+
+* stretch latch and track request
+* The latch is open only while clk is low, so a stretch edge, even one forced
+* in mid-track, takes effect at the next rising edge of clk.
+Xlatch held stretch clk dvdd dvdd vss sg13g2_dllrq_1
+Xrequest request held clk dvdd vss sg13g2_nor2b_1
+
+* latency so that p2 falls after the clk edge at the fast corner
+Xlatency1 request_slow request dvdd vss sg13g2_dlygate4sd3_1
+Xlatency2 request_late request_slow dvdd vss sg13g2_dlygate4sd3_1
+Xrequest_n request_n request_late dvdd vss sg13g2_inv_2            ; x2 for the 12u shifter gate
+Xrequest_p request_p request_n dvdd vss sg13g2_inv_2               ; as Xrequest_n
+
+* level shifter
+* The phases are timed from the falling edges of ls_hold and ls_track, which
+* the strong nmos sets alike on both sides. The slow pmos pull-ups can only
+* delay the rising edges of p1 and p2, which widens the gaps.
+XMLN1 ls_hold request_p vss vss sg13_hv_nmos w=12u l=0.6u ng=4  ; wide, 1.08 V gate drive on a 0.77 V threshold
+XMLN2 ls_track request_n vss vss sg13_hv_nmos w=12u l=0.6u ng=4 ; same as XMLN1
+XMLP1 ls_hold ls_track avdd avdd sg13_hv_pmos w=1u l=2u         ; weak, so the nmos wins with 1.08 V at ss_cold
+XMLP2 ls_track ls_hold avdd avdd sg13_hv_pmos w=1u l=2u         ; same as XMLP1
+
+* track and hold edges
+XMTN track ls_hold vss vss sg13_hv_nmos w=1u l=0.6u             ; small, keeps the shifter node light
+XMTP track ls_hold avdd avdd sg13_hv_pmos w=2u l=0.5u           ; twice the nmos for a mid-rail trip
+XMHN hold ls_track vss vss sg13_hv_nmos w=1u l=0.6u             ; as XMTN, so both shifter nodes carry one load
+XMHP hold ls_track avdd avdd sg13_hv_pmos w=2u l=0.5u           ; as XMTP
+
+* advance delay
+* p1 ends this much after p1a. Most of it is taken from an rppd and cap_cmim
+* pair rather than from gates, because the RC moves far less with temperature
+* and supply, and the advance must stay within 1.5 to 3 ns everywhere.
+XMD1N track_copy hold vss vss sg13_hv_nmos w=2u l=0.6u          ; copy of track that falls on the fast edge
+XMD1P track_copy hold avdd avdd sg13_hv_pmos w=4u l=0.5u        ; drives XMD2 and the extend gate
+XMD2N delay1 track_copy vss vss sg13_hv_nmos w=4u l=0.6u ng=2   ; strong, so the resistor sets the delay
+XMD2P delay1 track_copy avdd avdd sg13_hv_pmos w=8u l=0.5u ng=2 ; as XMD2N
+XRD delay1 delay_rc vss rppd w=0.5u l=35u                       ; 18 kohm
+XCD delay_rc vss cap_cmim w=8.2u l=8.2u                         ; 100 fF, about 1.3 ns with the resistor
+XMD3N track_delayed delay_rc vss vss sg13_hv_nmos w=1u l=0.6u   ; small, little load on the rc node
+XMD3P track_delayed delay_rc avdd avdd sg13_hv_pmos w=2u l=0.5u ; mid-rail trip, so the rc gives about 0.7 RC
+
+* extended track, low while track_copy or track_delayed is high
+XMEN1 extend_n track_copy vss vss sg13_hv_nmos w=1u l=0.6u      ; unit nor, drives one gate
+XMEN2 extend_n track_delayed vss vss sg13_hv_nmos w=1u l=0.6u   ; as XMEN1
+XMEP1 extend_mid track_copy avdd avdd sg13_hv_pmos w=4u l=0.5u  ; stacked pair, 4u each
+XMEP2 extend_n track_delayed extend_mid avdd sg13_hv_pmos w=4u l=0.5u ; as XMEP1
+
+* non-overlap feedback
+* Each phase is read back from its own output pin through a delay, so the
+* gap holds whatever the load on the pin.
+XMF1AN p1_sense p1 vss vss sg13_hv_nmos w=1u l=1.5u             ; small, light on the p1 pin
+XMF1AP p1_sense p1 avdd avdd sg13_hv_pmos w=2u l=1.5u           ; as XMF1AN
+XMF1BN p1_seen p1_sense vss vss sg13_hv_nmos w=1u l=2.5u        ; long channel for the gap
+XMF1BP p1_seen p1_sense avdd avdd sg13_hv_pmos w=2u l=2.5u      ; as XMF1BN
+XMF2AN p2_sense p2 vss vss sg13_hv_nmos w=1u l=1.5u             ; small, light on the p2 pin
+XMF2AP p2_sense p2 avdd avdd sg13_hv_pmos w=2u l=1.5u           ; as XMF2AN
+XMF2BN p2_seen p2_sense vss vss sg13_hv_nmos w=1u l=2.5u        ; long channel for the gap
+XMF2BP p2_seen p2_sense avdd avdd sg13_hv_pmos w=2u l=2.5u      ; as XMF2BN
+
+* p1 gate, extended track and p2 low
+XM1N1 gate1 extend_n vss vss sg13_hv_nmos w=1u l=0.6u           ; drives the p1b driver and pre1
+XM1N2 gate1 p2_seen vss vss sg13_hv_nmos w=1u l=0.6u           ; as XM1N1
+XM1P1 gate1_mid extend_n avdd avdd sg13_hv_pmos w=4u l=0.5u     ; stacked pair, 4u each
+XM1P2 gate1 p2_seen gate1_mid avdd sg13_hv_pmos w=4u l=0.5u     ; as XM1P1
+
+* p1a gate, track and p1 high
+XMAN1 gate1a hold vss vss sg13_hv_nmos w=1u l=0.6u             ; drives the p1ab driver and pre1a
+XMAN2 gate1a p1b vss vss sg13_hv_nmos w=1u l=0.6u              ; as XMAN1
+XMAP1 gate1a_mid hold avdd avdd sg13_hv_pmos w=4u l=0.5u        ; stacked pair, 4u each
+XMAP2 gate1a p1b gate1a_mid avdd sg13_hv_pmos w=4u l=0.5u       ; as XMAP1
+
+* p2 gate, track low and p1 low
+XM2N1 gate2 track vss vss sg13_hv_nmos w=1u l=0.6u             ; drives the p2b driver and pre2
+XM2N2 gate2 p1_seen vss vss sg13_hv_nmos w=1u l=0.6u           ; as XM2N1
+XM2P1 gate2_mid track avdd avdd sg13_hv_pmos w=4u l=0.5u        ; stacked pair, 4u each
+XM2P2 gate2 p1_seen gate2_mid avdd sg13_hv_pmos w=4u l=0.5u     ; as XM2P1
+
+* p1 drivers
+XMP1AN pre1 gate1 vss vss sg13_hv_nmos w=1u l=0.6u             ; unit inverter into the p1 driver
+XMP1AP pre1 gate1 avdd avdd sg13_hv_pmos w=2u l=0.5u           ; as XMP1AN
+XMP1N p1 pre1 vss vss sg13_hv_nmos w=2u l=0.6u ng=2             ; s1 nmos gate (30u), edges under 1 ns
+XMP1P p1 pre1 avdd avdd sg13_hv_pmos w=4u l=0.5u ng=2           ; as XMP1N
+XMP1BN p1b gate1 vss vss sg13_hv_nmos w=3u l=0.6u ng=2          ; s1 pmos gate (60u), edges under 1 ns
+XMP1BP p1b gate1 avdd avdd sg13_hv_pmos w=6u l=0.5u ng=2        ; as XMP1BN
+
+* p1a drivers
+XMPAAN pre1a gate1a vss vss sg13_hv_nmos w=1u l=0.6u           ; unit inverter into the p1a driver
+XMPAAP pre1a gate1a avdd avdd sg13_hv_pmos w=2u l=0.5u         ; as XMPAAN
+XMPAN p1a pre1a vss vss sg13_hv_nmos w=1u l=0.6u                ; s3 nmos gate (10u), edges under 1 ns
+XMPAP p1a pre1a avdd avdd sg13_hv_pmos w=2u l=0.5u              ; as XMPAN
+XMPABN p1ab gate1a vss vss sg13_hv_nmos w=1u l=0.6u             ; s3 pmos gate (20u), edges under 1 ns
+XMPABP p1ab gate1a avdd avdd sg13_hv_pmos w=2u l=0.5u           ; as XMPABN
+
+* p2 drivers
+XMP2AN pre2 gate2 vss vss sg13_hv_nmos w=1u l=0.6u             ; unit inverter into the p2 driver
+XMP2AP pre2 gate2 avdd avdd sg13_hv_pmos w=2u l=0.5u           ; as XMP2AN
+XMP2N p2 pre2 vss vss sg13_hv_nmos w=1.5u l=0.6u               ; s2 nmos gate (20u), edges under 1 ns
+XMP2P p2 pre2 avdd avdd sg13_hv_pmos w=3u l=0.5u ng=2           ; as XMP2N
+XMP2BN p2b gate2 vss vss sg13_hv_nmos w=2u l=0.6u ng=2          ; s2 pmos gate (40u), edges under 1 ns
+XMP2BP p2b gate2 avdd avdd sg13_hv_pmos w=4u l=0.5u ng=2        ; as XMP2BN
+
+* estimated phase wiring
+Cw_p1 p1 vss 20f
+Cw_p1b p1b vss 20f
+Cw_p1a p1a vss 20f
+Cw_p1ab p1ab vss 20f
+Cw_p2 p2 vss 20f
+Cw_p2b p2b vss 20f
+.ends agr_clockgen
