@@ -3,14 +3,17 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/agrtrackhold.sim.transfer/spec/transfer/tt
 
-.PHONY: all rtl test signoff check main clean
+.PHONY: all deps rtl test signoff check main clean
 
 all: rtl
+
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 rtl: build/rtl/agr_logic.vvp
 
 build/rtl/agr_logic.vvp: rtl/agr_logic.sv
-	mkdir -p build/rtl
+	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s agr_logic -o $@ $<
 
 test:
@@ -24,7 +27,7 @@ check: test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-main: rtl
+main: deps rtl
 	$(SIGNOFF) sim signoff/agrtrackhold.toml transfer --corner tt
 	cd measure && $(PYTHON) plot_held.py ../$(MAIN_RUN)/transfer.txt ../doc/held_output.png \
 		"transfer bench, typical corner, schematic transistors"

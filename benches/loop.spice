@@ -36,6 +36,9 @@ XMnextn out next_gate next_plate 0 sg13_hv_nmos w=10u l=0.45u ng=2
 XMnextp out next_gateb next_plate avdd sg13_hv_pmos w=20u l=0.4u ng=4
 XCnext next_plate 0 cap_cmim w=25.8u l=25.8u
 
+* the next stage's plate floats when its switch is open, so it gets a dc path
+Rnext_rest next_plate vcm_src 1G noisy=0
+
 .control
 define tian(v1, i1, v2, i2) -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
 op

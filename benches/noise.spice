@@ -20,7 +20,10 @@ Vp1ab p1ab 0 0
 Vp2 p2 0 0
 Vp2b p2b 0 {vdd}
 Xsampler avdd 0 vin out x p1 p1b p1a p1ab p2 p2b agr_sampler
-Xcore avdd 0 iref vcm x out agr_core
+Xcore avdd 0 iref vcm x amp agr_core
+
+* feedback factor probe at the amplifier output, off during .noise
+Vprobe out amp dc 0 ac 0
 
 * dc path at x for the hold phase, open at every analysed frequency
 Vhold out fixture dc 0
@@ -31,6 +34,9 @@ Vnextb next_gateb 0 {vdd}
 XMnextn out next_gate next_plate 0 sg13_hv_nmos w=10u l=0.45u ng=2
 XMnextp out next_gateb next_plate avdd sg13_hv_pmos w=20u l=0.4u ng=4
 XCnext next_plate 0 cap_cmim w=25.8u l=25.8u
+
+* the next stage's plate floats when its switch is open, so it gets a dc path
+Rnext_rest next_plate vcm_src 1G noisy=0
 
 .control
 op
@@ -53,11 +59,17 @@ alter vnext dc = $supply_volts
 alter vnextb dc = 0
 noise v(out) vsrc dec 20 10k 10G
 let hold = onoise_total
+set hold_run = $curplot
 
-* sampled charge reaches out scaled by 1/beta, beta = Cs/(Cs + Cx) estimated at 0.9
-let sampled = 1e6 * {$track_run}.track / 0.9
-let held = 1e6 * hold
+* sampled charge reaches out scaled by 1/beta, beta = Cs/(Cs + Cx) read in hold
+alter vsrc acmag = 0
+alter vprobe acmag = 1
+ac lin 1 1Meg 1Meg
+let beta = mag(v(x) / v(out))
+let sampled = 1e6 * {$track_run}.track / beta
+let held = 1e6 * {$hold_run}.hold
 let total = sqrt(sampled^2 + held^2)
+echo "feedback_factor = $&beta"
 echo "track_sampled_uv = $&sampled"
 echo "hold_uv = $&held"
 echo "output_noise_uv = $&total"

@@ -69,14 +69,18 @@ def sample(time, value, at):
     return np.interp(at, time, value)
 
 
-def clock_edges(table, first, count):
-    """Falling edges (sampling) and the next rising edges (read) of the CLK pin."""
+def clock_falls(table, first, count):
     level = table["dvdd"][-1] / 2
     falls = crossings(table["time"], table["clk"], level, -1)
-    rises = crossings(table["time"], table["clk"], level, +1)
     if len(falls) < first + count:
         raise MeasureError(f"{len(falls)} falling CLK edges, {first + count} needed")
-    falls = falls[first:first + count]
+    return falls[first:first + count]
+
+
+def clock_edges(table, first, count):
+    """Falling edges (sampling) and the next rising edges (read) of the CLK pin."""
+    falls = clock_falls(table, first, count)
+    rises = crossings(table["time"], table["clk"], table["dvdd"][-1] / 2, +1)
     reads = []
     for fall in falls:
         later = rises[rises > fall]
@@ -211,7 +215,7 @@ def measure_startup(table, args):
 
 
 def measure_power(table, args):
-    falls, reads = clock_edges(table, args.first, args.count + 1)
+    falls = clock_falls(table, args.first, args.count + 1)
     start, stop = falls[0], falls[-1]
     power = -(table["vdd"] * table["i_avdd"] + table["dvdd"] * table["i_dvdd"])
     total = average(table["time"], power, start, stop)

@@ -193,12 +193,13 @@ class Benches(unittest.TestCase):
         self.assertAlmostEqual(figures["droop_mv"], 100.0 * (10.9e-6 - 0.6e-6) * 1e3, delta=0.002)
 
     def test_power_sign_and_value(self):
-        time = self.time
+        # the window ends on a falling edge with no rising edge after it
+        time = np.linspace(0, 1.1e-6, 22001)
         table = {"time": time, "clk": clock(time), "dvdd": np.full_like(time, DVDD),
                  "vdd": np.full_like(time, VDD), "i_avdd": np.full_like(time, -200e-6),
                  "i_dvdd": np.full_like(time, -10e-6)}
         status, figures, _ = run(["power", "--file", write(table, self.folder.name),
-                                  "--first", "2", "--count", "4"])
+                                  "--first", "1", "--count", "3"])
         self.assertEqual(status, 0)
         self.assertAlmostEqual(figures["total_mw"], 0.66 + 0.012, places=4)
 

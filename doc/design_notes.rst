@@ -1,0 +1,58 @@
+Design notes
+============
+
+Each entry records a failure met while the circuit was brought up, its cause
+and the fix that was made. Figures name the bench and corner that gave them,
+all on schematic transistors.
+
+Next stage connected before the sample was taken
+------------------------------------------------
+
+The first transfer run at tt, with the next stage's switch closing on the
+falling edge of CLK, gave errors up to 298 mV. The switch closed about 1.5 ns
+before p1a fell, while S3 still held the amplifier in its reset loop, so the
+1 pF carrying the previous sample was shared onto OUT and X. The loop had no
+time to recover before p1a froze X about 0.4 V away from VCM. The bench's next
+stage now closes when p2 rises. Integrators must connect the next stage no
+earlier than the start of hold, and the datasheet will state it.
+
+Next stage opened before OUT was read
+-------------------------------------
+
+With the next stage opening on a gate drive that followed CLK linearly, the
+NMOS half turned off at about 40 % of the CLK edge, before the 50 % read
+point. Its channel charge kicked OUT just as it was read, and the transfer
+bench showed a 9 % gain error (98 mV at VCM + 0.8 V) that was not in the
+circuit. The next stage now opens as CLK passes 75 % of DVDD, after the read.
+The transfer bench at tt then gave 5.8 mV, a flat pedestal.
+
+Two thresholds on the logic's input bridge
+------------------------------------------
+
+With separate low and high thresholds on the adc_bridge, every falling CLK
+edge reached Icarus as 1, x, 0, which is two negedge events, and the stretch
+counter advanced twice a clock (STRETCH 5000 ns wide). The bridge now has one
+threshold at DVDD/2.
+
+Advance of p1a at the fast cold crossing
+----------------------------------------
+
+An advance made of inverters alone gave 1.42 ns at ff, 0 C, against the
+1.5 ns floor, because inverter delay shrinks with process and temperature
+together. Most of the advance now comes from an rppd and cap_cmim RC, which
+moves far less. The phases bench gave 1.70 ns at that crossing and 2.78 ns at
+ss_hot, so about 0.2 ns of margin is left at each end.
+
+Tail cascode of the amplifier
+-----------------------------
+
+A cascoded tail went into triode at ss_hot with the input common mode at
+1.5 V. The tail is a plain long device (28/2 um) for output resistance.
+
+Power figure without a rising edge
+----------------------------------
+
+The power measurement first asked for a rising CLK edge after the last
+sample of its window, which the deck does not simulate, and failed. The
+window is now set by falling edges alone, and its test uses a record that
+ends the same way.
