@@ -26,13 +26,8 @@ Xstretch_buffer stretch stretch_source dvdd_bench 0 sg13g2_buf_1
 Xclock avdd dvdd 0 clk stretch p1 p1b p1a p1ab p2 p2b agr_clockgen
 
 * switch gates as loads
-* Sources and drains sit at VCM, where the sampler's switches spend their time.
-XS1N vcm p1 vcm 0 sg13_hv_nmos w=30u l=0.45u ng=6
-XS1P vcm p1b vcm avdd_load sg13_hv_pmos w=60u l=0.4u ng=12
-XS2N vcm p2 vcm 0 sg13_hv_nmos w=20u l=0.45u ng=4
-XS2P vcm p2b vcm avdd_load sg13_hv_pmos w=40u l=0.4u ng=8
-XS3N vcm p1a vcm 0 sg13_hv_nmos w=10u l=0.45u ng=2
-XS3P vcm p1ab vcm avdd_load sg13_hv_pmos w=20u l=0.4u ng=4
+* The sampler's nodes all sit at VCM, where its switches spend their time.
+Xload avdd_load 0 vcm vcm vcm p1 p1b p1a p1ab p2 p2b agr_sampler
 
 .save clk p1 p1b p1a p1ab p2 p2b xclock.ls_hold xclock.ls_track
 + i(Vavdd) i(Vdvdd)

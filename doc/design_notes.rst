@@ -56,3 +56,33 @@ The power measurement first asked for a rising CLK edge after the last
 sample of its window, which the deck does not simulate, and failed. The
 window is now set by falling edges alone, and its test uses a record that
 ends the same way.
+
+Pedestal of the reset switch
+----------------------------
+
+With S3 sized as 10 um NMOS and 20 um PMOS, the transfer bench showed a flat
+error that followed the corner: -5.7 mV at tt, -2.6 mV at ss_cold and
+-10.1 mV at ff_hot, where the function row was missed. The error is the
+charge that S3 leaves on the top plate when p1a falls, divided by Cs. The
+PMOS half released more charge than the NMOS half, and a wider PMOS made it
+worse (-24.8 mV at ff_hot with 30 um). The NMOS was widened so that the two
+halves cancel. Transfer runs with 18 um and 24 um NMOS overshot to +6.4 mV and
++21.3 mV at ff_hot. With 14 um the worst errors were 0.67 mV at tt,
+1.09 mV at ss_cold, 0.36 mV at ss_hot and 3.03 mV at ff_hot.
+
+Floating plate of the next stage in the small-signal decks
+----------------------------------------------------------
+
+The loop and noise decks hold the next stage's switch open in track, which
+left its capacitor plate without a DC path. The operating point then failed
+to converge and ngspice fell back to a transient operating point without
+saying so in the figures. The plate now returns to VCM through 1 GOhm with
+its noise off.
+
+Feedback factor of the noise estimate
+-------------------------------------
+
+The noise deck first scaled the sampled track noise by an assumed feedback
+factor of 0.9. The deck now measures it with an AC probe at the amplifier
+output in hold (0.935 at tt, 0.928 at ff_hot), which lowered the noise figure
+by about 3 uV at every corner.

@@ -88,7 +88,7 @@ XMP1BP p1b gate1 avdd avdd sg13_hv_pmos w=6u l=0.5u ng=2        ; as XMP1BN
 * p1a drivers
 XMPAAN pre1a gate1a vss vss sg13_hv_nmos w=1u l=0.6u           ; unit inverter into the p1a driver
 XMPAAP pre1a gate1a avdd avdd sg13_hv_pmos w=2u l=0.5u         ; as XMPAAN
-XMPAN p1a pre1a vss vss sg13_hv_nmos w=1u l=0.6u                ; s3 nmos gate (10u), edges under 1 ns
+XMPAN p1a pre1a vss vss sg13_hv_nmos w=1u l=0.6u                ; s3 nmos gate (14u), edges under 1 ns
 XMPAP p1a pre1a avdd avdd sg13_hv_pmos w=2u l=0.5u              ; as XMPAN
 XMPABN p1ab gate1a vss vss sg13_hv_nmos w=1u l=0.6u             ; s3 pmos gate (20u), edges under 1 ns
 XMPABP p1ab gate1a avdd avdd sg13_hv_pmos w=2u l=0.5u           ; as XMPABN

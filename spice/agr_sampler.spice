@@ -13,7 +13,8 @@ XM2P b p2b out avdd sg13_hv_pmos w=40u l=0.4u ng=8
 
 * s3 reset switch, out to top plate
 * only sees VCM, so the smallest gate that keeps the track pole above 300 MHz
-XM3N out p1a x vss sg13_hv_nmos w=10u l=0.45u ng=2
+* nmos width set so its charge into x cancels the pmos charge as p1a falls
+XM3N out p1a x vss sg13_hv_nmos w=14u l=0.45u ng=4
 XM3P out p1ab x avdd sg13_hv_pmos w=20u l=0.4u ng=4
 
 * sampling capacitor, 25.8 um square for 1 pF
