@@ -66,8 +66,9 @@ error that followed the corner: -5.7 mV at tt, -2.6 mV at ss_cold and
 charge that S3 leaves on the top plate when p1a falls, divided by Cs. The
 PMOS half released more charge than the NMOS half, and a wider PMOS made it
 worse (-24.8 mV at ff_hot with 30 um). The NMOS was widened so that the two
-halves cancel. Transfer runs with 18 um and 24 um NMOS overshot to +6.4 mV and
-+21.3 mV at ff_hot. With 14 um the worst errors were 0.67 mV at tt,
+halves cancel. Single-corner transfer runs (``signoff sim`` of the transfer
+bench) with 18 um and 24 um NMOS overshot to +6.4 mV and +21.3 mV at ff_hot.
+With 14 um the CI run of commit 95f2567 gave worst errors of 0.67 mV at tt,
 1.09 mV at ss_cold, 0.36 mV at ss_hot and 3.03 mV at ff_hot.
 
 Floating plate of the next stage in the small-signal decks
@@ -84,5 +85,29 @@ Feedback factor of the noise estimate
 
 The noise deck first scaled the sampled track noise by an assumed feedback
 factor of 0.9. The deck now measures it with an AC probe at the amplifier
-output in hold (0.935 at tt, 0.928 at ff_hot), which lowered the noise figure
-by about 3 uV at every corner.
+output in hold (0.935 at tt and 0.928 at ff_hot in single-corner noise runs),
+which lowered the noise figure by about 3 uV at every corner. The CI run of
+commit 95f2567 gave 247.6 uV at ff_hot and 246.0 uV at ss_hot, under 1 % from
+the 250 uV limit, so the hold noise (about 200 uV of it) is the figure to
+improve first.
+
+Clock generator delays
+----------------------
+
+OUT is read at the rising edge of CLK at the pin, so the delays from the pin
+to the phases decide both the settling time and the read window. The phases
+bench of the CI run of commit 95f2567, with the real sampler as load, gave:
+
+=========  ==============  ==============  ========  =========  ========
+Corner     CLK fall to p2  CLK rise to p2  p1a       p2 high    smallest
+           rise (ns)       fall (ns)       advance   (ns)       gap (ns)
+                                           (ns)
+=========  ==============  ==============  ========  =========  ========
+tt         5.65            1.75            2.11      96.1       1.80
+ss_cold    6.80            2.32            2.47      95.5       2.01
+ss_hot     7.94            2.64            2.75      94.7       2.54
+ff_hot     5.22            1.54            1.88      96.3       1.82
+=========  ==============  ==============  ========  =========  ========
+
+The read window at ff_hot (1.54 ns against at least 1 ns) and the advance at
+ss_hot (2.75 ns against at most 3 ns) have the least margin.

@@ -69,7 +69,37 @@ capacitor no earlier than the start of hold.
 
 ## Results
 
-RESULTS_TABLE
+All figures are on schematic transistors (no layout is drawn yet) and come
+from the CI run of commit 95f2567 on 2026-12-25 (`signoff run
+signoff/agrtrackhold.toml`, 512 s for the whole of CI on eight cores), which
+ended SIGNOFF OPEN. The worst corner is named, and the other corners follow.
+
+| Row | Limit | Worst | Corner | Other corners | Source |
+|---|---|---|---|---|---|
+| transfer error, typical | at most 10 mV | 0.67 mV | tt | | schematic |
+| transfer error | at most 10 mV | 3.03 mV | ff_hot | tt 0.67, ss_cold 1.09, ss_hot 0.36 | schematic |
+| settling error at 80 ns | at most 0.5 mV | 0.026 mV | ss_hot | tt 0.014, ss_cold 0.015, ff_hot 0.015 | schematic |
+| settling error at 60 ns (stretch) | at most 0.5 mV | 0.114 mV | ss_hot | tt 0.055, ss_cold 0.062, ff_hot 0.061 | schematic |
+| THD, 1.6 Vpp | at most -60 dBc (stretch -66) | -67.3 dBc | ss_cold | tt -69.5, ss_hot -67.7, ff_hot -73.1 | schematic |
+| hold phase margin, worst of three output levels | at least 60 deg | 75.3 deg | ff_hot | tt 76.7, ss_cold 78.2, ss_hot 79.4 | schematic |
+| track phase margin | at least 45 deg | 71.0 deg | ff_hot | tt 72.6, ss_cold 74.8, ss_hot 77.2 | schematic |
+| bias start-up | at most 200 ns | 114.0 ns | ff_hot | tt 101.9, ss_cold 97.0, ss_hot 113.7 | schematic |
+| offset, sigma of 30 mismatch samples | at most 4 mV | 0.171 mV | tt | mean -0.55 mV | schematic |
+| droop over a 10 us stretched hold | at most 1 mV | 0.076 mV | ff_hot | | schematic |
+| output noise | at most 250 uV | 247.6 uV | ff_hot | tt 220.7, ss_cold 210.9, ss_hot 246.0 | schematic |
+| power | at most 2.1 mW | 0.80 mW | tt | | schematic |
+| CLK falling to p2 rising | at most 12 ns | 7.94 ns | ss_hot | tt 5.65, ss_cold 6.80, ff_hot 5.22 | schematic |
+| CLK rising to p2 falling | at least 1 ns | 1.54 ns | ff_hot | tt 1.75, ss_cold 2.32, ss_hot 2.64 | schematic |
+| p2 high time | at least 92 ns | 94.7 ns | ss_hot | tt 96.1, ss_cold 95.5, ff_hot 96.3 | schematic |
+| p1a high time | at least 93 ns | 96.9 ns | ss_hot | tt 97.8, ss_cold 97.5, ff_hot 97.8 | schematic |
+| p1a advance on p1 | 1.5 to 3 ns | 2.75 ns | ss_hot | tt 2.11, ss_cold 2.47, ff_hot 1.88 | schematic |
+| smallest non-overlap gap | at least 1 ns | 1.80 ns | tt | ss_cold 2.01, ss_hot 2.54, ff_hot 1.82 | schematic |
+
+The noise figure is met with under 1 % of margin at ff_hot and ss_hot. Not yet
+built, and so not measured: the real-number model and its THD comparison, the
+test logic's self-checking bench, reset test and flow, the drawn core and its
+extraction, the gate-source stress run at ff_hot and the range crossings. Each
+is on the pending list.
 
 ## Sign-off
 
@@ -103,7 +133,7 @@ pending list.
     bash .ci/run
 
 `make check` runs the same tests without installing anything. A whole run
-takes about TIME_MINUTES minutes on eight cores.
+takes about nine minutes on eight cores.
 
 ## Benches
 
