@@ -1,3 +1,5 @@
+.include benches/agr_next_stage.spice
+
 * supplies, ramped from zero
 Vavdd avdd 0 PWL(0 0 20n {vdd})
 Vdvdd dvdd 0 PWL(0 0 20n {dvdd})
@@ -27,6 +29,4 @@ Xdut avdd dvdd 0 vin clk iref vcm test_en out flag agr_top
 * OUT is read at 50 %, so its own charge injection stays out of the reading.
 Bnext next_gate 0 V = v(xdut.p2) * 0.5 * (1 - tanh((v(clk) - 0.75 * {dvdd}) / (0.03 * {dvdd})))
 Bnextb next_gateb 0 V = v(avdd) - v(next_gate)
-XMnextn out next_gate next_plate 0 sg13_hv_nmos w=10u l=0.45u ng=2
-XMnextp out next_gateb next_plate avdd sg13_hv_pmos w=20u l=0.4u ng=4
-XCnext next_plate 0 cap_cmim w=25.8u l=25.8u
+Xnext out next_gate next_gateb next_plate avdd 0 agr_next_stage

@@ -1,4 +1,5 @@
 agrtrackhold loop, hold and track phase margin by Tian's injection at the OTA output
+.include benches/agr_next_stage.spice
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Iref avdd iref 10u
@@ -32,9 +33,7 @@ Lfixture fixture x 1G
 * next stage, connected in hold
 Vnext next_gate 0 {vdd}
 Vnextb next_gateb 0 0
-XMnextn out next_gate next_plate 0 sg13_hv_nmos w=10u l=0.45u ng=2
-XMnextp out next_gateb next_plate avdd sg13_hv_pmos w=20u l=0.4u ng=4
-XCnext next_plate 0 cap_cmim w=25.8u l=25.8u
+Xnext out next_gate next_gateb next_plate avdd 0 agr_next_stage
 
 * the next stage's plate floats when its switch is open, so it gets a dc path
 Rnext_rest next_plate vcm_src 1G noisy=0

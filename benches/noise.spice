@@ -1,4 +1,5 @@
 agrtrackhold noise, .noise estimate of the track sample and the hold phase
+.include benches/agr_next_stage.spice
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Iref avdd iref 10u
@@ -31,9 +32,7 @@ Lfixture fixture x 1G
 
 Vnext next_gate 0 0
 Vnextb next_gateb 0 {vdd}
-XMnextn out next_gate next_plate 0 sg13_hv_nmos w=10u l=0.45u ng=2
-XMnextp out next_gateb next_plate avdd sg13_hv_pmos w=20u l=0.4u ng=4
-XCnext next_plate 0 cap_cmim w=25.8u l=25.8u
+Xnext out next_gate next_gateb next_plate avdd 0 agr_next_stage
 
 * the next stage's plate floats when its switch is open, so it gets a dc path
 Rnext_rest next_plate vcm_src 1G noisy=0

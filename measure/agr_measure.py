@@ -136,19 +136,20 @@ def average(time, value, start, stop):
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
-def measure_transfer(table, args):
+def held_errors(table, args):
+    """Held output read at CLK rising minus the source at the CLK falling before it."""
     falls, reads = clock_edges(table, args.first, args.count)
-    sampled = sample(table["time"], table["vsrc"], falls)
-    held = sample(table["time"], table["out"], reads)
-    errors = held - sampled
+    return sample(table["time"], table["out"], reads) - sample(table["time"], table["vsrc"], falls)
+
+
+def measure_transfer(table, args):
+    errors = held_errors(table, args)
     return {"max_error_mv": 1e3 * float(np.max(np.abs(errors))),
             "mean_error_mv": 1e3 * float(np.mean(errors))}
 
 
 def measure_offset(table, args):
-    falls, reads = clock_edges(table, args.first, args.count)
-    errors = sample(table["time"], table["out"], reads) - sample(table["time"], table["vsrc"], falls)
-    return {"offset_mv": 1e3 * float(np.mean(errors))}
+    return {"offset_mv": 1e3 * float(np.mean(held_errors(table, args)))}
 
 
 def measure_thd(table, args):
@@ -157,16 +158,20 @@ def measure_thd(table, args):
     return {"thd_dbc": thd_db(held, args.bin)}
 
 
-def measure_settling(table, args):
+def hold_windows(table):
+    """Start and end of every hold (p2 high), the last one ending with the record."""
     level = table["vdd"][-1] / 2
     starts = crossings(table["time"], table["p2"], level, +1)
     ends = crossings(table["time"], table["p2"], level, -1)
-    holds = []
+    windows = []
     for start in starts:
         later = ends[ends > start]
-        stop = later[0] if len(later) else table["time"][-1]
-        if stop - start >= args.long_hold * 1e-9:
-            holds.append(start)
+        windows.append((start, later[0] if len(later) else table["time"][-1]))
+    return windows
+
+
+def measure_settling(table, args):
+    holds = [start for start, stop in hold_windows(table) if stop - start >= args.long_hold * 1e-9]
     if len(holds) != 2:
         raise MeasureError(f"{len(holds)} long holds found, 2 expected")
     figures = {}
@@ -180,22 +185,19 @@ def measure_settling(table, args):
 
 
 def measure_droop(table, args):
-    level = table["vdd"][-1] / 2
-    starts = crossings(table["time"], table["p2"], level, +1)
-    ends = crossings(table["time"], table["p2"], level, -1)
-    longest = None
-    for start in starts:
-        later = ends[ends > start]
-        if len(later) and (longest is None or later[0] - start > longest[1] - longest[0]):
-            longest = (start, later[0])
-    if longest is None or longest[1] - longest[0] < 10e-6:
+    # a hold still open when the record ends has no read point
+    windows = [window for window in hold_windows(table) if window[1] < table["time"][-1]]
+    if not windows:
+        raise MeasureError("no hold found")
+    start, stop = max(windows, key=lambda window: window[1] - window[0])
+    if stop - start < 10e-6:
         raise MeasureError("no stretched hold of 10 us")
     reads = crossings(table["time"], table["clk"], table["dvdd"][-1] / 2, +1)
-    reads = reads[(reads > longest[0]) & (reads < longest[1] + 1e-9)]
+    reads = reads[(reads > start) & (reads < stop + 1e-9)]
     if len(reads) == 0:
         raise MeasureError("no CLK rising edge ends the stretch")
-    begin, end = sample(table["time"], table["out"], [longest[0] + 80e-9, reads[-1]])
-    return {"droop_mv": 1e3 * abs(end - begin), "stretch_us": 1e6 * (longest[1] - longest[0])}
+    begin, end = sample(table["time"], table["out"], [start + 80e-9, reads[-1]])
+    return {"droop_mv": 1e3 * abs(end - begin), "stretch_us": 1e6 * (stop - start)}
 
 
 def measure_startup(table, args):
