@@ -41,9 +41,12 @@ noise v(out) vcm dec 1 1e7 1e7 1
 setplot noise3
 let pair = onoise_n.xcore.xota.xm1.nsg13_hv_nmos_idid^2 + onoise_n.xcore.xota.xm2.nsg13_hv_nmos_idid^2
 let noise_factor = onoise_spectrum^2/pair
+let pair_all = onoise_n.xcore.xota.xm1.nsg13_hv_nmos^2 + onoise_n.xcore.xota.xm2.nsg13_hv_nmos^2
+let noise_factor_pair_all = onoise_spectrum^2/pair_all
 let input_noise_nv = inoise_spectrum*1e9
 
 echo "noise_factor = $&noise_factor"
+echo "noise_factor_pair_all = $&noise_factor_pair_all"
 echo "input_noise_nv = $&input_noise_nv"
 .endc
 .end

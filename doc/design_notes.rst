@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry records a failure met while the circuit was brought up, its cause
-and the fix that was made. Figures name the bench and corner that gave them,
-all on schematic transistors.
+and the fix that was made. All figures are on schematic transistors. Unless an
+entry names the CI run, its figures come from single-corner runs of the named
+bench (``signoff sim``) on the circuit as it stood before and after the fix.
 
 Next stage connected before the sample was taken
 ------------------------------------------------
@@ -111,3 +112,29 @@ ff_hot     5.22            1.54            1.88      96.3       1.82
 
 The read window at ff_hot (1.54 ns against at least 1 ns) and the advance at
 ss_hot (2.75 ns against at most 3 ns) have the least margin.
+
+Stale switch copy in the phases bench
+-------------------------------------
+
+The phases bench first loaded the clock generator with its own copy of the
+switch devices. When S3's NMOS went from 10 to 14 um the copy still held
+10 um, so p1a was timed against a lighter load than the real one. The bench
+now instantiates agr_sampler itself with every node at VCM, and the next
+stage's switch and capacitor are likewise one subcircuit shared by the
+fixture and the small-signal decks.
+
+Noise factor of the amplifier
+-----------------------------
+
+The block_ota_noise bench at ss_hot gave a noise factor of 4.25 (total output
+noise over the channel noise of the input pair, spot at 10 MHz) against the
+3 that the noise budget allows, and 4.20 at ff_hot. A run at ss_hot that
+printed every device's share showed that the folding sources carry
+39 % of the output noise, the mirror 25 % and the pair 35 %, of which 12 % is
+its gate-induced and flicker noise. Counted against all of the pair's own
+noise the factor is 2.87. The estimate from transconductances alone (2.53)
+misses the excess thermal noise of the hv devices at the low gm/Id of the
+folding sources and mirror. Their Vdsat cannot grow without losing swing at
+VCM + 0.8 V and AVDD 3.0 V. No fix has been made yet. Degenerating the folding
+sources and the mirror with rppd resistors is the first candidate, because a
+resistor adds less noise current than a transistor for the same voltage drop.

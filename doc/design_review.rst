@@ -34,8 +34,10 @@ First review
      - high
      - Noise factor at most 3 at ss_hot, with the largest Vdsat the headroom
        allows on the folding sources and the mirror.
-     - block .noise of the OTA at ss_hot and ff_hot (block_ota_noise), noise
-       bench at every corner
+     - block_ota_noise bench at ss_hot and ff_hot, as the own row
+       ota_noise_factor, and the noise bench at every corner. The factor is
+       4.25 at ss_hot, so this fix is not reached yet and the row is on the
+       pending list. The noise row is met with under 1 % margin.
    * - DR-3
      - Four THD contributors at -70 dBc add to about -62 dBc, because gain and
        settling errors add in amplitude.
