@@ -60,9 +60,12 @@ First review
      - STRETCH enters the clock generator through a latch that is transparent
        only while CLK is low. A stretch is armed only by a synchronised
        rising edge of TEST_EN, and counter states of 50 and above are idle.
-     - logic_abort deck (TEST_EN falling 1 ns and 50 ns into CLK high) on the
-       logic alone, and the phases bench with the latch. The logic's
-       self-checking bench is not built yet.
+     - logic_abort bench at tt on the logic alone: with TEST_EN falling 1 ns
+       and 50 ns into CLK high, STRETCH fell 0.43 ns and 0.41 ns later, FLAG
+       stayed low and the next stretch lasted 10000 ns. The phases bench
+       drops STRETCH in a track half, behind the latch, and p1a stayed high
+       for 96.9 ns or more at every corner. The logic's self-checking bench
+       is not built yet.
    * - DR-6
      - At AVDD 3.6 V the shifter, non-overlap gates and drivers exceed the
        3.3 V gate rating of short hv devices.

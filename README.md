@@ -158,6 +158,9 @@ settling error of both step directions, start-up, power).
 | noise | output_noise_uv (.noise of the track sample and the hold phase) |
 | power | total_mw |
 | phases | clock-phase delays, widths, gaps and the p1a advance |
+| block_ota_noise | noise_factor of the amplifier in its hold loop |
+| block_ota_ac, block_bias_startup | open-loop gain and start-up of the core alone, run by hand |
+| logic_smoke, logic_abort | the test logic alone through d_cosim, run by hand |
 
 The documentation holds the design review of the plan, with each failing case
 and the bench that covers it, and the design notes, with each failure met
