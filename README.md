@@ -70,9 +70,9 @@ capacitor no earlier than the start of hold.
 ## Results
 
 All figures are on schematic transistors (no layout is drawn yet) and come
-from the CI run of commit 95f2567 on 2026-12-25 (`signoff run
-signoff/agrtrackhold.toml`, 512 s for the whole of CI on eight cores), which
-ended SIGNOFF OPEN. The worst corner is named, and the other corners follow.
+from the CI run of commit efd449b on 2026-12-25 (`bash .ci/run` on a fresh
+clone, 505 s on eight cores), which ended SIGNOFF OPEN. The worst corner is
+named, and the other corners follow.
 
 | Row | Limit | Worst | Corner | Other corners | Source |
 |---|---|---|---|---|---|
@@ -87,6 +87,7 @@ ended SIGNOFF OPEN. The worst corner is named, and the other corners follow.
 | offset, sigma of 30 mismatch samples | at most 4 mV | 0.171 mV | tt | mean -0.55 mV | schematic |
 | droop over a 10 us stretched hold | at most 1 mV | 0.076 mV | ff_hot | | schematic |
 | output noise | at most 250 uV | 247.6 uV | ff_hot | tt 220.7, ss_cold 210.9, ss_hot 246.0 | schematic |
+| amplifier noise factor (own row), missed | at most 3 | 4.25 | ss_hot | ff_hot 4.20 | schematic |
 | power | at most 2.1 mW | 0.80 mW | tt | | schematic |
 | CLK falling to p2 rising | at most 12 ns | 7.94 ns | ss_hot | tt 5.65, ss_cold 6.80, ff_hot 5.22 | schematic |
 | CLK rising to p2 falling | at least 1 ns | 1.54 ns | ff_hot | tt 1.75, ss_cold 2.32, ss_hot 2.64 | schematic |
@@ -95,11 +96,12 @@ ended SIGNOFF OPEN. The worst corner is named, and the other corners follow.
 | p1a advance on p1 | 1.5 to 3 ns | 2.75 ns | ss_hot | tt 2.11, ss_cold 2.47, ff_hot 1.88 | schematic |
 | smallest non-overlap gap | at least 1 ns | 1.80 ns | tt | ss_cold 2.01, ss_hot 2.54, ff_hot 1.82 | schematic |
 
-The noise figure is met with under 1 % of margin at ff_hot and ss_hot. Not yet
-built, and so not measured: the real-number model and its THD comparison, the
-test logic's self-checking bench, reset test and flow, the drawn core and its
-extraction, the gate-source stress run at ff_hot and the range crossings. Each
-is on the pending list.
+The noise figure is met with under 1 % of margin at ff_hot and ss_hot, and the
+amplifier's noise factor misses the 3 that the noise budget assumes, so it is
+on the pending list. Not yet built, and so not measured: the real-number model
+and its THD comparison, the test logic's self-checking bench, reset test and
+flow, the drawn core and its extraction, the gate-source stress run at ff_hot
+and the range crossings. Each is on the pending list.
 
 ## Sign-off
 
