@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/agrtrackhold.sim.transfer/spec/transfer/tt
 
-.PHONY: all deps rtl test signoff check main clean
+.PHONY: all deps rtl test signoff check main crossings mismatch clean
 
 all: rtl
 
@@ -17,8 +17,8 @@ build/rtl/agr_logic.vvp: rtl/agr_logic.sv
 	iverilog -g2012 -Wall -s agr_logic -o $@ $<
 
 test:
-	cd measure && $(PYTHON) -m unittest -v test_agr_measure
-	cd tests && $(PYTHON) -m unittest -v test_loop_gain
+	cd measure && $(PYTHON) -m unittest -v test_agr_measure test_agr_stress
+	cd tests && $(PYTHON) -m unittest -v test_loop_gain test_rule_figures
 
 signoff: rtl
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
@@ -31,6 +31,12 @@ main: deps rtl
 	$(SIGNOFF) sim signoff/agrtrackhold.toml transfer --corner tt
 	cd measure && $(PYTHON) plot_held.py ../$(MAIN_RUN)/transfer.txt ../doc/held_output.png \
 		"transfer bench, typical corner, schematic transistors"
+
+crossings: rtl
+	$(SIGNOFF) run crossings/agrtrackhold_crossings.toml -v
+
+mismatch: rtl
+	$(SIGNOFF) sim signoff/agrtrackhold.toml offset --corner tt --samples 300
 
 clean:
 	rm -rf build

@@ -156,7 +156,7 @@ settling error of both step directions, start-up, power).
 | loop | hold_pm_deg at three output levels, track_pm_deg (Tian probe) |
 | startup | bias_settle_ns |
 | offset | offset_mv over 30 mismatch samples |
-| droop | droop_mv over a 1 us stretched hold |
+| droop | droop_mv over a 10 us stretched hold |
 | noise | output_noise_uv (.noise of the track sample and the hold phase) |
 | power | total_mw |
 | phases | clock-phase delays, widths, gaps and the p1a advance |
