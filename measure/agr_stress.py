@@ -16,9 +16,14 @@ import sys
 import numpy as np
 
 MOS = {
-    "sg13_hv_nmos": "n", "sg13_lv_nmos": "n",
-    "sg13_hv_pmos": "p", "sg13_lv_pmos": "p",
+    "sg13_hv_nmos": ("n", "hv"), "sg13_lv_nmos": ("n", "lv"),
+    "sg13_hv_pmos": ("p", "hv"), "sg13_lv_pmos": ("p", "lv"),
 }
+
+# lengths from which the kit rates an hv gate to 3.3 V
+RATED_LENGTH_UM = {"n": 0.6, "p": 0.5}
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class StressError(Exception):
@@ -87,6 +92,20 @@ def parse(lines):
     return subcircuits, top
 
 
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not match:
+        raise StressError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def length_um(line):
+    for word in line.lower().split():
+        if word.startswith("l="):
+            return round(number(word[2:]) * 1e6, 6)
+    raise StressError(f"MOS device without a length: {line}")
+
+
 def instance(line):
     words = [word.lower() for word in line.split()]
     plain = [word for word in words[1:] if "=" not in word]
@@ -96,7 +115,7 @@ def instance(line):
 
 
 def flatten(subcircuits, name, path, nets, devices, nodes):
-    """Collect MOS devices as (name, kind, d, g, s, b) and every net below path."""
+    """Collect MOS devices as (name, kind, family, length, d, g, s, b) and every net below path."""
     ports, body = subcircuits[name]
     local = dict(nets)
     for port in ports:
@@ -115,7 +134,8 @@ def flatten(subcircuits, name, path, nets, devices, nodes):
         if target in MOS:
             if len(mapped) != 4:
                 raise StressError(f"{path}.{label}: {len(mapped)} terminals on a MOS device")
-            devices.append((f"{path}.{label}", MOS[target], *mapped))
+            kind, family = MOS[target]
+            devices.append((f"{path}.{label}", kind, family, length_um(line), *mapped))
         elif target in subcircuits:
             child_ports = subcircuits[target][0]
             if len(child_ports) != len(mapped):
@@ -196,11 +216,11 @@ def voltage(waves, node):
 
 
 def stress(devices, nodes, nets, waves, rating):
-    """Worst figures, the device that sets each, and the devices above the gate rating."""
-    result = {}
+    """Worst figures, the device that sets each, and the short hv devices above the gate rating."""
+    result = {"short_hv_max_v": 0.0, "lv_max_v": 0.0}
     worst = {}
     above = []
-    for name, kind, drain, gate, source, bulk in devices:
+    for name, kind, family, length, drain, gate, source, bulk in devices:
         d, g, s, b = (voltage(waves, node) for node in (drain, gate, source, bulk))
         sign = 1 if kind == "n" else -1
         values = {
@@ -209,8 +229,13 @@ def stress(devices, nodes, nets, waves, rating):
             "max_vds_v": np.max(np.abs(d - s)),
             "junction_forward_v": np.max(np.maximum(sign * (b - d), sign * (b - s))),
         }
-        if max(values["max_vgs_v"], values["max_vgd_v"]) > rating:
-            above.append(name)
+        gate_stress = max(values["max_vgs_v"], values["max_vgd_v"])
+        if family == "lv":
+            result["lv_max_v"] = max(result["lv_max_v"], gate_stress, float(values["max_vds_v"]))
+        elif length < RATED_LENGTH_UM[kind] - 1e-6:
+            result["short_hv_max_v"] = max(result["short_hv_max_v"], float(gate_stress))
+            if gate_stress > rating:
+                above.append(name)
         for key, value in values.items():
             if key not in result or value > result[key]:
                 result[key] = float(value)
@@ -245,7 +270,7 @@ def main(argv=None):
     print(f"devices: {len(devices)}, nodes: {len(nodes)}")
     for key in ("max_vgs_v", "max_vgd_v", "max_vds_v", "junction_forward_v"):
         print(f"worst {key}: {worst[key]}")
-    print(f"gate above {args.rating:g} V: {' '.join(above) if above else 'none'}")
+    print(f"short hv devices above {args.rating:g} V: {' '.join(above) if above else 'none'}")
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
     return 0

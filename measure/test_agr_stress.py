@@ -10,21 +10,26 @@ import agr_stress
 
 CELLS = """\
 .subckt pair avdd vss in out
-XMN out in vss vss sg13_hv_nmos w=1u l=0.6u ng=1
-XMP out in avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
+XMN out in vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMP out in avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
 Cw out vss 1f
 .ends pair
-.subckt agr_top avdd vss vin out
+.subckt agr_top avdd vss vin out flag
 Xfirst avdd vss vin mid pair
 Xsecond avdd vss mid out pair
+XMlong mid vin vss vss sg13_hv_nmos w=1u l=600n ng=1
+Xbuffer flag vin avdd vss lvbuf
 .ends agr_top
+.subckt lvbuf y a vdd vss
+XN0 y a vss vss sg13_lv_nmos w=550.00n l=130.00n ng=1 m=1
+.ends lvbuf
 """
 
 DECK = """\
 * run at tt
 .include cells.spice
 Vavdd avdd 0 3.3
-Xdut avdd 0 vin out agr_top
+Xdut avdd 0 vin out flag agr_top
 XMbench out vin 0 0 sg13_hv_nmos w=1u l=0.6u ng=1
 .control
 tran 1n 10n
@@ -55,6 +60,7 @@ def waves(first_gate, second_gate):
         "vin": [0.0, first_gate, 0.0, 0.0],
         "xdut.mid": [3.3, 3.3, second_gate, 3.3],
         "out": [0.0, 0.0, -0.2, 3.7],
+        "flag": [0.0, 0.0, 0.0, 1.2],
     }
 
 
@@ -76,8 +82,10 @@ class Stress(unittest.TestCase):
     def test_devices_below_the_cell_only(self):
         devices, nodes, nets = agr_stress.ip_devices(os.path.join(self.folder.name, "run.sp"), "agr_top")
         self.assertEqual(sorted(device[0] for device in devices),
-                         ["xdut.xfirst.xmn", "xdut.xfirst.xmp", "xdut.xsecond.xmn", "xdut.xsecond.xmp"])
-        self.assertIn(("xdut.xsecond.xmn", "n", "out", "xdut.mid", "0", "0"), devices)
+                         ["xdut.xbuffer.xn0", "xdut.xfirst.xmn", "xdut.xfirst.xmp", "xdut.xmlong",
+                          "xdut.xsecond.xmn", "xdut.xsecond.xmp"])
+        self.assertIn(("xdut.xsecond.xmn", "n", "hv", 0.45, "out", "xdut.mid", "0", "0"), devices)
+        self.assertIn(("xdut.xmlong", "n", "hv", 0.6, "xdut.mid", "vin", "0", "0"), devices)
         self.assertEqual(nets["vss"], "0")
 
     def test_worst_in_both_orders(self):
@@ -105,8 +113,22 @@ class Stress(unittest.TestCase):
 
     def test_rating_count(self):
         result, names, above = self.run_figures(waves(3.6, 3.3))
+        # the 0.6 um device sees 3.6 V on its gate too, but is rated for it
         self.assertEqual(sorted(above), ["xdut.xfirst.xmn", "xdut.xsecond.xmn", "xdut.xsecond.xmp"])
         self.assertEqual(result["devices_above_rating"], 3)
+        self.assertAlmostEqual(result["short_hv_max_v"], 3.6, delta=1e-9)
+
+    def test_low_voltage_devices(self):
+        result, names, above = self.run_figures(waves(1.0, 3.3))
+        # the lv buffer's drain reaches 1.2 V on flag while its gate is low
+        self.assertAlmostEqual(result["lv_max_v"], 1.2, delta=1e-9)
+
+    def test_length_suffixes(self):
+        self.assertAlmostEqual(agr_stress.number("0.45u"), 0.45e-6)
+        self.assertAlmostEqual(agr_stress.number("600n"), 600e-9)
+        self.assertAlmostEqual(agr_stress.number("6e-07"), 6e-7)
+        with self.assertRaises(agr_stress.StressError):
+            agr_stress.number("long")
 
     def test_missing_node(self):
         table = waves(3.0, 3.3)
