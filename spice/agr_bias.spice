@@ -22,13 +22,4 @@ XMP5 p5 vbp avdd avdd sg13_hv_pmos w=7.06u l=1.5u ng=1 $ as XMP1
 XMP6 vbnc vbpc p5 avdd sg13_hv_pmos w=22u l=0.7u ng=2 $ as XMP2
 XMNC vbnc vbnc vss vss sg13_hv_nmos w=2.3u l=4u ng=1 $ vov 0.6 V, puts 0.38 V across the mirror bottom devices
 
-* estimated wire loads
-Cw_vbn vbn vss 20f
-Cw_vbnc vbnc vss 20f
-Cw_vbp vbp vss 20f
-Cw_vbpc vbpc vss 20f
-Cw_p1 p1 vss 5f
-Cw_p3 p3 vss 5f
-Cw_p5 p5 vss 5f
-
 .ends agr_bias

@@ -19,13 +19,4 @@ XMK2 out vbnc src_o vss sg13_hv_nmos w=90u l=1.5u ng=6 $ matched to XMK1
 XMM1 src_d mirror vss vss sg13_hv_nmos w=15u l=1.5u ng=4 $ 51 uA at gm/Id 6, vdss 0.27 V for low noise
 XMM2 src_o mirror vss vss sg13_hv_nmos w=15u l=1.5u ng=4 $ diode-side path near 300 MHz at tt
 
-* estimated wire loads
-Cw_tail tail vss 10f
-Cw_fold_d fold_d vss 15f
-Cw_fold_o fold_o vss 15f
-Cw_mirror mirror vss 10f
-Cw_src_d src_d vss 5f
-Cw_src_o src_o vss 5f
-Cw_out out vss 10f
-
 .ends agr_ota
