@@ -2,8 +2,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/agrtrackhold.sim.transfer/spec/transfer/tt
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all deps rtl test signoff check main clean
+.PHONY: all deps rtl layout layout-plot test signoff check main clean
 
 all: rtl
 
@@ -16,11 +17,21 @@ build/rtl/agr_logic.vvp: rtl/agr_logic.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s agr_logic -o $@ $<
 
+layout: build/layout/agr_core.gds
+
+build/layout/agr_core.gds: layout/agr_core.py
+	$(KLAYOUT) $<
+
+layout-plot: doc/agr_core_layout.png
+
+doc/agr_core_layout.png: build/layout/agr_core.gds layout/plot_layout.py
+	$(KLAYOUT) layout/plot_layout.py
+
 test:
 	cd measure && $(PYTHON) -m unittest -v test_agr_measure
 	cd tests && $(PYTHON) -m unittest -v test_loop_gain
 
-signoff: rtl
+signoff: rtl layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 check: test signoff
