@@ -1,0 +1,21 @@
+import os
+import pya
+
+source = os.environ.get("GDS", "build/layout/agr_core.gds")
+target = os.environ.get("PNG", "doc/agr_core_layout.png")
+
+view = pya.LayoutView()
+view.load_layout(source, "sg13g2", False)
+view.load_layer_props(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+
+# the tech's layer properties carry the kit's colours; hide markers that only clutter
+hidden = {(63, 0), (51, 0), (40, 0), (44, 0), (32, 0)}
+for layer in view.each_layer():
+    if (layer.source_layer, layer.source_datatype) in hidden:
+        layer.visible = False
+view.zoom_fit()
+view.save_image_with_options(target, 1200, 1200, 1, 1, 0, pya.DBox(), False)
