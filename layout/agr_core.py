@@ -27,7 +27,7 @@ devices = {
     "XMK2": ("n", 90.0, 1.5, 6, "out", "vbnc", "src_o"),
     "XMM1": ("n", 15.0, 1.5, 4, "src_d", "mirror", "vss"),
     "XMM2": ("n", 15.0, 1.5, 4, "src_o", "mirror", "vss"),
-    "dummy": ("n", 8.0, 0.6, 2, "vss", "vss", "vss"),
+    "dummy": ("n", 8.0, 0.6, 2, "vss", "vss", "vss"),  # one finger at each end of the pair
 }
 
 # each half is a row below its routing band and a row above it, left to right.
@@ -49,7 +49,8 @@ well_gap = 3.0
 
 gds = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
        "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "Via1": (19, 0), "Via2": (29, 0),
-       "Via3": (49, 0), "Via4": (66, 0), "NWell": (31, 0), "ThickGateOx": (44, 0)}
+       "Via3": (49, 0), "Via4": (66, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+       "Metal2.pin": (10, 2), "Metal4.pin": (50, 2)}
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -210,6 +211,8 @@ for (kind, lower, upper), nets in zip(halves, band_nets):
     rail_strip(kind, band + height / 2 - 0.6, strap[0], right)
     upper_edge = band + height + 2.0 + max(activ(n).height() for n in upper)
 
+    # the row below a band rises on Metal5 and the row above on Metal3, so their
+    # risers never meet on one layer where they cross the Metal4 buses
     ends = {net: [] for net in nets}
     for order, edge_y, facing, metal in ((lower, edge, 1, 5), (upper, upper_edge, -1, 3)):
         x = 0.0
@@ -238,8 +241,8 @@ for (kind, lower, upper), nets in zip(halves, band_nets):
             xs.append(sum(strap) / 2)
             stack(sum(strap) / 2, buses[net], 2, 4)
         box("Metal4", min(xs) - 0.2, buses[net] - 0.2, max(xs) + 0.2, buses[net] + 0.2)
-        labels.setdefault(net, (min(xs), buses[net], (50, 2)))
-    labels[rail] = (sum(strap) / 2, (bottom + y) / 2, (10, 2))
+        labels.setdefault(net, (min(xs), buses[net], "Metal4.pin"))
+    labels[rail] = (sum(strap) / 2, (bottom + y) / 2, "Metal2.pin")
     y += well_gap
 
 for net in shared:
@@ -249,8 +252,8 @@ box("ThickGateOx", -1.5, -1.0, right + 1.5, y - well_gap + 1.0)
 # port labels
 for net in ports:
     x, y, pin = labels[net]
-    top.shapes(layout.layer(*pin)).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
-    top.shapes(layout.layer(*pin)).insert(pya.DText(net, pya.DTrans(x, y)))
+    cut(pin, x, y, 0.1)
+    top.shapes(layout.layer(*gds[pin])).insert(pya.DText(net, pya.DTrans(x, y)))
 
 os.makedirs("build/layout", exist_ok=True)
 layout.write("build/layout/agr_core.gds")
