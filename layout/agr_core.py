@@ -187,13 +187,15 @@ def rail_strip(kind, y, x1, x2):
 
 
 # row widths and band nets
-right = max(round(sum(slot_width(n, rails[kind]) + gap for n in order) - gap, 3)
-            for kind, lower, upper in halves for order in (lower, upper))
+widths = [round(sum(slot_width(n, rails[kind]) + gap for n in order) - gap, 3)
+          for kind, lower, upper in halves for order in (lower, upper)]
+right = max(widths)
 band_nets = [list(dict.fromkeys(n for name in lower + upper for n in riser_nets(name, rails[kind])))
              for kind, lower, upper in halves]
 shared = [n for n in band_nets[0] if n in band_nets[1]]
 strap = (-3.0, -1.5)
-trunks = {net: right + 1.0 + pitch * i for i, net in enumerate(shared)}
+# trunks rise from the first band, so only the bottom row may run under them
+trunks = {net: max(widths[1:]) + 1.0 + pitch * i for i, net in enumerate(shared)}
 trunk_ends = {net: [] for net in shared}
 labels = {}
 
