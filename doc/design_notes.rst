@@ -2,9 +2,10 @@ Design notes
 ============
 
 Each entry records a failure met while the circuit was brought up, its cause
-and the fix that was made. All figures are on schematic transistors. Unless an
-entry names the CI run, its figures come from single-corner runs of the named
-bench (``signoff sim``) on the circuit as it stood before and after the fix.
+and the fix that was made. Figures are on schematic transistors unless an entry
+names the drawn core. Unless an entry names the CI run, its figures come from
+single-corner runs of the named bench (``signoff sim``) on the circuit as it
+stood before and after the fix.
 
 Next stage connected before the sample was taken
 ------------------------------------------------
@@ -138,3 +139,32 @@ folding sources and mirror. Their Vdsat cannot grow without losing swing at
 VCM + 0.8 V and AVDD 3.0 V. No fix has been made yet. Degenerating the folding
 sources and the mirror with rppd resistors is the first candidate, because a
 resistor adds less noise current than a transistor for the same voltage drop.
+
+Metal1 area at the gate contacts
+--------------------------------
+
+The first DRC run of the drawn core (``signoff run
+signoff/agrtrackhold_core.toml --only drc,lvs,pex``) gave 96 M1.d errors, one
+at every gate finger. The Metal1 pad under each gate contact and its Via1 was
+0.21 by 0.29 um, the least that encloses the via, which is 0.061 um2 against
+the 0.09 um2 minimum. The pads are now 0.24 by 0.38 um. Beside the kit's
+shortest hv gate (0.45 um) that still leaves 0.21 um to the next drain strip,
+against the 0.18 um Metal1 space.
+
+Drawn core
+----------
+
+layout/agr_core.py draws agr_core in 76.8 by 84.9 um (agr_core.area_um2 of
+6514 um2). The extraction holds 459 fF of wiring capacitance
+(agr_core.wiring_fF). Both figures were printed by ``signoff run
+signoff/agrtrackhold_core.toml --only drc,lvs,pex -v``. Most of the wiring
+capacitance lies on the bias lines and the supplies. The folding nodes carry
+53 and 61 fF, the mirror gate 74 fF and OUT 52 fF, counting coupling to every
+other net, against the 10 to 15 fF that the removed wire-load estimates
+assumed. Most of it lies inside the devices, between the source and drain
+strips and the gate fingers beside them, and the rest between neighbouring
+buses and trunks. The hold-loop bench on the extracted core
+(``signoff sim signoff/agrtrackhold_core.toml core_loop --corner tt``) gave a
+worst phase margin of 78.0 deg, against 78.8 deg on the schematic without wire
+loads (``--schematic``), and the full run of the core configuration gave
+76.7 deg at ff_hot.
