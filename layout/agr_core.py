@@ -180,10 +180,10 @@ def draw_unit(name, x0, edge, facing, rail, metal, buses):
     return slot, risers
 
 
-def rail_strip(kind, y, x1, x2):
-    place(pcell("ntap1" if kind == "p" else "ptap1", w=f"{x2:g}u", l="1u"), 0, y + 0.1)
-    box("Metal1", x1, y, x2, y + 1.2)
-    via_array(1, x1, y, x1 + 1.5, y + 1.2)
+def rail_strip(kind, y):
+    place(pcell("ntap1" if kind == "p" else "ptap1", w=f"{right:g}u", l="1u"), 0, y + 0.1)
+    box("Metal1", strap[0], y, right, y + 1.2)
+    via_array(1, strap[0], y, strap[1], y + 1.2)
 
 
 # row widths and band nets
@@ -201,16 +201,15 @@ labels = {}
 
 # halves from the bottom up: rail, lower row, band, upper row, rail
 y = 0.0
-spans = {}
 for (kind, lower, upper), nets in zip(halves, band_nets):
     rail = rails[kind]
     bottom = y
-    rail_strip(kind, y, strap[0], right)
+    rail_strip(kind, y)
     edge = y + 2.4
     band = edge + max(activ(n).height() for n in lower) + 2.0
     height = max(2.4, 1.2 + pitch * (len(nets) - 1))
     buses = {net: band + 0.6 + pitch * i for i, net in enumerate(nets)}
-    rail_strip(kind, band + height / 2 - 0.6, strap[0], right)
+    rail_strip(kind, band + height / 2 - 0.6)
     upper_edge = band + height + 2.0 + max(activ(n).height() for n in upper)
 
     # the row below a band rises on Metal5 and the row above on Metal3, so their
@@ -225,9 +224,8 @@ for (kind, lower, upper), nets in zip(halves, band_nets):
             x += slot + gap
 
     y = upper_edge + 1.2
-    rail_strip(kind, y, strap[0], right)
+    rail_strip(kind, y)
     y += 1.2
-    spans[kind] = (bottom, y)
     box("Metal2", strap[0], bottom, strap[1], y)
     if kind == "p":
         box("NWell", -1.0, bottom - 1.0, right + 1.0, y + 1.0)
