@@ -12,7 +12,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 
-# the tech's layer properties carry the kit's colours; hide markers that only clutter
+# hide the text, heat, substrate, thick-oxide and buried-layer markers
 hidden = {(63, 0), (51, 0), (40, 0), (44, 0), (32, 0)}
 for layer in view.each_layer():
     if (layer.source_layer, layer.source_datatype) in hidden:
