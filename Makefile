@@ -28,7 +28,7 @@ doc/agr_core_layout.png: build/layout/agr_core.gds layout/plot_layout.py
 	$(KLAYOUT) layout/plot_layout.py
 
 test:
-	cd measure && $(PYTHON) -m unittest -v test_agr_measure test_agr_stress
+	cd measure && $(PYTHON) -m unittest -v test_agr_measure test_agr_stress test_agr_samples
 	cd tests && $(PYTHON) -m unittest -v test_loop_gain test_rule_figures
 
 signoff: rtl layout
@@ -46,8 +46,9 @@ main: deps rtl
 crossings: rtl layout
 	$(SIGNOFF) run crossings/agrtrackhold_crossings.toml -v
 
-mismatch: rtl
+mismatch: rtl layout
 	$(SIGNOFF) sim signoff/agrtrackhold.toml offset --corner tt --samples 300
+	$(PYTHON) measure/agr_samples.py build/signoff/agrtrackhold.sim.offset/spec/offset offset_mv
 
 clean:
 	rm -rf build
