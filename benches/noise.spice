@@ -56,9 +56,32 @@ alter vp2 dc = $supply_volts
 alter vp2b dc = 0
 alter vnext dc = $supply_volts
 alter vnextb dc = 0
-noise v(out) vsrc dec 20 10k 10G
+* one summary point keeps every device's spectrum, so the shares can be read
+noise v(out) vsrc dec 20 10k 10G 1
 let hold = onoise_total
 set hold_run = $curplot
+
+* shares of the hold noise at out, from the spectra: the next stage (its
+* switch and the series resistance of its capacitor), the sampler's
+* switches and capacitor, the reference's 10 Mohm, and the rest, agr_core
+setplot previous
+let spectrum = onoise_spectrum^2
+let next = onoise_n.xnext.xmn.nsg13_hv_nmos^2 + onoise_n.xnext.xmp.nsg13_hv_pmos^2
+let next = next + onoise_r.xnext.xc.r1^2
+let sampler = onoise_n.xsampler.xm1n.nsg13_hv_nmos^2 + onoise_n.xsampler.xm1p.nsg13_hv_pmos^2
+let sampler = sampler + onoise_n.xsampler.xm2n.nsg13_hv_nmos^2 + onoise_n.xsampler.xm2p.nsg13_hv_pmos^2
+let sampler = sampler + onoise_n.xsampler.xm3n.nsg13_hv_nmos^2 + onoise_n.xsampler.xm3p.nsg13_hv_pmos^2
+let sampler = sampler + onoise_r.xsampler.xcs.r1^2
+let fixture = onoise_rref^2
+let all_power = integ(spectrum)
+let next_power = integ(next)
+let sampler_power = integ(sampler)
+let core_power = all_power - next_power - sampler_power - integ(fixture)
+let last = length(all_power) - 1
+let next_fraction = next_power[last] / all_power[last]
+let sampler_fraction = sampler_power[last] / all_power[last]
+let core_fraction = core_power[last] / all_power[last]
+set spectrum_run = $curplot
 
 * sampled charge reaches out scaled by 1/beta, beta = Cs/(Cs + Cx) read in hold
 alter vsrc acmag = 0
@@ -70,7 +93,13 @@ let held = 1e6 * {$hold_run}.hold
 let total = sqrt(sampled^2 + held^2)
 echo "feedback_factor = $&beta"
 echo "track_sampled_uv = $&sampled"
+let next_share = held * sqrt({$spectrum_run}.next_fraction)
+let sampler_share = held * sqrt({$spectrum_run}.sampler_fraction)
+let core_share = held * sqrt({$spectrum_run}.core_fraction)
 echo "hold_uv = $&held"
+echo "hold_core_uv = $&core_share"
+echo "hold_next_stage_uv = $&next_share"
+echo "hold_sampler_uv = $&sampler_share"
 echo "output_noise_uv = $&total"
 .endc
 .end

@@ -157,7 +157,7 @@ settling error of both step directions, start-up, power).
 | startup | bias_settle_ns |
 | offset | offset_mv over 30 mismatch samples |
 | droop | droop_mv over a 1 us stretched hold |
-| noise | output_noise_uv (.noise of the track sample and the hold phase) |
+| noise | output_noise_uv (.noise of the track sample and the hold phase), with the shares track_sampled_uv, hold_uv and, within hold_uv, hold_core_uv, hold_next_stage_uv and hold_sampler_uv |
 | power | total_mw |
 | phases | clock-phase delays, widths, gaps and the p1a advance |
 | block_ota_noise | noise_factor of the amplifier in its hold loop |
