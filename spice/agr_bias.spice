@@ -1,26 +1,31 @@
 .subckt agr_bias avdd vss iref vbn vbnc vbp vbpc
 
 * reference diode and sinks
-XMD iref iref vss vss sg13_hv_nmos w=4.16u l=2u ng=1 $ 10 uA, 4 % wider than XMS1 to offset its higher vds
-XMS1 vbp iref vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 10 uA into the vbp stack
-XMS2 vbpc iref vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 10 uA into the vbpc diode, slews the cascode gates at start-up
+XMD iref iref vss vss sg13_hv_nmos w=4.16u l=2u ng=1 $ 10 uA, 4 % wider than a finger of XMS1 and XMS2 to offset their higher vds
+XMS1 vbp iref vss vss sg13_hv_nmos w=16u l=2u ng=4 $ 40 uA into the vbp stack, which then charges the folding source gates in time at start-up
+XMS2 vbpc iref vss vss sg13_hv_nmos w=16u l=2u ng=4 $ 40 uA into the vbpc diode: a low-impedance cascode gate recovers from slewing kicks
 
-* pmos cascode gate
-XMPC vbpc vbpc avdd avdd sg13_hv_pmos w=3.6u l=2u ng=1 $ vov 0.6 V, puts 0.36 V across the folding sources
+* pmos cascode gate, degenerated replica of the folding source's voltage
+XRPC avdd spc avdd rppd w=2u l=59.5u $ XRF1 x 10 / 4 at 40 uA, the same drop as XRF1
+XMPC vbpc vbpc spc avdd sg13_hv_pmos w=19u l=0.5u ng=2 $ puts 0.18 V across the folding sources at ss_hot
 
-* vbp stack, replica of the folding source and cascode at 10 uA
-XMP1 p1 vbp avdd avdd sg13_hv_pmos w=7.06u l=1.5u ng=1 $ XMF1 / 8.5
-XMP2 vbp vbpc p1 avdd sg13_hv_pmos w=22u l=0.7u ng=2 $ XMC1 at the same current density
+* vbp stack, replica of the folding source and cascode at 40 uA
+XRP1 avdd sp1 avdd rppd w=2u l=59.5u $ XRF1 x 10 / 4
+XMP1 p1 vbp sp1 avdd sg13_hv_pmos w=96u l=0.5u ng=8 $ XMF1 x 4 / 10
+XMP2 vbp vbpc p1 avdd sg13_hv_pmos w=240u l=0.5u ng=16 $ XMC2 at the same current density
 
 * vbn branch, replica of the tail at 10 uA
-XMP3 p3 vbp avdd avdd sg13_hv_pmos w=7.06u l=1.5u ng=1 $ as XMP1
-XMP4 vbn vbpc p3 avdd sg13_hv_pmos w=22u l=0.7u ng=2 $ as XMP2
-XMV1 vbn vbn vss vss sg13_hv_nmos w=4.12u l=2u ng=2 $ XMT1 / 6.8
+XRP3 avdd sp3 avdd rppd w=2u l=238u $ XRF1 x 10
+XMP3 p3 vbp sp3 avdd sg13_hv_pmos w=24u l=0.5u ng=2 $ XMF1 / 10
+XMP4 vbn vbpc p3 avdd sg13_hv_pmos w=60u l=0.5u ng=4 $ XMP2 / 4
+XMV1 vbn vbn vss vss sg13_hv_nmos w=4.12u l=2u ng=2 $ XMT1 / 8
 
-* nmos cascode gate
-XMP5 p5 vbp avdd avdd sg13_hv_pmos w=7.06u l=1.5u ng=1 $ as XMP1
-XMP6 vbnc vbpc p5 avdd sg13_hv_pmos w=22u l=0.7u ng=2 $ as XMP2
-XMNC vbnc vbnc vss vss sg13_hv_nmos w=2.3u l=4u ng=1 $ vov 0.6 V, puts 0.38 V across the mirror bottom devices
+* nmos cascode gate at 40 uA, degenerated replica of the mirror's voltage
+XRP5 avdd sp5 avdd rppd w=2u l=59.5u $ as XRP1
+XMP5 p5 vbp sp5 avdd sg13_hv_pmos w=96u l=0.5u ng=8 $ as XMP1
+XMP6 vbnc vbpc p5 avdd sg13_hv_pmos w=240u l=0.5u ng=16 $ as XMP2
+XMNC vbnc vbnc snc vss sg13_hv_nmos w=2.4u l=0.5u ng=1 $ puts 0.28 V across the mirror bottom devices at ss_hot
+XRNC snc vss vss rppd w=2u l=35.7u $ XRM1 x 6 / 4 at 40 uA, the same drop as XRM1
 
 * estimated wire loads
 Cw_vbn vbn vss 20f
