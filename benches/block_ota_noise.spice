@@ -44,9 +44,15 @@ let noise_factor = onoise_spectrum^2/pair
 let pair_all = onoise_n.xcore.xota.xm1.nsg13_hv_nmos^2 + onoise_n.xcore.xota.xm2.nsg13_hv_nmos^2
 let noise_factor_pair_all = onoise_spectrum^2/pair_all
 let input_noise_nv = inoise_spectrum*1e9
+* the rppd degeneration of the folding sources and the mirror must show its
+* thermal noise here; a silent resistor model would flatter noise_factor
+let resistors = onoise_n.xcore.xota.xrf1.nr1^2 + onoise_n.xcore.xota.xrf2.nr1^2
+let resistors = resistors + onoise_n.xcore.xota.xrm1.nr1^2 + onoise_n.xcore.xota.xrm2.nr1^2
+let degeneration_over_pair = resistors/pair
 
 echo "noise_factor = $&noise_factor"
 echo "noise_factor_pair_all = $&noise_factor_pair_all"
 echo "input_noise_nv = $&input_noise_nv"
+echo "degeneration_over_pair = $&degeneration_over_pair"
 .endc
 .end
