@@ -138,3 +138,56 @@ folding sources and mirror. Their Vdsat cannot grow without losing swing at
 VCM + 0.8 V and AVDD 3.0 V. No fix has been made yet. Degenerating the folding
 sources and the mirror with rppd resistors is the first candidate, because a
 resistor adds less noise current than a transistor for the same voltage drop.
+
+Noise redesign of the amplifier (DR-14)
+---------------------------------------
+
+The noise factor of 4.25 came from the folding sources and the mirror, whose
+noise current grows with the current they carry and shrinks only with the
+voltage they may drop. The pair is now in weak inversion, and its channel
+noise is then set by its current alone: pairs of 160/0.45 and 240/0.45 gave
+3.01 and 3.02 at ff_hot against 2.96 for 120/0.6, and only lowered the
+feedback factor (0.84 and 0.79). What lowers the factor is a larger drop
+across the folding sources and the mirror, and rppd degeneration takes that
+drop with less noise than a transistor. The rppd model makes thermal noise in
+.noise: 10 kohm gave 12.80 nV/rtHz at 27 C against 12.87 from 4kTR, and
+block_ota_noise now prints the resistors' share (degeneration_over_pair, 0.98
+at ss_hot).
+
+The attempts, in single-corner runs of the benches on a copy:
+
+- 1 pF of cap_cmim at OUT alone gave 158.8 uV at ss_hot (noise bench), but
+  left the factor at 4.25, and 0.5 pF already missed the 60 ns settling
+  stretch at ss_hot (1.05 mV) at the old 68 uA tail.
+- Degenerated folding sources and mirror with the pair 60/0.45 at a 80 uA tail
+  gave 3.00 at ss_hot and 3.14 at ff_hot, and 62.8 dB of gain at VCM + 0.8 V
+  at ss_hot (block_ota_ac): the pair's 16 uS output conductance now loaded the
+  folding node. Cascodes on the pair, gate on AVDD, gave 69 to 73 dB.
+- Its settling at ss_hot had a 0.2 mV tail at 60 ns with a 40 ns time
+  constant. Slewing kicked the cascode gates vbpc and vbnc, which recovered
+  through 10 uA diodes; with both gates buffered by ideal sources the error
+  was 0.005 mV. Those two branches now run at 40 uA.
+- A mirror drop of 0.28 V (mirror 64/0.45) gave a -61 mV overshoot and 2.68 mV
+  at 60 ns at ss_hot (settling bench): when the pair is fully steered the
+  mirror's diode side carries the whole folding current, its resistor drop
+  pushes XMM1 into triode and the mirror node swings by 1 V. 0.15 V settled
+  (0.027 mV) but gave 3.15 at ff_hot. The mirror now drops 0.21 V at ss_hot
+  over a small, more strongly inverted transistor (14/0.45).
+- The diode-side cascode XMC1 is half of XMC2, which raised the hold margin at
+  ff_hot by 2.3 degrees (loop bench). The folding drop is 0.34 V at ss_hot, as
+  much as 68 dB at VCM + 0.8 V and AVDD 3.0 allows.
+- The first version settled the bias in 175.5 ns at ff_hot (startup bench),
+  against 200: the vbp stack at 10 uA charged the folding source gates slowly.
+  It runs at 40 uA too and settles in 109.8 ns.
+
+The final amplifier (tail 80 uA, folding sources 100 uA, 1 pF at OUT) gave
+noise factors of 2.745 at ss_hot and 2.879 at ff_hot (block_ota_noise), and
+output noise of 130.6, 117.5, 136.3 and 154.1 uV at tt, ss_cold, ss_hot and
+ff_hot (noise bench), where the next stage's switch now adds 31 to 36 uV
+instead of 83 to 99. At ff_hot the resistors' drop is 18 % lower (bcs), so the
+factor there is the one with the least margin. Power is 1.20 mW at tt. The
+larger top-plate and output capacitance moved the pedestal: the transfer bench
+gives 3.2 to 3.9 mV, from 0.36 to 3.03 mV in the CI run of efd449b, and the
+offset mean is 3.44 mV with a sigma of 0.088 mV (30 samples at tt), which the
+offset bench now names as printed. noise_factor_gm no longer estimates the
+factor, because a degenerated source's gm is not its noise.

@@ -35,9 +35,10 @@ First review
      - Noise factor at most 3 at ss_hot, with the largest Vdsat the headroom
        allows on the folding sources and the mirror.
      - block_ota_noise bench at ss_hot and ff_hot, as the own row
-       ota_noise_factor, and the noise bench at every corner. The factor is
-       4.25 at ss_hot, so this fix is not reached yet and the row is on the
-       pending list. The noise row is met with under 1 % margin.
+       ota_noise_factor, and the noise bench at every corner. With rppd
+       degeneration of the folding sources and the mirror the factor is 2.75
+       at ss_hot and 2.88 at ff_hot, and the noise row is at most 154 uV
+       (design notes, noise redesign).
    * - DR-3
      - Four THD contributors at -70 dBc add to about -62 dBc, because gain and
        settling errors add in amplitude.
