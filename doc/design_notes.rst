@@ -192,9 +192,10 @@ offset mean is 3.44 mV with a sigma of 0.088 mV (30 samples at tt), which the
 offset bench now names as printed. noise_factor_gm no longer estimates the
 factor, because a degenerated source's gm is not its noise.
 
-THD at ss_cold (thd bench) is -67.17 dBc, with H2 at -68.8 and H3 at -74.7
-dBc, against -67.27 dBc for the old amplifier rerun on this machine (-67.3 in
-the CI run). The 0.1 dB did not follow the load capacitance (-67.19 with 0.5
-pF at OUT, -67.15 with 1.5 pF), and the open-loop gain at VCM - 0.8 V and VCM
-+ 0.8 V at ss_cold rose from 71.2 and 71.9 dB to 73.8 and 74.1 dB
-(block_ota_ac), so the switches still set it (DR-15).
+THD at ss_cold (thd bench) is -67.17 dBc, with H2 at -68.8 and H3 at
+-74.7 dBc, against -67.27 dBc for the old amplifier rerun on this machine
+(-67.3 in the CI run). The 0.1 dB did not follow the load capacitance
+(-67.19 dBc with 0.5 pF at OUT, -67.15 dBc with 1.5 pF), and the open-loop
+gain at ss_cold rose from 71.2 and 71.9 dB to 73.8 and 74.1 dB at
+VCM - 0.8 V and VCM + 0.8 V (block_ota_ac), so the switches still set it
+(DR-15).
