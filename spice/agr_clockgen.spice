@@ -8,8 +8,14 @@ Xlatch held stretch clk dvdd dvdd vss sg13g2_dllrq_1
 Xrequest request held clk dvdd vss sg13g2_nor2b_1
 
 * latency so that p2 falls after the clk edge at the fast corner
-Xlatency1 request_slow request dvdd vss sg13g2_dlygate4sd3_1
-Xlatency2 request_late request_slow dvdd vss sg13g2_dlygate4sd3_1
+* Six cells hold p2 for about 2.8 ns after clk rises at ff_hot, the next
+* stage's read window, and still start hold within 12 ns at ss_hot.
+Xlatency1 request_1 request dvdd vss sg13g2_dlygate4sd3_1
+Xlatency2 request_2 request_1 dvdd vss sg13g2_dlygate4sd3_1
+Xlatency3 request_3 request_2 dvdd vss sg13g2_dlygate4sd3_1
+Xlatency4 request_4 request_3 dvdd vss sg13g2_dlygate4sd3_1
+Xlatency5 request_5 request_4 dvdd vss sg13g2_dlygate4sd3_1
+Xlatency6 request_late request_5 dvdd vss sg13g2_dlygate4sd3_1
 Xrequest_n request_n request_late dvdd vss sg13g2_inv_2            ; x2 for the 12u shifter gate
 Xrequest_p request_p request_n dvdd vss sg13g2_inv_2               ; as Xrequest_n
 
@@ -36,8 +42,8 @@ XMD1N track_copy hold vss vss sg13_hv_nmos w=2u l=0.6u          ; copy of track 
 XMD1P track_copy hold avdd avdd sg13_hv_pmos w=4u l=0.5u        ; drives XMD2 and the extend gate
 XMD2N delay1 track_copy vss vss sg13_hv_nmos w=4u l=0.6u ng=2   ; strong, so the resistor sets the delay
 XMD2P delay1 track_copy avdd avdd sg13_hv_pmos w=8u l=0.5u ng=2 ; as XMD2N
-XRD delay1 delay_rc vss rppd w=0.5u l=35u                       ; 18 kohm
-XCD delay_rc vss cap_cmim w=8.2u l=8.2u                         ; 100 fF, about 1.3 ns with the resistor
+XRD delay1 delay_rc vss rppd w=0.5u l=40u                       ; 21 kohm, centres the advance with the slow p1a edge
+XCD delay_rc vss cap_cmim w=8.2u l=8.2u                         ; 100 fF, about 1.5 ns with the resistor
 XMD3N track_delayed delay_rc vss vss sg13_hv_nmos w=1u l=0.6u   ; small, little load on the rc node
 XMD3P track_delayed delay_rc avdd avdd sg13_hv_pmos w=2u l=0.5u ; mid-rail trip, so the rc gives about 0.7 RC
 
@@ -80,18 +86,20 @@ XM2P2 gate2 p1_seen gate2_mid avdd sg13_hv_pmos w=4u l=0.5u     ; as XM2P1
 * p1 drivers
 XMP1AN pre1 gate1 vss vss sg13_hv_nmos w=1u l=0.6u             ; unit inverter into the p1 driver
 XMP1AP pre1 gate1 avdd avdd sg13_hv_pmos w=2u l=0.5u           ; as XMP1AN
-XMP1N p1 pre1 vss vss sg13_hv_nmos w=2u l=0.6u ng=2             ; s1 nmos gate (30u), edges under 1 ns
-XMP1P p1 pre1 avdd avdd sg13_hv_pmos w=4u l=0.5u ng=2           ; as XMP1N
-XMP1BN p1b gate1 vss vss sg13_hv_nmos w=3u l=0.6u ng=2          ; s1 pmos gate (60u), edges under 1 ns
-XMP1BP p1b gate1 avdd avdd sg13_hv_pmos w=6u l=0.5u ng=2        ; as XMP1BN
+XMP1N p1 pre1 vss vss sg13_hv_nmos w=1u l=0.6u                  ; s1 nmos gate (7u), edges under 1 ns
+XMP1P p1 pre1 avdd avdd sg13_hv_pmos w=2u l=0.5u                ; as XMP1N
+XMP1BN p1b gate1 vss vss sg13_hv_nmos w=2u l=0.6u ng=2          ; s1 pmos gate (35u), edges under 1 ns
+XMP1BP p1b gate1 avdd avdd sg13_hv_pmos w=4u l=0.5u ng=2        ; as XMP1BN
 
 * p1a drivers
+* s3 opens on slow edges. On a fast edge its charge divides between x and out
+* through s1, whose resistance follows the input, and the pedestal bends.
 XMPAAN pre1a gate1a vss vss sg13_hv_nmos w=1u l=0.6u           ; unit inverter into the p1a driver
 XMPAAP pre1a gate1a avdd avdd sg13_hv_pmos w=2u l=0.5u         ; as XMPAAN
-XMPAN p1a pre1a vss vss sg13_hv_nmos w=1u l=0.6u                ; s3 nmos gate (14u), edges under 1 ns
-XMPAP p1a pre1a avdd avdd sg13_hv_pmos w=2u l=0.5u              ; as XMPAN
+XMPAN p1a pre1a vss vss sg13_hv_nmos w=1u l=1.2u                ; s3 nmos gate (14u), falls in 0.5 to 0.75 ns
+XMPAP p1a pre1a avdd avdd sg13_hv_pmos w=2u l=0.5u              ; s3 nmos gate, edges under 1 ns
 XMPABN p1ab gate1a vss vss sg13_hv_nmos w=1u l=0.6u             ; s3 pmos gate (20u), edges under 1 ns
-XMPABP p1ab gate1a avdd avdd sg13_hv_pmos w=2u l=0.5u           ; as XMPABN
+XMPABP p1ab gate1a avdd avdd sg13_hv_pmos w=2u l=1u             ; s3 pmos gate, rises in 0.8 to 1.1 ns
 
 * p2 drivers
 XMP2AN pre2 gate2 vss vss sg13_hv_nmos w=1u l=0.6u             ; unit inverter into the p2 driver

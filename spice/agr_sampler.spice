@@ -2,9 +2,11 @@
 .subckt agr_sampler avdd vss vin out x p1 p1b p1a p1ab p2 p2b
 
 * s1 input switch, vin to bottom plate
-* 63 to 185 ohm over 0.7 to 2.3 V at ss_cold, AVDD 3.0
-XM1N vin p1 b vss sg13_hv_nmos w=30u l=0.45u ng=6
-XM1P vin p1b b avdd sg13_hv_pmos w=60u l=0.4u ng=12
+* The 2 kohm column sees the channel capacitance of s1, and b lags the column
+* through its resistance. The two distortions cancel in H2 with a small nmos
+* and a pmos five times as wide. 238 to 416 ohm over 0.7 to 2.3 V at ss_cold.
+XM1N vin p1 b vss sg13_hv_nmos w=7u l=0.45u ng=2
+XM1P vin p1b b avdd sg13_hv_pmos w=35u l=0.4u ng=8
 
 * s2 flip switch, bottom plate to out
 * 94 to 270 ohm at ss_cold, under the 500 ohm budget
