@@ -138,3 +138,129 @@ folding sources and mirror. Their Vdsat cannot grow without losing swing at
 VCM + 0.8 V and AVDD 3.0 V. No fix has been made yet. Degenerating the folding
 sources and the mirror with rppd resistors is the first candidate, because a
 resistor adds less noise current than a transistor for the same voltage drop.
+
+THD contributors at ss_cold
+---------------------------
+
+The CI run of commit efd449b gave -67.3 dBc at ss_cold (H2 -68.9 dBc,
+H3 -74.7 dBc). The figure was split by single-corner runs of the thd bench at
+ss_cold on a scratch copy, in which the contributors were replaced one at a
+time in the order of the table below by diagnostic stand-ins. The amplifier
+became a linear transconductor (0.4 mS, 100 dB of gain), S3, S1 and S2 became
+conductances switched by their phases, and the column source became 1 ohm in
+place of 2 kOhm. Each row is the difference of the harmonic phasors between
+two successive runs, so the rows add as phasors and not in dB. None of the
+stand-ins is in the product.
+
+====================================================  =========  ======  ======
+Contributor                                           THD (dBc)  H2      H3
+====================================================  =========  ======  ======
+amplifier, gain against output level and slewing      -93.1      -102.9  -95.7
+S3 pedestal                                           -86.3      -94.2   -88.5
+capacitance of S1 and S2 on VIN and B through 2 kOhm  -70.4      -73.4   -75.7
+S1 resistance against input level                     -75.9      -76.4   -92.0
+S2 resistance                                         -122       -141    -129
+all stand-ins in place (numerical floor)              -122.6     -130.3  -126.8
+====================================================  =========  ======  ======
+
+Incomplete settling is not a contributor. Reading OUT 10, 20 and 40 ns before
+the rising edge of CLK moved THD by at most 0.02 dB. Removing the junction
+area and perimeter of S1 and S2 changed the result by a phasor of -99 dBc,
+so the capacitance term is the channel and overlap capacitance of S1, which
+comes and goes as each half of the gate turns on and off over the range. The
+two switch terms are lags that follow the input slope (their harmonics sit
+near 90 degrees from the static terms), and they added in H2 because both
+made the lag longer at the top of the range. The PMOS, with 1.8 times the
+gate area of the NMOS, put more channel capacitance there, and the resistance
+peaked at 1.9 V. Only the first row belongs to the amplifier, and it holds
+for the amplifier in this worktree. The S3 row also depends on the amplifier
+through its output node in track, where part of the charge of S3 goes.
+
+Input switch and the column
+---------------------------
+
+Making S1 twice as wide (60 and 120 um) gave -63.5 dBc at ss_cold, and half as
+wide (15 and 30 um) gave -71.9 dBc at tt and -67.1 dBc at ss_cold, because the
+capacitance and resistance terms trade against each other. A track bench on a
+scratch copy (column source, S1 closed, S2 open, Cs on an ideal top plate, no
+clock) gave -67.15 dBc at ss_cold against -67.17 dBc for the thd bench with
+the amplifier and S3 replaced, and runs in seconds, so the switch sizes were
+swept on it at the four corners. S2 from 20 and 40 um down to 10 and 20 um
+moved THD by less than 0.1 dB, so S2 was left alone. With a small NMOS and a
+PMOS about five times as wide, the capacitance lag is longest at the top of
+the range and the resistance lag at the bottom, and their H2 cancel. Below
+6 um the NMOS could no longer carry the low end (-62.5 dBc at ss_hot with
+4 um). The best worst-corner figure of the grid was 7 and 35 um, -71.1 dBc at
+ss_cold and -71.0 dBc at ss_hot. H3 from the resistance peak in mid-range,
+where both halves are weak at AVDD 3.0 V, is what is left.
+
+The thd bench with 7 and 35 um and the clock generator unchanged gave
+-69.4 dBc at ss_cold and -69.3 dBc at ss_hot, short of the track bench by a
+static H2. The transfer bench at ss_cold showed a pedestal that followed the
+S1 resistance, with a curvature of -0.44 mV/V2 (-75 dBc of H2), against
+-0.01 mV/V2 with the old switch. When S3 opens on a 0.3 ns edge its charge
+divides between X and OUT, and the X side reaches the column only through
+S1, so a larger and signal-dependent S1 resistance bends the pedestal.
+Replacing S3 by a switched conductance removed the term. With 10 and 45 um,
+which stays near the 300 ohm of the plan's switch budget, the curvature was
+-0.36 mV/V2 and the track bench gave -69.6 dBc at ss_cold. The drivers that
+open S3 (XMPAN, XMPABP) were made twice as long, so that p1a falls in 0.5 to
+0.75 ns and p1ab rises in 0.8 to 1.1 ns. The curvature at ss_cold fell to
+-0.18 mV/V2. Four times as long gave +0.11 mV/V2 but raised the pedestal to
+3.2 mV at ss_cold, so twice was kept. The slower p1a edge cost 0.26 ns of
+advance at ff_hot and 0.33 ns at ss_hot, which was returned by lengthening the
+advance resistor from 35 to 40 um. The p1 and p1b drivers were scaled to the lighter gates (XMP1N and
+XMP1P halved, XMP1BN and XMP1BP two thirds).
+
+S1 is now 7 um (NMOS) and 35 um (PMOS) at minimum length, 238 to 416 ohm over
+0.7 to 2.3 V at ss_cold. That is above the 300 ohm of the plan's switch
+budget, which held the resistance term apart from the capacitance term. No
+other row depends on it, because the 2 kOhm column sets the track time
+constant. Single-corner signoff sim runs of the thd bench then gave:
+
+=========  ==============  =============
+Corner     THD before      THD after
+           (CI efd449b)
+=========  ==============  =============
+tt         -69.5 dBc       -76.2 dBc
+ss_cold    -67.3 dBc       -70.8 dBc
+ss_hot     -67.7 dBc       -70.7 dBc
+ff_hot     -73.1 dBc       -80.2 dBc
+=========  ==============  =============
+
+At ss_cold the same stand-ins now give -74.3 dBc for the capacitance term,
+-74.8 dBc for the S1 resistance, whose H2 opposes that of the capacitance,
+and -81.8 dBc for the amplifier and S3 together. The transfer bench gave
+1.59 mV at tt and 0.54 mV at ff_hot (0.67 mV and 3.03 mV before), because
+the slower S3 edges also changed the balance of its two halves.
+
+Read window
+-----------
+
+The next stage samples OUT between the rising edge of CLK at the pin and the
+fall of p2, so this window is its hold time in the datasheet. Four more
+sg13g2_dlygate4sd3_1 cells ahead of the level shifter (six in all) delay both
+edges of the track request alike, so the track and hold widths and the gaps
+hardly move. Each cell adds about 0.3 ns at ff_hot and 0.5 ns at ss_hot, and
+the limit is CLK falling to p2 rising at ss_hot, now 10.3 ns against 12 ns.
+An rppd and cap_cmim delay in place of the cells spread as widely over the
+corners (2.4 ns more window at ff_hot, 4.1 ns at ss_hot), so the cells were
+kept. The
+phases bench (single-corner signoff sim runs) gave, before and after the
+change:
+
+=========  ===========  ===========  ===========  ===========  ========  ========
+Corner     CLK rise to  CLK rise to  CLK fall to  CLK fall to  advance   smallest
+           p2 fall,     p2 fall,     p2 rise,     p2 rise,     after     gap
+           before (ns)  after (ns)   before (ns)  after (ns)   (ns)      after (ns)
+=========  ===========  ===========  ===========  ===========  ========  ========
+tt         1.75         3.12         5.65         7.25         2.08      1.83
+ss_cold    2.32         4.15         6.80         8.97         2.48      2.04
+ss_hot     2.64         4.71         7.94         10.34        2.67      2.58
+ff_hot     1.54         2.74         5.22         6.58         1.79      1.85
+=========  ===========  ===========  ===========  ===========  ========  ========
+
+After the change p2 is high for at least 94.4 ns (ss_hot) and p1a for at
+least 97.2 ns (ss_hot). The hold time to state is 2.7 ns, at ff_hot. The added
+cells run on DVDD, and every added or changed device in the AVDD domain is at
+least 0.6 um (NMOS) or 0.5 um (PMOS) long.
