@@ -1,55 +1,76 @@
 import os
 import pya
 
-# sizes in um and nets, as in spice/agr_bias.spice and spice/agr_ota.spice
+# sizes in um and nets, as in spice/agr_bias.spice and spice/agr_ota.spice.
+# a resistor is drawn as ng straight segments in series, l long in all
 devices = {
-    #        type   w     l   ng  drain     gate    source
+    #        type   w      l     ng  drain     gate    source
     "XMD":  ("n", 4.16, 2.0, 1, "iref", "iref", "vss"),
-    "XMS1": ("n", 4.0, 2.0, 1, "vbp", "iref", "vss"),
-    "XMS2": ("n", 4.0, 2.0, 1, "vbpc", "iref", "vss"),
-    "XMPC": ("p", 3.6, 2.0, 1, "vbpc", "vbpc", "avdd"),
-    "XMP1": ("p", 7.06, 1.5, 1, "p1", "vbp", "avdd"),
-    "XMP2": ("p", 22.0, 0.7, 2, "vbp", "vbpc", "p1"),
-    "XMP3": ("p", 7.06, 1.5, 1, "p3", "vbp", "avdd"),
-    "XMP4": ("p", 22.0, 0.7, 2, "vbn", "vbpc", "p3"),
+    "XMS1": ("n", 16.0, 2.0, 4, "vbp", "iref", "vss"),
+    "XMS2": ("n", 16.0, 2.0, 4, "vbpc", "iref", "vss"),
+    "XMPC": ("p", 19.0, 0.5, 2, "vbpc", "vbpc", "spc"),
+    "XMP1": ("p", 96.0, 0.5, 8, "p1", "vbp", "sp1"),
+    "XMP2": ("p", 240.0, 0.5, 16, "vbp", "vbpc", "p1"),
+    "XMP3": ("p", 24.0, 0.5, 2, "p3", "vbp", "sp3"),
+    "XMP4": ("p", 60.0, 0.5, 4, "vbn", "vbpc", "p3"),
     "XMV1": ("n", 4.12, 2.0, 2, "vbn", "vbn", "vss"),
-    "XMP5": ("p", 7.06, 1.5, 1, "p5", "vbp", "avdd"),
-    "XMP6": ("p", 22.0, 0.7, 2, "vbnc", "vbpc", "p5"),
-    "XMNC": ("n", 2.3, 4.0, 1, "vbnc", "vbnc", "vss"),
-    "XMT1": ("n", 28.0, 2.0, 14, "tail", "vbn", "vss"),
-    "XM1":  ("n", 24.0, 0.6, 6, "fold_d", "inp", "tail"),
-    "XM2":  ("n", 24.0, 0.6, 6, "fold_o", "inn", "tail"),
-    "XMF1": ("p", 60.0, 1.5, 8, "fold_d", "vbp", "avdd"),
-    "XMF2": ("p", 60.0, 1.5, 8, "fold_o", "vbp", "avdd"),
-    "XMC1": ("p", 112.0, 0.7, 8, "mirror", "vbpc", "fold_d"),
-    "XMC2": ("p", 112.0, 0.7, 8, "out", "vbpc", "fold_o"),
-    "XMK1": ("n", 90.0, 1.5, 6, "mirror", "vbnc", "src_d"),
-    "XMK2": ("n", 90.0, 1.5, 6, "out", "vbnc", "src_o"),
-    "XMM1": ("n", 15.0, 1.5, 4, "src_d", "mirror", "vss"),
-    "XMM2": ("n", 15.0, 1.5, 4, "src_o", "mirror", "vss"),
-    "dummy": ("n", 8.0, 0.6, 2, "vss", "vss", "vss"),  # one finger at each end of the pair
+    "XMP5": ("p", 96.0, 0.5, 8, "p5", "vbp", "sp5"),
+    "XMP6": ("p", 240.0, 0.5, 16, "vbnc", "vbpc", "p5"),
+    "XMNC": ("n", 2.4, 0.5, 1, "vbnc", "vbnc", "snc"),
+    "XMT1": ("n", 32.96, 2.0, 16, "tail", "vbn", "vss"),
+    "XM1":  ("n", 140.0, 0.6, 28, "pd_d", "inp", "tail"),
+    "XM2":  ("n", 140.0, 0.6, 28, "pd_o", "inn", "tail"),
+    "XMA1": ("n", 48.0, 0.45, 8, "fold_d", "avdd", "pd_d"),
+    "XMA2": ("n", 48.0, 0.45, 8, "fold_o", "avdd", "pd_o"),
+    "XMF1": ("p", 240.0, 0.5, 16, "fold_d", "vbp", "sf_d"),
+    "XMF2": ("p", 240.0, 0.5, 16, "fold_o", "vbp", "sf_o"),
+    "XMC1": ("p", 180.0, 0.5, 12, "mirror", "vbpc", "fold_d"),
+    "XMC2": ("p", 360.0, 0.5, 24, "out", "vbpc", "fold_o"),
+    "XMK1": ("n", 192.0, 1.5, 8, "mirror", "vbnc", "src_d"),
+    "XMK2": ("n", 192.0, 1.5, 8, "out", "vbnc", "src_o"),
+    "XMM1": ("n", 14.0, 0.45, 2, "src_d", "mirror", "sm_d"),
+    "XMM2": ("n", 14.0, 0.45, 2, "src_o", "mirror", "sm_o"),
+    "dummy": ("n", 10.0, 0.6, 2, "vss", "vss", "vss"),  # one finger at each end of the pair
+    #        type   w      l     ng  plus      minus
+    "XRPC": ("r", 2.0, 59.5, 4, "avdd", "spc"),
+    "XRP1": ("r", 2.0, 59.5, 4, "avdd", "sp1"),
+    "XRP3": ("r", 2.0, 238.0, 16, "avdd", "sp3"),
+    "XRP5": ("r", 2.0, 59.5, 4, "avdd", "sp5"),
+    "XRNC": ("r", 2.0, 35.7, 2, "snc", "vss"),
+    "XRF1": ("r", 2.0, 23.8, 2, "avdd", "sf_d"),
+    "XRF2": ("r", 2.0, 23.8, 2, "avdd", "sf_o"),
+    "XRM1": ("r", 2.0, 23.8, 2, "sm_d", "vss"),
+    "XRM2": ("r", 2.0, 23.8, 2, "sm_o", "vss"),
+    "XCO":  ("c", 25.82, 25.82, 1, "out", "vss"),
 }
 
-# each half is a row below its routing band and a row above it, left to right.
-# a device listed k times is drawn as k parallel units of ng/k fingers.
-halves = [
-    ("n", ["XMD", "XMS1", "XMS2", "XMV1", "XMT1", "XMM1", "XMM2", "XMM2", "XMM1", "XMT1"],
-          ["XMNC", "XMK1", "XMK2", "dummy", "XM1", "XM2", "XM2", "XM1", "dummy", "XMK2", "XMK1"]),
+# each section is a row below its routing band and a row above it. the rows are
+# right-aligned, so the amplifier's devices at their right ends sit by the trunks.
+# a transistor listed k times is drawn as k parallel units of ng/k fingers.
+sections = [
+    ("r", ["XRPC", "XRP1", "XRP3", "XRP5", "XRF1", "XRF2"],
+          ["XRNC", "XRM1", "XRM2"]),
+    ("n", ["XMD", "XMS1", "XMS2", "XMV1", "XMT1", "XMT1", "XMK1", "XMK2", "XMK2", "XMK1"],
+          ["XMNC", "dummy", "XM1", "XM2", "XM2", "XM1", "dummy", "XMA1", "XMA2", "XMA2", "XMA1",
+           "XMM1", "XMM2", "XMM2", "XMM1"]),
     ("p", ["XMP2", "XMP4", "XMP6", "XMC1", "XMC2", "XMC2", "XMC1"],
           ["XMPC", "XMP1", "XMP3", "XMP5", "XMF1", "XMF2", "XMF2", "XMF1"]),
 ]
-units = {name: order.count(name) for _, lower, upper in halves for order in (lower, upper) for name in order}
-rails = {"n": "vss", "p": "avdd"}
+units = {name: order.count(name) for _, lower, upper in sections for order in (lower, upper) for name in order}
+rails = {"n": "vss", "r": "vss", "p": "avdd"}
 ports = ["avdd", "vss", "iref", "inp", "inn", "out"]
+sensitive = ["fold_d", "fold_o", "mirror", "out", "pd_d", "pd_o", "inp", "inn"]
+widened = ["vss", "avdd", "sm_d", "sm_o"]
 
 gap = 1.0
 pitch = 0.8
 source_width = 0.5
 well_gap = 3.0
+segment_pitch = 2.9  # rppd segments 0.9 apart, clear of SalBlock, pSD and EXTBlock spacing
 
 gds = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-       "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "Via1": (19, 0), "Via2": (29, 0),
-       "Via3": (49, 0), "Via4": (66, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+       "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "Via1": (19, 0),
+       "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
        "Metal2.pin": (10, 2), "Metal4.pin": (50, 2)}
 
 layout = pya.Layout()
@@ -65,8 +86,8 @@ def pcell(name, **params):
     return pcells[key]
 
 
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+def place(cell, x, y, mirror=False):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, x, y)))
 
 
 def box(name, x1, y1, x2, y2):
@@ -99,6 +120,11 @@ def shapes(cell, name):
 def unit_cell(name):
     kind, w, l, ng, *_ = devices[name]
     split = units[name]
+    if kind == "r":
+        # an even number of segments brings both ends to the band side
+        assert split == 1 and ng % 2 == 0, name
+        return pcell("rppd", w=f"{w:g}u", l=f"{round(l / ng, 3):g}u", NumberOfSegments=str(ng),
+                     SegmentSpacing=f"{segment_pitch:g}u")
     assert ng % split == 0, name
     finger = w / ng
     assert finger >= 0.3 and abs(finger * 100 - round(finger * 100)) < 1e-6, name
@@ -106,24 +132,53 @@ def unit_cell(name):
                  w=f"{round(w / split, 3):g}u", l=f"{l:g}u", ng=str(ng // split))
 
 
-def activ(name):
-    return unit_cell(name).dbbox_per_layer(layout.layer(*gds["Activ"]))
+def body(name):
+    cell = unit_cell(name)
+    return cell.dbbox() if devices[name][0] == "r" else cell.dbbox_per_layer(layout.layer(*gds["Activ"]))
 
 
 def riser_nets(name, rail):
-    _, _, _, _, drain, gate, source = devices[name]
+    kind, _, _, _, *nets = devices[name]
+    if kind == "r":
+        return nets
+    drain, gate, source = nets
     nets = [] if source == rail else [source]
     return nets + [n for n in dict.fromkeys([drain, gate]) if n not in nets]
 
 
 def slot_width(name, rail):
-    return max(activ(name).width(), 0.65 + pitch * (len(riser_nets(name, rail)) - 1))
+    if devices[name][0] == "r":
+        return body(name).width()
+    return max(body(name).width(), 0.65 + pitch * (len(riser_nets(name, rail)) - 1))
+
+
+def row_width(order, rail):
+    return round(sum(slot_width(name, rail) + gap for name in order) - gap, 3)
+
+
+def draw_resistor(name, x0, edge, facing, rail, metal, buses):
+    _, w, _, ng, *ends = devices[name]
+    cell = unit_cell(name)
+    frame = body(name)
+
+    # mirrored in the row below its band, so its ends (the PCell's lowest Metal1) face the band
+    y0 = edge + facing * frame.top
+    place(cell, x0 - frame.left, y0, mirror=facing > 0)
+    end_y = y0 - facing * min(b.center().y for b in shapes(cell, "Metal1"))
+    risers = []
+    for net, segment in zip(ends, (0, ng - 1)):
+        x = x0 - frame.left + segment * segment_pitch + w / 2
+        stack(x, end_y, 1, metal)
+        box(f"Metal{metal}", x - 0.15, end_y, x + 0.15, buses[net])
+        stack(x, buses[net], min(metal, 4), max(metal, 4))
+        risers.append((net, x))
+    return frame.width(), risers
 
 
 def draw_unit(name, x0, edge, facing, rail, metal, buses):
     _, _, _, _, drain, gate, source = devices[name]
     cell = unit_cell(name)
-    finger = activ(name).height()
+    finger = body(name).height()
     nets = riser_nets(name, rail)
     slot = slot_width(name, rail)
     y0 = edge if facing > 0 else edge - finger
@@ -149,14 +204,15 @@ def draw_unit(name, x0, edge, facing, rail, metal, buses):
         box("Metal1", x - 0.08, band_edge, x + 0.08, drain_y)
     box("Metal1", x0, drain_y - 0.2, x0 + slot, drain_y + 0.2)
 
-    # sources on the rail side, widened where they run into the rail
+    # sources on the rail side, widened on the rails and in the mirror
     source_y = edge - facing * 0.6
+    half = source_width / 2 if source in widened else 0.08
     if source == rail:
         for x in strips[0::2]:
-            box("Metal1", x - source_width / 2, band_edge, x + source_width / 2, edge - facing * 1.3)
+            box("Metal1", x - half, band_edge, x + half, edge - facing * 1.3)
     else:
         for x in strips[0::2]:
-            box("Metal1", x - 0.08, edge, x + 0.08, edge - facing * 0.8)
+            box("Metal1", x - half, band_edge, x + half, edge - facing * 0.8)
         box("Metal1", x0, edge - facing * 0.4, x0 + slot, edge - facing * 0.8)
 
     # risers to the band
@@ -180,45 +236,77 @@ def draw_unit(name, x0, edge, facing, rail, metal, buses):
     return slot, risers
 
 
+def tracks(nets, start):
+    # a sensitive net keeps an empty track on either side
+    at, y = {}, start
+    for i, net in enumerate(nets):
+        if i and (net in sensitive or nets[i - 1] in sensitive):
+            y += pitch
+        at[net] = y
+        y += pitch
+    return at
+
+
 def rail_strip(kind, y):
-    place(pcell("ntap1" if kind == "p" else "ptap1", w=f"{right:g}u", l="1u"), 0, y + 0.1)
-    box("Metal1", strap[0], y, right, y + 1.2)
+    end = right if kind == "p" else far
+    place(pcell("ntap1" if kind == "p" else "ptap1", w=f"{end:g}u", l="1u"), 0, y + 0.1)
+    box("Metal1", strap[0], y, end, y + 1.2)
     via_array(1, strap[0], y, strap[1], y + 1.2)
+    strips.append((rails[kind], y + 0.6))
 
 
-# row widths and band nets
-widths = [round(sum(slot_width(n, rails[kind]) + gap for n in order) - gap, 3)
-          for kind, lower, upper in halves for order in (lower, upper)]
-right = max(widths)
+# row widths and band nets; a rail joins a band when another band needs it
+right = max(row_width(order, rails[kind]) for kind, lower, upper in sections for order in (lower, upper))
 band_nets = [list(dict.fromkeys(n for name in lower + upper for n in riser_nets(name, rails[kind])))
-             for kind, lower, upper in halves]
-shared = [n for n in band_nets[0] if n in band_nets[1]]
-strap = (-3.0, -1.5)
-# trunks rise from the first band, so only the bottom row may run under them
-trunks = {net: max(widths[1:]) + 1.0 + pitch * i for i, net in enumerate(shared)}
+             for kind, lower, upper in sections]
+for (kind, _, _), nets in zip(sections, band_nets):
+    if rails[kind] not in nets and any(rails[kind] in other for other in band_nets):
+        nets.append(rails[kind])
+
+# a trunk joins the buses of a net in several bands unless every one is a rail on its strap
+shared = [net for net in dict.fromkeys(sum(band_nets, []))
+          if sum(net in nets for nets in band_nets) > 1
+          and any(net in nets and net != rails[kind] for (kind, _, _), nets in zip(sections, band_nets))]
+shared.sort(key=lambda net: net not in sensitive)
+trunks = tracks(shared, right + 1.0)
 trunk_ends = {net: [] for net in shared}
+strap = (-3.0, -1.5)
+
+# load capacitor right of the trunks; the substrate strips run on under it
+_, cap_w, cap_l, _, cap_top, cap_bottom = devices["XCO"]
+cap_x = max(trunks.values()) + 3.0
+far = cap_x + cap_w + 1.0
+strips = []
 labels = {}
 
-# halves from the bottom up: rail, lower row, band, upper row, rail
+# sections from the bottom up: rail, lower row, band, upper row, rail.
+# a section on the same rail as the one below shares its rail strip
 y = 0.0
-for (kind, lower, upper), nets in zip(halves, band_nets):
+previous = None
+for (kind, lower, upper), nets in zip(sections, band_nets):
     rail = rails[kind]
+    if rail == previous:
+        y -= 1.2 + well_gap
+    else:
+        rail_strip(kind, y)
+    previous = rail
     bottom = y
-    rail_strip(kind, y)
     edge = y + 2.4
-    band = edge + max(activ(n).height() for n in lower) + 2.0
-    height = max(2.4, 1.2 + pitch * (len(nets) - 1))
-    buses = {net: band + 0.6 + pitch * i for i, net in enumerate(nets)}
-    rail_strip(kind, band + height / 2 - 0.6)
-    upper_edge = band + height + 2.0 + max(activ(n).height() for n in upper)
+    band = edge + max(body(n).height() for n in lower) + 2.0
+    buses = tracks(nets, band + 0.6)
+    height = max(2.4, max(buses.values()) - band + 0.6)
+    for strip_y in (band, band + height - 1.2):
+        rail_strip(kind, strip_y)
+    upper_edge = band + height + 2.0 + max(body(n).height() for n in upper)
 
     # the row below a band rises on Metal5 and the row above on Metal3, so their
     # risers never meet on one layer where they cross the Metal4 buses
     ends = {net: [] for net in nets}
     for order, edge_y, facing, metal in ((lower, edge, 1, 5), (upper, upper_edge, -1, 3)):
-        x = 0.0
+        x = right - row_width(order, rail)
         for name in order:
-            slot, risers = draw_unit(name, x, edge_y, facing, rail, metal, buses)
+            draw = draw_resistor if devices[name][0] == "r" else draw_unit
+            slot, risers = draw(name, x, edge_y, facing, rail, metal, buses)
             for net, xr in risers:
                 ends[net].append(xr)
             x += slot + gap
@@ -247,7 +335,20 @@ for (kind, lower, upper), nets in zip(halves, band_nets):
 
 for net in shared:
     box("Metal3", trunks[net] - 0.15, min(trunk_ends[net]), trunks[net] + 0.15, max(trunk_ends[net]))
-box("ThickGateOx", -1.5, -1.0, right + 1.5, y - well_gap + 1.0)
+box("ThickGateOx", -1.5, -1.0, far + 1.5, y - well_gap + 1.0)
+
+# the capacitor is centred on the lowest bus of its top plate's net, which reaches
+# it on TopMetal1; its bottom plate drops to every strip of its own net below it
+tab_y = min(trunk_ends[cap_top])
+cap_y = tab_y - cap_l / 2
+place(pcell("cmim", w=f"{cap_w:g}u", l=f"{cap_l:g}u"), cap_x, cap_y)
+place(pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=1, vn_rows=1), trunks[cap_top], tab_y)
+box("TopMetal1", trunks[cap_top] - 0.82, tab_y - 0.82, cap_x + 1.0, tab_y + 0.82)
+landed = [strip_y for net, strip_y in strips if net == cap_bottom and cap_y + 0.5 < strip_y < cap_y + cap_l - 0.5]
+assert landed
+for strip_y in landed:
+    for x in (cap_x + 1.0, cap_x + cap_w / 2, cap_x + cap_w - 1.0):
+        stack(x, strip_y, 1, 5)
 
 # port labels
 for net in ports:
