@@ -11,7 +11,9 @@ parallel run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on
 TopMetal2 where width passes 5 um and the run 50 um.
 
 Prints "name = number" lines. A missing or unreadable file, or a layout without
-the layers that the rules need, is an error.
+the layers that the rules need, is an error. With --netlist, every port of the
+cell's subcircuit in that netlist must be labelled in the layout's top cell, so
+that the figures belong to the circuit being signed off.
 """
 
 import argparse
@@ -162,8 +164,36 @@ def wide_space(layout, cell, layer, width, run, space):
     return found.count(), math.inf if closest is None else to_um(layout, closest)
 
 
-def figures(path, cell_name=None):
+def subcircuit_ports(netlist, name):
+    if not os.path.isfile(netlist):
+        raise RuleError(f"{netlist}: no such file")
+    lines = []
+    with open(netlist) as handle:
+        for line in handle:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line.strip())
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise RuleError(f"{netlist}: no subcircuit {name}")
+
+
+def check_ports(layout, cell, netlist):
+    labels = set()
+    for index in layout.layer_indexes():
+        labels.update(shape.text_string for shape in cell.shapes(index).each() if shape.is_text())
+    missing = [port for port in subcircuit_ports(netlist, cell.name) if port not in labels]
+    if missing:
+        raise RuleError(f"{cell.name}: no label in the top cell for port {', '.join(missing)} of {netlist}")
+
+
+def figures(path, cell_name=None, netlist=None):
     layout, cell = load(path, cell_name)
+    if netlist:
+        check_ports(layout, cell, netlist)
     for layer in (ACTIV, CONT):
         if region(layout, cell, layer).is_empty():
             raise RuleError(f"{path}: no shapes on layer {layer[0]}/{layer[1]}")
@@ -182,9 +212,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--netlist", help="netlist whose subcircuit CELL the layout must carry the ports of")
     args = parser.parse_args(argv)
     try:
-        result = figures(args.gds, args.cell)
+        result = figures(args.gds, args.cell, args.netlist)
     except RuleError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -34,6 +34,9 @@ class Sketch:
         self.box(PSD, left, bottom, right, top)
         self.box(CONT, left + 0.1, bottom + 0.1, left + 0.26, bottom + 0.26)
 
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.DText(text, db.DTrans(x, y)))
+
     def save(self, folder, name="sketch.gds"):
         path = os.path.join(folder, name)
         self.layout.write(path)
@@ -160,6 +163,21 @@ class RuleFigures(unittest.TestCase):
         sketch.box(METAL1, 0, 0, 1, 1)
         with self.assertRaises(rule_figures.RuleError):
             self.figures(sketch)
+
+    def test_ports_against_netlist(self):
+        sketch = clean_sketch()
+        sketch.label(METAL1, "a", 1, 10.25)
+        path = sketch.save(self.folder.name)
+        netlist = os.path.join(self.folder.name, "sketch.spice")
+        with open(netlist, "w") as handle:
+            handle.write(".subckt sketch a\n+ b\nR1 a b 1k\n.ends sketch\n")
+        with self.assertRaises(rule_figures.RuleError):
+            rule_figures.figures(path, netlist=netlist)
+        sketch.label(METAL2, "b", 1, 20.25)
+        path = sketch.save(self.folder.name)
+        self.assertEqual(rule_figures.figures(path, netlist=netlist)["wide_space_violations"], 0)
+        with self.assertRaises(rule_figures.RuleError):
+            rule_figures.figures(path, "sketch", os.path.join(self.folder.name, "absent.spice"))
 
     def test_command_fails_on_missing_file(self):
         result = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "rule_figures.py"),
