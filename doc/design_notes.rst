@@ -154,20 +154,51 @@ against the 0.18 um Metal1 space.
 Drawn core
 ----------
 
-layout/agr_core.py draws agr_core in 76.8 by 84.9 um (agr_core.area_um2 of
-6514 um2). The extraction holds 459 fF of wiring capacitance
-(agr_core.wiring_fF). Both figures were printed by ``signoff run
-signoff/agrtrackhold_core.toml --only drc,lvs,pex -v``. Most of the wiring
-capacitance lies on the bias lines and the supplies. The folding nodes carry
-53 and 61 fF, the mirror gate 74 fF and OUT 52 fF, counting coupling to every
-other net, against the 10 to 15 fF that the removed wire-load estimates
-assumed. Most of it lies inside the devices, between the source and drain
-strips and the gate fingers beside them, and the rest between neighbouring
-buses and trunks. The hold-loop bench on the extracted core
-(``signoff sim signoff/agrtrackhold_core.toml core_loop --corner tt``) gave a
-worst phase margin of 78.0 deg, against 78.8 deg on the schematic without wire
-loads (``--schematic``), and the full run of the core configuration gave
-76.7 deg at ff_hot.
+layout/agr_core.py draws agr_core, with the low-noise amplifier, in 158.5 by
+181.2 um (agr_core.area_um2 of 28707 um2), more than four times the first
+drawing. The devices of the amplifier grew, and the rppd resistors and the
+1 pF load need room of their own. The resistors sit over the substrate in a
+section below the NMOS section. Each is drawn as an even number of straight
+segments in series, so that both of its ends face the routing band (XRP3 as
+16 segments of 14.875 um, XRF1 as 2 of 11.9 um), and the replicas of XRF1 sit
+in its row in the same orientation. The MIM capacitor sits right of the
+trunks, and its top plate reaches the out trunk on TopMetal1. The extraction
+holds 1300 fF of wiring capacitance (agr_core.wiring_fF). Both figures were
+printed by ``signoff run signoff/agrtrackhold_core.toml --only drc,lvs,pex
+-v``, which found no DRC violation and matched 35 devices and 6 ports.
+
+Most of the wiring capacitance lies on the supplies and the bias lines.
+Counting coupling to every other net in build/extracted/agr_core.spice, the
+folding nodes carry 69 fF (fold_d) and 81 fF (fold_o), the mirror gate 65 fF,
+OUT 75 fF, the pair's drains 38 and 33 fF and its gates 33 fF (inp) and
+30 fF (inn). Most of it lies inside the devices, between the source and
+drain strips and the gate fingers beside them. fold_o couples 22 fF to OUT,
+mostly within XMC2, which is twice XMC1, and this sets the difference between
+the two folding nodes. Every sensitive net keeps an empty track on either side
+in the bands and among the trunks, which took 8 to 10 fF off each folding
+node, the mirror gate and OUT against a first cut without them. The project's
+rule script (``python3 layout/rule_figures.py build/layout/agr_core.gds --cell
+agr_core``) gives an LU.b distance of 13.6 um and no wide-line spacing
+violation.
+
+The hold-loop bench on the extracted core (``signoff sim
+signoff/agrtrackhold_core.toml core_loop --corner tt``) gave a worst phase
+margin of 82.0 deg against 81.0 deg on the schematic (``--schematic``), and
+83.3 against 82.1 deg at ff_hot. The extracted core crosses over about 1 %
+lower (56.3 against 57.0 MHz at tt). The whole run of the core configuration
+gave 81.8 deg at ss_cold as its worst corner. In the chain at ff_hot
+(``signoff sim signoff/agrtrackhold.toml loop --corner ff_hot`` and ``noise``),
+the hold margin is 72.2 deg and the track margin 65.0 deg, against 72.3 and
+65.3 deg on the schematic, and the output noise is 152.3 uV against 154.5 uV.
+
+block_ota_noise probes the pair, the folding sources and the mirror by device
+name, and the extracted netlist renumbers every device, so on the main
+configuration the bench stops at ngspice errors and ota_noise_factor is not
+measured. The spot-noise contributions of the same deck on the extracted core
+at ff_hot, summed over the 56 extracted fingers of the pair, give a noise
+factor of 2.77 against 2.88 on the schematic. The total noise at OUT is 0.4 %
+lower and the pair's share of it 1.6 % higher when every finger is a device of
+its own.
 
 Noise redesign of the amplifier (DR-14)
 ---------------------------------------
@@ -229,3 +260,31 @@ THD at ss_cold (thd bench) is -67.17 dBc, with H2 at -68.8 and H3 at
 gain at ss_cold rose from 71.2 and 71.9 dB to 73.8 and 74.1 dB at
 VCM - 0.8 V and VCM + 0.8 V (block_ota_ac), so the switches still set it
 (DR-15).
+
+Spacing of the rppd segments
+----------------------------
+
+A test cell of two rppd PCells whose 2 um segments were placed at a 2.6 um
+pitch (SegmentSpacing) gave pSD.b, EXTB.b, EXTB.c and Sal.b errors in the
+kit's deck, because the SalBlock, pSD and EXTBlock that the PCell draws around
+each segment were then closer than 0.42, 0.31 and 0.31 um. The segments are
+now at a 2.9 um pitch. The KLayout PCell draws EXTBlock itself, so the layer that Magic
+leaves out of rppd need not be added to this GDS.
+
+Substrate ties beside the tall mirror row
+-----------------------------------------
+
+Once the empty tracks around the sensitive nets had made the NMOS band 27 um
+tall, the rule script gave an LU.b distance of 20.05 um against 20 um. The
+point lay inside the 24 um fingers of XMK1 and XMK2, 20.05 um from both the
+rail strip below their row and the single tie strip in the middle of the band.
+Every band now has a tie strip along each edge, which gives 13.6 um.
+
+Rule bench without the netlist
+------------------------------
+
+The first whole run of the core configuration refused both rule rows because
+"the command of bench rules never read $SIGNOFF_NETLIST, so its figures are
+not this circuit's". The rule script read only the GDS. It now takes the
+netlist (``--netlist $SIGNOFF_NETLIST``) and stops unless every port of the
+cell's subcircuit is labelled in the layout's top cell.
