@@ -8,14 +8,14 @@ Xlatch held stretch clk dvdd dvdd vss sg13g2_dllrq_1
 Xrequest request held clk dvdd vss sg13g2_nor2b_1
 
 * latency so that p2 falls after the clk edge at the fast corner
-* Six cells hold p2 for about 2.8 ns after clk rises at ff_hot, the next
-* stage's read window, and still start hold within 12 ns at ss_hot.
+* Five cells and the shifter's gate resistors hold p2 for about 2.6 ns after
+* clk rises at ff_hot, the next stage's read window, and still start hold
+* within 12 ns at ss_hot.
 Xlatency1 request_1 request dvdd vss sg13g2_dlygate4sd3_1
 Xlatency2 request_2 request_1 dvdd vss sg13g2_dlygate4sd3_1
 Xlatency3 request_3 request_2 dvdd vss sg13g2_dlygate4sd3_1
 Xlatency4 request_4 request_3 dvdd vss sg13g2_dlygate4sd3_1
-Xlatency5 request_5 request_4 dvdd vss sg13g2_dlygate4sd3_1
-Xlatency6 request_late request_5 dvdd vss sg13g2_dlygate4sd3_1
+Xlatency5 request_late request_4 dvdd vss sg13g2_dlygate4sd3_1
 Xrequest_n request_n request_late dvdd vss sg13g2_inv_2            ; x2 for the 12u shifter gate
 Xrequest_p request_p request_n dvdd vss sg13g2_inv_2               ; as Xrequest_n
 
@@ -23,10 +23,18 @@ Xrequest_p request_p request_n dvdd vss sg13g2_inv_2               ; as Xrequest
 * The phases are timed from the falling edges of ls_hold and ls_track, which
 * the strong nmos sets alike on both sides. The slow pmos pull-ups can only
 * delay the rising edges of p1 and p2, which widens the gaps.
-XMLN1 ls_hold request_p vss vss sg13_hv_nmos w=12u l=0.6u ng=4  ; wide, 1.08 V gate drive on a 0.77 V threshold
-XMLN2 ls_track request_n vss vss sg13_hv_nmos w=12u l=0.6u ng=4 ; same as XMLN1
-XMLP1 ls_hold ls_track avdd avdd sg13_hv_pmos w=1u l=2u         ; weak, so the nmos wins with 1.08 V at ss_cold
-XMLP2 ls_track ls_hold avdd avdd sg13_hv_pmos w=1u l=2u         ; same as XMLP1
+* A shifter node is left floating for a moment as its nmos turns off, and the
+* channel charge pushed it 0.6 V below ground. The gate resistors let that
+* charge drain through the channel, and each dummy takes back the charge of
+* the nmos on its node as the opposite input rises.
+XRLN1 request_p request_p_slow vss rppd w=0.5u l=20u            ; 10 kohm, slows the turn-off of XMLN1
+XRLN2 request_n request_n_slow vss rppd w=0.5u l=20u            ; as XRLN1
+XMLN1 ls_hold request_p_slow vss vss sg13_hv_nmos w=12u l=0.6u ng=4 ; wide, 1.08 V gate drive on a 0.77 V threshold
+XMLN2 ls_track request_n_slow vss vss sg13_hv_nmos w=12u l=0.6u ng=4 ; same as XMLN1
+XMLD1 ls_hold request_n ls_hold vss sg13_hv_nmos w=6u l=0.6u ng=2 ; half of XMLN1, source and drain on its node
+XMLD2 ls_track request_p ls_track vss sg13_hv_nmos w=6u l=0.6u ng=2 ; as XMLD1
+XMLP1 ls_hold ls_track avdd avdd sg13_hv_pmos w=0.3u l=0.6u     ; weak, so the nmos wins with 1.08 V at ss_cold; short, little gate charge
+XMLP2 ls_track ls_hold avdd avdd sg13_hv_pmos w=0.3u l=0.6u     ; same as XMLP1
 
 * track and hold edges
 XMTN track ls_hold vss vss sg13_hv_nmos w=1u l=0.6u             ; small, keeps the shifter node light
@@ -44,8 +52,8 @@ XMD2N delay1 track_copy vss vss sg13_hv_nmos w=4u l=0.6u ng=2   ; strong, so the
 XMD2P delay1 track_copy avdd avdd sg13_hv_pmos w=8u l=0.5u ng=2 ; as XMD2N
 XRD delay1 delay_rc vss rppd w=0.5u l=40u                       ; 21 kohm, centres the advance with the slow p1a edge
 XCD delay_rc vss cap_cmim w=8.2u l=8.2u                         ; 100 fF, about 1.5 ns with the resistor
-XMD3N track_delayed delay_rc vss vss sg13_hv_nmos w=1u l=0.6u   ; small, little load on the rc node
-XMD3P track_delayed delay_rc avdd avdd sg13_hv_pmos w=2u l=0.5u ; mid-rail trip, so the rc gives about 0.7 RC
+XMD3N track_delayed delay_rc vss vss sg13_hv_nmos w=2u l=0.6u   ; holds track_delayed against the kick of XMEP2
+XMD3P track_delayed delay_rc avdd avdd sg13_hv_pmos w=4u l=0.5u ; mid-rail trip, so the rc gives about 0.7 RC
 
 * extended track, low while track_copy or track_delayed is high
 XMEN1 extend_n track_copy vss vss sg13_hv_nmos w=1u l=0.6u      ; unit nor, drives one gate
@@ -55,15 +63,22 @@ XMEP2 extend_n track_delayed extend_mid avdd sg13_hv_pmos w=4u l=0.5u ; as XMEP1
 
 * non-overlap feedback
 * Each phase is read back from its own output pin through a delay, so the
-* gap holds whatever the load on the pin.
-XMF1AN p1_sense p1 vss vss sg13_hv_nmos w=1u l=1.5u             ; small, light on the p1 pin
-XMF1AP p1_sense p1 avdd avdd sg13_hv_pmos w=2u l=1.5u           ; as XMF1AN
-XMF1BN p1_seen p1_sense vss vss sg13_hv_nmos w=1u l=2.5u        ; long channel for the gap
-XMF1BP p1_seen p1_sense avdd avdd sg13_hv_pmos w=2u l=2.5u      ; as XMF1BN
-XMF2AN p2_sense p2 vss vss sg13_hv_nmos w=1u l=1.5u             ; small, light on the p2 pin
-XMF2AP p2_sense p2 avdd avdd sg13_hv_pmos w=2u l=1.5u           ; as XMF2AN
-XMF2BN p2_seen p2_sense vss vss sg13_hv_nmos w=1u l=2.5u        ; long channel for the gap
-XMF2BP p2_seen p2_sense avdd avdd sg13_hv_pmos w=2u l=2.5u      ; as XMF2BN
+* gap holds whatever the load on the pin. The delay is an rc between two
+* short inverters. Long-channel inverters gave the same delay, but their gate
+* capacitance coupled every edge onto their weakly driven outputs, which
+* swung 0.7 V beyond the rails.
+XMF1AN p1_drive p1 vss vss sg13_hv_nmos w=1u l=0.6u             ; small, light on the p1 pin
+XMF1AP p1_drive p1 avdd avdd sg13_hv_pmos w=2u l=0.5u           ; as XMF1AN
+XRF1 p1_drive p1_sense vss rppd w=0.5u l=25u                    ; 13 kohm
+XCF1 p1_sense vss cap_cmim w=8.2u l=8.2u                        ; 100 fF, about 1 ns with the resistor
+XMF1BN p1_seen p1_sense vss vss sg13_hv_nmos w=2u l=0.6u        ; holds p1_seen against the kick of the p2 gate
+XMF1BP p1_seen p1_sense avdd avdd sg13_hv_pmos w=4u l=0.5u      ; as XMF1BN
+XMF2AN p2_drive p2 vss vss sg13_hv_nmos w=1u l=0.6u             ; small, light on the p2 pin
+XMF2AP p2_drive p2 avdd avdd sg13_hv_pmos w=2u l=0.5u           ; as XMF2AN
+XRF2 p2_drive p2_sense vss rppd w=0.5u l=25u                    ; as XRF1
+XCF2 p2_sense vss cap_cmim w=8.2u l=8.2u                        ; as XCF1
+XMF2BN p2_seen p2_sense vss vss sg13_hv_nmos w=2u l=0.6u        ; holds p2_seen against the kick of the p1 gates
+XMF2BP p2_seen p2_sense avdd avdd sg13_hv_pmos w=4u l=0.5u      ; as XMF2BN
 
 * p1 gate, extended track and p2 low
 XM1N1 gate1 extend_n vss vss sg13_hv_nmos w=1u l=0.6u           ; drives the p1b driver and pre1
