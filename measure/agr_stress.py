@@ -114,8 +114,12 @@ def instance(line):
     return words[0], plain[:-1], plain[-1]
 
 
-def flatten(subcircuits, name, path, nets, devices, nodes):
-    """Collect MOS devices as (name, kind, family, length, d, g, s, b) and every net below path."""
+def flatten(subcircuits, name, path, nets, devices, nodes, leaves=None):
+    """Collect MOS devices as (name, kind, family, length, d, g, s, b) and every net below path.
+
+    With leaves, every instance of a kit cell (MOS, resistor, capacitor) is also listed there as
+    (name, cell, nodes).
+    """
     ports, body = subcircuits[name]
     local = dict(nets)
     for port in ports:
@@ -131,6 +135,8 @@ def flatten(subcircuits, name, path, nets, devices, nodes):
         label, connections, target = instance(line)
         mapped = [local.get(node, "0" if node == "0" else f"{path}.{node}") for node in connections]
         nodes.update(mapped)
+        if leaves is not None and target not in subcircuits:
+            leaves.append((f"{path}.{label}", target, mapped))
         if target in MOS:
             if len(mapped) != 4:
                 raise StressError(f"{path}.{label}: {len(mapped)} terminals on a MOS device")
@@ -140,10 +146,10 @@ def flatten(subcircuits, name, path, nets, devices, nodes):
             child_ports = subcircuits[target][0]
             if len(child_ports) != len(mapped):
                 raise StressError(f"{path}.{label}: {len(mapped)} nodes for {len(child_ports)} ports of {target}")
-            flatten(subcircuits, target, f"{path}.{label}", dict(zip(child_ports, mapped)), devices, nodes)
+            flatten(subcircuits, target, f"{path}.{label}", dict(zip(child_ports, mapped)), devices, nodes, leaves)
 
 
-def ip_devices(deck, cell):
+def ip_devices(deck, cell, leaves=None):
     subcircuits, top = parse(logical_lines(deck))
     if cell not in subcircuits:
         raise StressError(f"{deck}: no subcircuit {cell}")
@@ -156,7 +162,7 @@ def ip_devices(deck, cell):
             continue
         ports = subcircuits[cell][0]
         nets = {port: node for port, node in zip(ports, connections)}
-        flatten(subcircuits, cell, label, nets, devices, nodes)
+        flatten(subcircuits, cell, label, nets, devices, nodes, leaves)
         return devices, nodes, nets
     raise StressError(f"{deck}: no instance of {cell}")
 
