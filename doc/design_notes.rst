@@ -212,7 +212,7 @@ feedback factor (0.84 and 0.79). What lowers the factor is a larger drop
 across the folding sources and the mirror, and rppd degeneration takes that
 drop with less noise than a transistor. The rppd model makes thermal noise in
 .noise: 10 kohm gave 12.80 nV/rtHz at 27 C against 12.87 from 4kTR, and
-block_ota_noise now prints the resistors' share (degeneration_over_pair, 0.98
+block_ota_noise now prints the resistors' share (resistors_over_pair, 0.98
 at ss_hot).
 
 The attempts, in single-corner runs of the benches on a copy:
@@ -295,7 +295,7 @@ near 90 degrees from the static terms), and they added in H2 because both
 made the lag longer at the top of the range. The PMOS, with 1.8 times the
 gate area of the NMOS, put more channel capacitance there, and the resistance
 peaked at 1.9 V. Only the first row belongs to the amplifier, and it holds
-for the amplifier in this worktree. The S3 row also depends on the amplifier
+for the amplifier as it stood before the noise redesign. The S3 row also depends on the amplifier
 through its output node in track, where part of the charge of S3 goes.
 
 Input switch and the column
@@ -414,3 +414,64 @@ The first whole run of the core configuration refused both rule rows because
 not this circuit's". The rule script read only the GDS. It now takes the
 netlist (``--netlist $SIGNOFF_NETLIST``) and stops unless every port of the
 cell's subcircuit is labelled in the layout's top cell.
+
+Noise factor on the extracted core
+----------------------------------
+
+block_ota_noise named the pair and the resistors by their schematic paths, so
+on the extracted core, whose devices are renumbered, ngspice stopped and
+ota_noise_factor was not measured. The bench now writes every contribution of
+its spot analysis to a file, and measure/agr_noise.py takes as the pair every
+MOS device of the core whose gate is on its inp or inn port, and as resistors
+every rppd of the core. On the schematic it gives the figures of the old deck
+(2.879 at ff_hot). On the extracted core (``signoff sim
+signoff/agrtrackhold.toml block_ota_noise``) it finds the 56 fingers of the
+pair and gives 2.63 at ss_hot and 2.77 at ff_hot.
+
+Device voltages in the clock generator
+--------------------------------------
+
+The first stress run at ff_hot (``signoff sim signoff/agrtrackhold.toml stress
+--corner ff_hot``, schematic) gave a largest |VGS| of 4.19 V, |VGD| of 4.20 V
+and |VDS| of 4.29 V, and nodes 0.69 V below VSS and 0.57 V above AVDD, all in
+the clock generator. Two mechanisms were found on a scratch copy of the phases
+bench.
+
+- The shifter node whose NMOS turns off floats until the opposite side has
+  fallen far enough to turn its PMOS on. The channel charge of the 12 um NMOS
+  and the gate charge of the cross-coupled PMOS then pushed it 0.6 V below
+  ground. Halving the NMOS changed nothing, because its drain is most of the
+  node. The NMOS gates now come through 10 kOhm of rppd, so the channel charge
+  drains through the channel as it turns off, a half-size dummy on each node
+  takes back the charge as the opposite input rises, and the cross-coupled
+  PMOS are 0.3/0.6 um in place of 1/2 um at the same strength. The shifter
+  nodes stay within 0.10 V of the rails.
+- The gap feedback used inverters of 1.5 and 2.5 um channel length as
+  delays. Their gate capacitance, half the channel in triode, coupled each
+  edge of the phase pins and of the following NOR gates onto their weakly
+  driven outputs, which swung 0.7 V beyond the rails. A current-starved
+  inverter moved the problem onto its inner node. The delay is now an rc of
+  13 kOhm of rppd and 100 fF of cap_cmim between two short inverters, and the
+  outputs stay within 0.24 V. The inverter after the advance rc was doubled
+  for the same reason.
+
+The gate resistors add latency, so one of the six delay cells was removed.
+The phases bench then gave a read window of 2.76 ns at ff_hot and 3.22, 4.31
+and 4.74 ns at tt, ss_cold and ss_hot, and CLK falling to p2 rising of at
+most 10.48 ns (ss_hot). The stress run now gives 3.70 V (|VGS|), 3.71 V
+(|VGD|) and 3.77 V (|VDS|), nodes at most 0.13 V above AVDD and 0.19 V below
+VSS, and no junction forward-biased by more than 0.19 V. The lowest nodes are
+inside the kit's delay cells on DVDD.
+
+The three device-voltage rows still miss the 3.6 V of the top of the supply
+range by 0.10 to 0.17 V. What is left is the ordinary overshoot of a CMOS
+stage: as an input edge arrives, it couples through the gate-drain
+capacitance onto the output before the output turns, by about that
+capacitance over the load, 3 to 5 % of 3.6 V. A third attempt gave the S3
+drivers short channels with rppd in their sources, to slow the p1a and p1ab
+edges without long gates, and made it worse (3.80 V of |VDS| and a node
+0.28 V below VSS), so it was not kept. Keeping every node of a 3.6 V clock
+path inside the rails would need edges far slower than the 1 ns that the
+switches are timed with. The rows stay on the pending list with these
+figures, and the datasheet will state them. No hv device shorter than the kit's rated
+lengths sees more than 2.95 V, under the 3.3 V rating.
