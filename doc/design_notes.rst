@@ -475,3 +475,38 @@ path inside the rails would need edges far slower than the 1 ns that the
 switches are timed with. The rows stay on the pending list with these
 figures, and the datasheet will state them. No hv device shorter than the kit's rated
 lengths sees more than 2.95 V, under the 3.3 V rating.
+
+Range crossings
+---------------
+
+The shortest bench of each block was run once at the crossings that the
+ranges allow, by ``make crossings`` (configuration
+crossings/agrtrackhold_crossings.toml, outside CI) on commit a4f9099, with the
+extracted core. ss_cold_3v6 is ss at 0 C with AVDD 3.6 V and DVDD 1.08 V,
+ff_hot_3v0 ff at 85 C with AVDD 3.0 V and DVDD 1.32 V, ff_cold_3v6 ff at 0 C
+with 3.6 and 1.32 V, ss_hot_bcs ss at 85 C and 3.0 and 1.08 V with the fast
+resistors and capacitors, and ff_cold_wcs ff at 0 C and 3.6 and 1.32 V with
+the slow ones. Every row held, so no crossing became a row of the project's
+configuration.
+
+=====================  ===========  ==========  ===========  ==========  ===========
+Figure                 ss_cold_3v6  ff_hot_3v0  ff_cold_3v6  ss_hot_bcs  ff_cold_wcs
+=====================  ===========  ==========  ===========  ==========  ===========
+transfer error (mV)    4.02         3.05        3.65         3.96        3.08
+hold margin (deg)      71.6         72.7        69.2         73.3        70.7
+track margin (deg)     65.4         66.0        61.0         66.4        64.3
+bias start-up (ns)     103.2        104.9       95.9         104.8       103.2
+CLK fall to p2 (ns)    9.19         6.88        5.75         9.28        6.81
+read window (ns)       4.35         2.82        2.40         4.65        2.47
+p2 high (ns)           95.2         95.9        96.7         95.4        95.7
+p1a high (ns)          97.7         97.8        98.3         97.5        97.9
+p1a advance (ns)       2.31         1.83        1.64         1.93        2.23
+smallest gap (ns)      2.21         1.97        1.55         2.29        1.94
+stretch clocks         50           50          50           50          50
+=====================  ===========  ==========  ===========  ==========  ===========
+
+The advance at ff_cold_3v6 (1.64 ns against at least 1.5 ns) has the least
+margin, as it had before the changes of this round (1.68 ns in a first
+crossing run on the circuit of the CI run of efd449b). The read window, the
+next stage's hold time, is smallest at ff_cold_3v6 (2.40 ns), below the
+2.76 ns of ff_hot.
