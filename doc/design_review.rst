@@ -74,12 +74,17 @@ First review
      - Every device that can see full AVDD from gate to source is at least
        0.6 um (NMOS) or 0.5 um (PMOS) long. Above 3.3 V the kit's rating is
        exceeded, and the datasheet will say so.
-     - sizes in agr_clockgen. The stress run at ff_hot is not done yet.
+     - stress bench at ff_hot, own rows on the largest |VGS|, |VGD| and
+       |VDS| and on node excursions beyond the rails. No hv device shorter
+       than the rated lengths sees more than 3.3 V. The rows at 3.6 V are
+       missed by 0.10 to 0.17 V and stay on the pending list (design notes,
+       device voltages in the clock generator).
    * - DR-7
      - Equal tail and folding currents let a fully steered pair empty a
        cascode during the flip.
      - medium
-     - Tail 68 uA, folding sources 85 uA.
+     - Tail 68 uA, folding sources 85 uA (80 and 100 uA since the noise
+       redesign).
      - settling bench in both directions at every corner
    * - DR-8
      - Model THD compared with its noise on leaks noise into the harmonic
@@ -138,3 +143,52 @@ Second review
        rows of the project's configuration.
      - phases bench at every corner. The comparison with the model waits
        for the model.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - The noise figure was within 1 % of 250 uV at ss_hot and ff_hot, with
+       a noise factor of 4.25, and the capacitance that drawing adds at X and
+       OUT would have pushed it over.
+     - high
+     - Pair in weak inversion and cascoded, folding sources and mirror
+       degenerated with rppd, 1 pF at OUT. At most 225 uV at every corner on
+       the extracted core.
+     - noise bench at every corner on the extracted core, printing its
+       shares; ota_noise_factor row at ss_hot and ff_hot, now measured on
+       the extracted core with the pair found by its nodes.
+   * - DR-15
+     - THD at ss_cold was 1.3 dB inside the -66 dBc stretch row, and resizing
+       S1 alone moved it both ways.
+     - medium
+     - The THD was split into its contributors at ss_cold. S1's channel
+       capacitance on the 2 kOhm column and its resistance now cancel in H2
+       (7 and 35 um), and S3 opens on slower edges.
+     - thd and thd_stretch rows at every corner on the extracted core; the
+       split table in the design notes (THD contributors at ss_cold).
+   * - DR-16
+     - The README gave the droop interval as 1 us.
+     - low
+     - Corrected to 10 us.
+     - the README's bench table
+   * - DR-17
+     - The next stage had 1.54 ns between CLK rising and p2 falling at
+       ff_hot in which to sample.
+     - low
+     - One more level of latency ahead of the level shifter. The window is
+       recorded at every corner and crossing and becomes the next stage's
+       hold time.
+     - phase_read_window row at every corner and
+       phase_read_window_mismatch over 30 samples at tt; the crossing run
+       (design notes, range crossings).
+
