@@ -44,8 +44,9 @@ First review
        settling errors add in amplitude.
      - medium
      - Each contributor held to -74 dBc, -66 dBc in all.
-     - thd bench at every corner. The share of each contributor needs the
-       model, which is not built yet.
+     - thd bench at every corner. The contributors at ss_cold were split by
+       single-corner runs (design notes, THD contributors at ss_cold); the
+       model that will report them at every corner is not built yet.
    * - DR-4
      - OUT read after S2 opens carries the signal-dependent channel charge of
        S2, near -48 dBc of THD.
