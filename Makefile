@@ -47,7 +47,7 @@ crossings: rtl layout
 	$(SIGNOFF) run crossings/agrtrackhold_crossings.toml -v
 
 mismatch: rtl layout
-	$(SIGNOFF) sim signoff/agrtrackhold.toml offset --corner tt --samples 300
+	$(SIGNOFF) sim signoff/agrtrackhold.toml offset --corner tt --samples 300 --schematic
 	$(PYTHON) measure/agr_samples.py build/signoff/agrtrackhold.sim.offset/spec/offset offset_mv
 
 clean:
