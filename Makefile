@@ -46,7 +46,7 @@ main: deps rtl
 crossings: rtl layout
 	$(SIGNOFF) run crossings/agrtrackhold_crossings.toml -v
 
-mismatch: rtl layout
+mismatch: rtl
 	$(SIGNOFF) sim signoff/agrtrackhold.toml offset --corner tt --samples 300 --schematic
 	$(PYTHON) measure/agr_samples.py build/signoff/agrtrackhold.sim.offset/spec/offset offset_mv
 
