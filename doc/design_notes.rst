@@ -510,3 +510,18 @@ margin, as it had before the changes of this round (1.68 ns in a first
 crossing run on the circuit of the CI run of efd449b). The read window, the
 next stage's hold time, is smallest at ff_cold_3v6 (2.40 ns), below the
 2.76 ns of ff_hot.
+
+Offset over 300 mismatch samples
+--------------------------------
+
+``make mismatch`` on commit 623b5a3 ran the offset bench at tt with 300
+mismatch samples on schematic transistors, as the specification states the
+offset, in 33 minutes on eight cores. The offset including the pedestal had a
+mean of 3.34 mV and a sigma of 0.074 mV, against the 4 mV limit on sigma. The
+largest sample was 3.56 mV (sample 40). The 30 samples of the CI run of
+commit 9cfabd9, with the extracted core, gave a mean of 3.41 mV and a sigma
+of 0.062 mV. The mean is the pedestal of S3. It rose from -0.55 mV in the CI
+run of efd449b when the larger capacitance on X and OUT of the low-noise
+amplifier changed how S3's charge divides, and it lies well inside the
+transfer row. Sigma stays far below the plan's 1 mV, because the amplifier's
+offset is auto-zeroed and only S3's mismatch remains.
