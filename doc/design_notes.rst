@@ -198,7 +198,8 @@ measured. The spot-noise contributions of the same deck on the extracted core
 at ff_hot, summed over the 56 extracted fingers of the pair, give a noise
 factor of 2.77 against 2.88 on the schematic. The total noise at OUT is 0.4 %
 lower and the pair's share of it 1.6 % higher when every finger is a device of
-its own.
+its own. The bench now finds the pair by its nodes (Noise factor on the
+extracted core).
 
 Noise redesign of the amplifier (DR-14)
 ---------------------------------------
