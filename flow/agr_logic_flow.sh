@@ -2,7 +2,7 @@
 set -euo pipefail
 
 flow_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
-work=${1:-build/flow}
+work=${1:-${SIGNOFF_DIR:-build}/flow}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
 
