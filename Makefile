@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/agrtrackhold.sim.transfer/spec/transfer/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all deps rtl layout layout-plot test signoff check main crossings mismatch clean
+.PHONY: all deps rtl layout layout-plot test signoff check main crossings mismatch flow model-parameters spectrum static clean
 
 all: rtl
 
@@ -30,6 +30,7 @@ doc/agr_core_layout.png: build/layout/agr_core.gds layout/plot_layout.py
 test:
 	cd measure && $(PYTHON) -m unittest -v test_agr_measure test_agr_stress test_agr_samples test_agr_noise
 	cd tests && $(PYTHON) -m unittest -v test_loop_gain test_rule_figures
+	cd model && PYTHONPATH=../measure $(PYTHON) -m unittest -v test_agr_model test_agr_spectrum
 
 signoff: rtl layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
@@ -49,6 +50,31 @@ crossings: rtl layout
 mismatch: rtl
 	$(SIGNOFF) sim signoff/agrtrackhold.toml offset --corner tt --samples 300 --schematic
 	$(PYTHON) measure/agr_samples.py build/signoff/agrtrackhold.sim.offset/spec/offset offset_mv
+
+flow:
+	bash flow/agr_logic_flow.sh build/flow
+
+# model parameters at the typical and the worst THD corner, copied out of
+# the run folder that each signoff sim empties
+MODEL_CORNERS := tt ss_hot
+MODEL_RUN := build/signoff/agrtrackhold.sim.model/spec/model
+
+model-parameters: rtl layout
+	mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+		$(SIGNOFF) sim signoff/agrtrackhold.toml model --corner $$corner || exit 1; \
+		cp $(MODEL_RUN)/$$corner/agr_model.par build/model/$$corner.par || exit 1; \
+	done
+
+spectrum:
+	$(PYTHON) model/agr_spectrum.py spectrum build/model/tt.par --avdd 3.3 \
+		--plot doc/model_spectrum.png --title "model, 4096 points, noise on, typical corner"
+	$(PYTHON) model/agr_spectrum.py spectrum build/model/ss_hot.par --avdd 3.0
+
+static:
+	$(PYTHON) model/agr_spectrum.py static build/model/tt.par --avdd 3.3 --points 1024 --noise 0 \
+		--plot doc/model_static.png --title "model, 1024 levels, noise off, typical corner"
+	$(PYTHON) model/agr_spectrum.py static build/model/ss_hot.par --avdd 3.0 --points 1024 --noise 0
 
 clean:
 	rm -rf build

@@ -1,0 +1,67 @@
+agrtrackhold model parameters, hold loop gain and crossover against output level
+.include benches/agr_next_stage.spice
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Iref avdd iref 10u
+Rref avdd iref 10Meg
+Cref avdd iref 0.5p
+Vcm vcm_src 0 {vdd/2}
+Rcm vcm_src vcm 1k
+Vsrc vsrc 0 {vdd/2}
+Rcolumn vsrc vin 2k
+Ccolumn vin 0 2p
+
+* phases held static, hold to start with
+Vp1 p1 0 0
+Vp1b p1b 0 {vdd}
+Vp1a p1a 0 0
+Vp1ab p1ab 0 {vdd}
+Vp2 p2 0 {vdd}
+Vp2b p2b 0 0
+Xsampler avdd 0 vin out x p1 p1b p1a p1ab p2 p2b agr_sampler
+Xcore avdd 0 iref vcm x amp agr_core
+
+* loop break at the amplifier output
+Vinject out amp dc 0 ac 0
+Iinject 0 out dc 0 ac 0
+
+* x has no dc path in hold, so one is added that is open at every analysed
+* frequency (1 GH is 6 Gohm at 1 kHz); vhold sets out to vcm + vhold
+Vhold out fixture dc 0
+Lfixture fixture x 1G
+
+* next stage, connected in hold
+Vnext next_gate 0 {vdd}
+Vnextb next_gateb 0 0
+Xnext out next_gate next_gateb next_plate avdd 0 agr_next_stage
+
+* the next stage's plate floats when its switch is open, so it gets a dc path
+Rnext_rest next_plate vcm_src 1G noisy=0
+
+.control
+define tian(v1, i1, v2, i2) -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+op
+set operating = $curplot
+
+* out at vcm + level, from vcm - 0.8 V to vcm + 0.8 V
+foreach level -0.8 -0.6 -0.4 -0.2 0 0.2 0.4 0.6 0.8
+  alter vhold dc = $level
+  alter vinject acmag = 1
+  alter iinject acmag = 0
+  ac dec 20 100 1G
+  set voltage_run = $curplot
+  let v1 = v(out)
+  let i1 = i(vinject)
+  alter vinject acmag = 0
+  alter iinject acmag = 1
+  ac dec 20 100 1G
+  let loop = tian({$voltage_run}.v1, {$voltage_run}.i1, v(out), i(vinject))
+  let mag = db(loop)
+  meas ac gain_db find mag at=100
+  meas ac crossover when mag=0
+  let out_level = {$operating}.v(vcm) + $level
+  echo "loop $&out_level $&gain_db $&crossover"
+  destroy $voltage_run $curplot
+end
+.endc
+.end
