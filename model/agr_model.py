@@ -305,11 +305,35 @@ def parameters(header, netlist, base, avdd, with_thd=True):
     return values, switch, loop, pedestal, runs
 
 
+def logic_benches(header, netlist, folder):
+    """The logic's benches around the model, with the phase timing of the
+    transistor clock generator at this corner. The analog values, which do
+    not bear on the logic's sequence, are the typed ones of the test case."""
+    _, text = run_deck("phases", header, netlist, folder)
+    timing = phase_timing(text)
+    with open(os.path.join(ROOT, "tests", "cases", "agr_model_tt.par")) as handle:
+        typed = handle.read().splitlines()
+    path = os.path.join(folder, "agr_logic.par")
+    with open(path, "w") as handle:
+        handle.write("# written by model/agr_model.py --logic\n")
+        for line in typed:
+            words = line.split()
+            if words and not words[0].startswith("#") and words[0] not in timing:
+                handle.write(line + "\n")
+        for name, value in timing.items():
+            handle.write(f"{name} {value:.9g}\n")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "agr_logic_bench.py"),
+                             path, os.path.join(folder, "logic")], cwd=ROOT)
+    return result.returncode
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--no-thd", action="store_true",
                         help="parameters and the model alone, without the transistor THD")
+    parser.add_argument("--logic", action="store_true",
+                        help="phase timing alone, then the logic's benches around the model")
     arguments = parser.parse_args(argv)
     try:
         header = os.environ.get("SIGNOFF_HEADER")
@@ -320,6 +344,8 @@ def main(argv=None):
             raise ModelError("SPICE_USERINIT_DIR is not set, so the kit's models would not load")
         avdd = number(os.environ.get("SIGNOFF_VDD", ""), "SIGNOFF_VDD")
         folder = os.path.abspath(arguments.folder)
+        if arguments.logic:
+            return logic_benches(header, netlist, folder)
 
         values, switch, loop, pedestal, runs = parameters(header, netlist, folder, avdd,
                                                           with_thd=not arguments.no_thd)
