@@ -526,3 +526,33 @@ run of efd449b when the larger capacitance on X and OUT of the low-noise
 amplifier changed how S3's charge divides, and it lies well inside the
 transfer row. Sigma stays far below the plan's 1 mV, because the amplifier's
 offset is auto-zeroed and only S3's mismatch remains.
+
+Slew rate of the hold loop
+--------------------------
+
+The first slew deck put a 1.6 V step in series with the amplifier output and
+took the largest slope of the output. It printed 6.3 and 13.8 V/ns, which are
+the step itself coupled through Cs, not the amplifier, and the run took 8
+minutes on 0.05 ns steps. Measured instead between 25 % and 75 % of each
+transition, the series step gave no transition to measure, because the ideal
+source moved the output node at once and left the amplifier only the small
+share of its own capacitance. The deck now steps X through a second 1 pF, so
+the loop must swing OUT by 1.6 V, and reads the slope between 25 % and 75 %.
+It gave 26.4 V/us rising and 25.8 V/us falling at tt on the extracted core in
+20 s, about 40 uA into 1.5 pF. The second capacitor lowers the feedback
+factor to about one half, which slows the linear tail but not the slewing
+part, where the output current is at its limit.
+
+Lookups and strings in the model under Icarus
+---------------------------------------------
+
+The first model passed its tables to a lookup function as unpacked array
+arguments and parsed its parameter file with a case statement on strings.
+Icarus 13 rejects array arguments to functions, and its case on a string
+compared the wrong operand widths at run time, so no table was loaded. The
+tables are now rows of one flat array indexed by quantity, and the records are
+told apart by string equality. A first lookup by linear search ran the 64
+sample record in 45 s. The tables now lie on an even grid, which the model
+checks as it loads them, so the lookup is one division. With the steps ten
+times longer while S1 is open and the loop solved by its exact exponential,
+the record takes 9 s.
