@@ -28,7 +28,8 @@ doc/agr_core_layout.png: build/layout/agr_core.gds layout/plot_layout.py
 	$(KLAYOUT) layout/plot_layout.py
 
 test:
-	cd measure && $(PYTHON) -m unittest -v test_agr_measure test_agr_stress test_agr_samples test_agr_noise
+	cd measure && $(PYTHON) -m unittest -v test_agr_measure test_agr_stress test_agr_samples test_agr_noise \
+		test_agr_logic_bench test_agr_phases_cosim
 	cd tests && $(PYTHON) -m unittest -v test_loop_gain test_rule_figures
 	cd model && PYTHONPATH=../measure $(PYTHON) -m unittest -v test_agr_model test_agr_spectrum
 
