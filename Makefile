@@ -43,7 +43,7 @@ check: test signoff
 main: deps rtl
 	$(SIGNOFF) sim signoff/agrtrackhold.toml transfer --corner tt
 	cd measure && $(PYTHON) plot_held.py ../$(MAIN_RUN)/transfer.txt ../doc/held_output.png \
-		"transfer bench, typical corner, schematic transistors"
+		"transfer bench, typical corner, extracted core"
 
 crossings: rtl layout
 	$(SIGNOFF) run crossings/agrtrackhold_crossings.toml -v

@@ -556,3 +556,111 @@ sample record in 45 s. The tables now lie on an even grid, which the model
 checks as it loads them, so the lookup is one division. With the steps ten
 times longer while S1 is open and the loop solved by its exact exponential,
 the record takes 9 s.
+
+Real-number model at the typical corner
+---------------------------------------
+
+The model (model/agr_top_model.sv) integrates the column, the input switch and
+Cs on two nodes in track, with the switch's conductance, its channel
+capacitance on each side and its series capacitance taken against input level
+from the model_switch deck. The series capacitance comes out negative (-2 to
+-14 fF), which is the first term of the channel's distributed RC and not an
+error. The sample is the bottom-plate voltage as p1a falls. In hold the
+output moves to the sample plus the pedestal, less the static loop error,
+at the loop's crossover frequency, limited by the slew rate.
+
+``make model-parameters`` on commit b15db8d ran the model bench at tt
+(extracted core). It gave a crossover of 43.8 MHz, a loop gain of 73.2 to
+76.7 dB over the output range, 26.4 and 25.8 V/us of slew, 177 to 327 ohm of
+switch resistance from 0.65 to 2.65 V (327 ohm at 1.25 V, where both halves are
+weak), a pedestal of 3.35 to 3.60 mV, a noise of 128.3 uV and a droop of
+-1.1 uV over 10 us. With noise and droop off, the model's THD was
+-76.12 dBc against -75.99 dBc for the transistors in the same bench, an error
+of 0.14 dB against the specification's 3 dB. A run of the model at half its
+time step (0.025 ns) on the same parameters with a flat pedestal moved the
+THD by 0.002 dB. With the pedestal held flat at 3.4 mV the model gave
+-76.67 dBc, so the pedestal's shape is worth about 0.5 dB at this corner and
+the switch's two lag terms carry the rest, as the THD split at ss_cold found.
+
+The planted fault s1_pmos_gate_on_p1 ties the PMOS of S1 to p1 in place of
+p1b. The model_switch deck on that netlist at tt gave 201 ohm at 2.45 V
+before and 1.68 Mohm after, so the fault shows in the model's switch
+resistance at the top of the range as well as in the function_tt row that
+catches it.
+
+Test logic around the model
+---------------------------
+
+The logic bench (benches/agr_logic_tb.sv) drives agr_logic inside the model
+and checks every clock period of the model's phases against the delays of the
+parameter file to within 1 ps, and stretch and FLAG against the sequence that
+the logic must follow. Eight aborts of a stretch are placed, among them 1 ns
+and 50 ns into a CLK-high half and on the first and last stretched clocks. On
+commit b19cbbb the logic bench at tt, with the phase timing of the phases deck
+of that run, gave no failed check, and the reset test no unknown output. The
+planted fault stretch_count_from_one loads the counter with one on the
+arming edge and gave 29 failed checks, among them a stretch of 49 clocks.
+Further slips tried on scratch copies and not kept as faults gave 20 to 1275
+failed checks (FLAG set as the stretch rises, arming one clock early, a
+synchronous reset, p1a falling after p1 in the model), and 107 unknown
+outputs in the reset test with FLAG left out of the reset.
+
+The model's clock generator moves the phases only on CLK edges, so it cannot
+shorten a track pulse even without its latch. A copy of the model without
+the latch gave no failed check. The full-width checks therefore test the
+logic's sequence, and the latch itself is judged on transistors by the phases
+bench (stretch dropped in mid-track) and the phases_cosim bench.
+
+Phases through the d_cosim logic
+--------------------------------
+
+The phases_cosim deck runs one 50-clock stretch of the transistor clock
+generator, driven by agr_logic through d_cosim, and its post script runs the
+model on the same CLK and TEST_EN with the delays that the deck measured in
+its normal periods. ngspice's measure keeps seven digits, which is 10 ps at
+11 us, so the long spans are taken from the ideal clock source's edges on
+its 100 ns grid, and only the short delays after them are measured. On
+commit e30c5ef at tt the deck gave a p2 high time of 10095.729 ns across
+the stretch (50 clock periods), 0.0007 ns longer than the model, and FLAG
+rose 0.011 ns before the model's, because the transistor FLAG buffer crosses
+half of DVDD about 11 ps before STRETCH does, while the model changes both on
+one event. The run took 13 minutes on a loaded machine.
+
+Stock flow of the test logic
+----------------------------
+
+flow/agr_logic_flow.sh takes agr_logic through OpenROAD-flow-scripts on
+sg13g2_stdcell with the slow and fast Liberty corners as CORNERS and a 5 %
+derate in the SDC, then times the routed result one corner at a time. The
+first core area was too narrow for the platform's TopMetal power stripes,
+which need about 54 um, so the die is 120 by 120 um. The 11 registers are
+clocked on the falling edge of CLK and the outputs have 40 ns of output delay
+against its rising edge, since the clock generator's latch closes there. On
+commit b19cbbb the worst setup slack was 59.05 ns at the slow corner, the
+worst hold slack 0.127 ns at the fast corner (FLAG's register feeding back to
+itself), and the router left no violation. The flow took 146 s. The flow's
+LVS step is not run, as it fails as installed, and the slacks use the flow's
+one typical extraction at both corners.
+
+THD at half the time steps
+--------------------------
+
+The thd_half_step deck is the thd deck with the maximum step halved to
+0.5 ns, reltol 5e-5 and vntol 0.5 uV. ``signoff sim`` of it at tt on commit
+014158f (extracted core) gave -75.992 dBc, against -75.986 dBc for the thd
+deck in the model bench run of b15db8d, so the transistor THD that the model
+is held to moves by 0.006 dB with the time step.
+
+Long records of the model
+-------------------------
+
+``make spectrum`` and ``make static`` run the model from the parameter files
+that ``make model-parameters`` kept (commit b15db8d). At tt, 4096 coherent
+samples at bin 449 (548 kHz) with noise on gave a THD of -76.16 dBc, an SFDR
+of 77.8 dB (H3) and an SNDR of 71.25 dB, the last set by the 128 uV of hold
+noise. The static sweep over 1024 levels from VCM - 0.8 V to VCM + 0.8 V with
+noise off gave a worst error of 3.70 mV, a mean of 3.46 mV, a gain error of
+-370 ppm and a worst departure from the best straight line of 0.061 mV. The
+static error is the pedestal table of the transfer bench, nine levels, with
+the loop error, so its shape between those levels is a straight-line
+interpolation and finer structure is not in the model.

@@ -66,8 +66,10 @@ First review
        and 50 ns into CLK high, STRETCH fell 0.43 ns and 0.41 ns later, FLAG
        stayed low and the next stretch lasted 10000 ns. The phases bench
        drops STRETCH in a track half, behind the latch, and p1a stayed high
-       for 96.9 ns or more at every corner. The logic's self-checking bench
-       is not built yet.
+       for 96.9 ns or more at every corner. The logic bench around the model
+       (row logic_bench) aborts a stretch at eight points, 1 ns and 50 ns
+       into CLK high among them, and checks every track pulse for full
+       width.
    * - DR-6
      - At AVDD 3.6 V the shifter, non-overlap gates and drivers exceed the
        3.3 V gate rating of short hv devices.
@@ -92,7 +94,9 @@ First review
        bins.
      - medium
      - The model's THD is compared with noise and droop off.
-     - none yet, the model is not built
+     - model_thd row at tt. The thd deck at half its time steps and
+       tolerances (thd_half_step bench), run once at tt, is recorded in the
+       design notes.
    * - DR-9
      - One long hold cannot serve as the settling reference of both step
        directions.
@@ -142,8 +146,9 @@ Second review
      - A phases bench with the switch gates as load reports the smallest
        gaps, the p1a advance and the CLK to p2 delays at every corner, as
        rows of the project's configuration.
-     - phases bench at every corner. The comparison with the model waits
-       for the model.
+     - phases bench at every corner. The phases_cosim bench runs one stretch
+       through the d_cosim logic at tt, and its rows cosim_stretch_p2 and
+       cosim_flag_delay compare the stretch with the model's.
 
 Third review
 ------------
@@ -176,7 +181,9 @@ Third review
        capacitance on the 2 kOhm column and its resistance now cancel in H2
        (7 and 35 um), and S3 opens on slower edges.
      - thd and thd_stretch rows at every corner on the extracted core; the
-       split table in the design notes (THD contributors at ss_cold).
+       split table in the design notes (THD contributors at ss_cold). The
+       model's track carries both switch terms against input level, and its
+       THD is held to the transistors' by the model_thd row.
    * - DR-16
      - The README gave the droop interval as 1 us.
      - low

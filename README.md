@@ -56,6 +56,7 @@ earlier than the start of hold.
 | agr_sampler | spice/agr_sampler.spice | S1, S2 and S3 as transmission gates, Cs on cap_cmim |
 | agr_clockgen | spice/agr_clockgen.spice | latch gate on DVDD, cross-coupled level shifter, non-overlap, p1a advance, drivers |
 | agr_logic | rtl/agr_logic.sv | test logic: armed TEST_EN edge, 50-clock stretch, FLAG |
+| agr_top_model | model/agr_top_model.sv | real-number model of agr_top for chip-level simulation, with agr_logic inside |
 
 ## Pins
 
@@ -71,61 +72,67 @@ earlier than the start of hold.
 
 ## Results
 
-The figures below come from the CI run of commit 9cfabd9 on 2026-12-25
-(`bash .ci/run` on a fresh clone with an empty HOME, 40 min on eight cores),
-which ended SIGNOFF OPEN for signoff/agrtrackhold.toml and SIGNOFF PASS for
-signoff/agrtrackhold_core.toml. In the chain benches the core (agr_bias and
-agr_ota) is the netlist extracted from its drawn layout with wiring
-capacitance, and the sampler and the clock generator are schematic
-transistors with estimated wire loads (source "extracted core"). Rows on the
-sampler or clock generator alone say "schematic", rows on the core alone
-"extracted". The worst corner is named, and the other corners follow.
+The table follows the datasheet (doc/datasheet.rst), with the same sources
+and runs. "Extracted" is the chain with the drawn core (agr_bias and agr_ota)
+as its extracted netlist with wiring capacitance, and the sampler and clock
+generator as schematic transistors with estimated wire loads. "CI 9cfabd9"
+is the CI run of that commit (`bash .ci/run` on a fresh clone with an empty
+HOME, 40 min on eight cores), which ended SIGNOFF OPEN for
+signoff/agrtrackhold.toml and SIGNOFF PASS for signoff/agrtrackhold_core.toml.
+The other runs are single-corner `signoff sim` runs and make targets on the
+commits named. The worst corner is named, and the other corners follow.
 
-| Row | Limit | Worst | Corner | Other corners | Source |
+| Row | Limit | Worst | Other corners | Source | Run |
 |---|---|---|---|---|---|
-| transfer error, typical | at most 10 mV | 3.70 mV | tt | | extracted core |
-| transfer error | at most 10 mV | 3.74 mV | ss_cold | tt 3.70, ss_hot 3.30, ff_hot 3.17 | extracted core |
-| settling error at 80 ns | at most 0.5 mV | 0.0075 mV | ss_hot | tt 0.0038, ss_cold 0.0055, ff_hot 0.0048 | extracted core |
-| settling error at 60 ns (stretch) | at most 0.5 mV | 0.133 mV | ss_hot | tt 0.022, ss_cold 0.045, ff_hot 0.016 | extracted core |
-| THD, 1.6 Vpp | at most -60 dBc (stretch -66) | -70.8 dBc | ss_hot | tt -76.0, ss_cold -70.9, ff_hot -78.5 | extracted core |
-| hold phase margin, worst of three output levels | at least 60 deg | 71.8 deg | tt | ss_cold 72.2, ss_hot 74.8, ff_hot 72.2 | extracted core |
-| hold phase margin of the core alone | at least 60 deg | 81.8 deg | ss_cold | tt 82.0, ss_hot 84.8, ff_hot 83.3 | extracted |
-| track phase margin | at least 45 deg | 65.2 deg | tt | ss_cold 65.8, ss_hot 69.4, ff_hot 65.6 | extracted core |
-| bias start-up | at most 200 ns | 111.4 ns | ss_hot | tt 102.0, ss_cold 101.5, ff_hot 106.5 | extracted core |
-| offset, sigma of 30 mismatch samples | at most 4 mV | 0.062 mV | tt | mean 3.41 mV | extracted core |
-| droop over a 10 us stretched hold | at most 1 mV | 0.078 mV | ff_hot | | extracted core |
-| output noise (.noise estimate) | at most 250 uV | 152.3 uV | ff_hot | tt 128.3, ss_cold 114.8, ss_hot 133.9 | extracted core |
-| amplifier noise factor (own row) | at most 3 | 2.77 | ff_hot | ss_hot 2.63 | extracted |
-| power | at most 2.1 mW | 1.22 mW | tt | | extracted core |
-| CLK falling to p2 rising | at most 12 ns | 10.48 ns | ss_hot | tt 7.50, ss_cold 9.45, ff_hot 6.53 | schematic |
-| CLK rising to p2 falling (read window) | at least 1 ns | 2.76 ns | ff_hot | tt 3.22, ss_cold 4.31, ss_hot 4.74 | schematic |
-| p2 high time | at least 92 ns | 94.3 ns | ss_hot | tt 95.7, ss_cold 94.9, ff_hot 96.2 | schematic |
-| p1a high time | at least 93 ns | 97.1 ns | ss_hot | tt 97.8, ss_cold 97.5, ff_hot 98.1 | schematic |
-| p1a advance on p1 | 1.5 to 3 ns | 1.75 ns | ff_hot | tt 2.03, ss_cold 2.40, ss_hot 2.58 | schematic |
-| smallest non-overlap gap | at least 1 ns | 1.77 ns | ff_hot | tt 1.99, ss_cold 2.39, ss_hot 2.73 | schematic |
-| smallest gap, 30 mismatch samples | at least 1 ns | 1.98 ns | tt | | schematic |
-| p1a advance, 30 mismatch samples | 1.5 to 3 ns | 2.00 to 2.06 ns | tt | | schematic |
-| read window, 30 mismatch samples | at least 1 ns | 3.20 ns | tt | | schematic |
-| largest \|VGS\|, missed | at most 3.6 V | 3.70 V | ff_hot | | extracted core |
-| largest \|VGD\|, missed | at most 3.6 V | 3.71 V | ff_hot | | extracted core |
-| largest \|VDS\|, missed | at most 3.6 V | 3.77 V | ff_hot | | extracted core |
-| node above AVDD | at most 0.3 V | 0.12 V | ff_hot | | extracted core |
-| node below VSS, junction forward bias | at most 0.3 V | 0.19 V | ff_hot | | extracted core |
-| LU.b tie distance (own script) | at most 20 um | 13.6 um | | | layout |
-| spaces beside wide lines (own script) | 0 violations | 0 | | | layout |
+| transfer error, typical | at most 10 mV | 3.70 mV at tt | | extracted | CI 9cfabd9 |
+| transfer error | at most 10 mV | 3.74 mV at ss_cold | tt 3.70, ss_hot 3.30, ff_hot 3.17 | extracted | CI 9cfabd9 |
+| settling error at 80 ns | at most 0.5 mV | 0.0075 mV at ss_hot | tt 0.0038, ss_cold 0.0055, ff_hot 0.0048 | extracted | CI 9cfabd9 |
+| settling error at 60 ns (stretch) | at most 0.5 mV | 0.133 mV at ss_hot | tt 0.022, ss_cold 0.045, ff_hot 0.016 | extracted | CI 9cfabd9 |
+| THD, 1.6 Vpp | at most -60 dBc (stretch -66) | -70.8 dBc at ss_hot | tt -76.0, ss_cold -70.9, ff_hot -78.5 | extracted | CI 9cfabd9 |
+| hold phase margin, three output levels | at least 60 deg | 71.8 deg at tt | ss_cold 72.2, ss_hot 74.8, ff_hot 72.2 | extracted | CI 9cfabd9 |
+| hold phase margin, core alone | at least 60 deg | 81.8 deg at ss_cold | tt 82.0, ss_hot 84.8, ff_hot 83.3 | extracted | CI 9cfabd9 |
+| track phase margin | at least 45 deg | 65.2 deg at tt | ss_cold 65.8, ss_hot 69.4, ff_hot 65.6 | extracted | CI 9cfabd9 |
+| bias start-up | at most 200 ns | 111.4 ns at ss_hot | tt 102.0, ss_cold 101.5, ff_hot 106.5 | extracted | CI 9cfabd9 |
+| offset, sigma of 30 samples | at most 4 mV | 0.062 mV at tt | mean 3.41 mV | extracted | CI 9cfabd9 |
+| offset, sigma of 300 samples | at most 4 mV | 0.074 mV at tt | mean 3.34, largest 3.56 mV | schematic | make mismatch 623b5a3 |
+| droop over a 10 us stretched hold | at most 1 mV | 0.078 mV at ff_hot | | extracted | CI 9cfabd9 |
+| output noise (.noise estimate) | at most 250 uV | 152.3 uV at ff_hot | tt 128.3, ss_cold 114.8, ss_hot 133.9 | extracted | CI 9cfabd9 |
+| amplifier noise factor (own row) | at most 3 | 2.77 at ff_hot | ss_hot 2.63 | extracted | CI 9cfabd9 |
+| power | at most 2.1 mW | 1.22 mW at tt | | extracted | CI 9cfabd9 |
+| CLK falling to p2 rising | at most 12 ns | 10.48 ns at ss_hot | tt 7.50, ss_cold 9.45, ff_hot 6.53 | schematic | CI 9cfabd9 |
+| read window, CLK rising to p2 falling | at least 1 ns | 2.76 ns at ff_hot | tt 3.22, ss_cold 4.31, ss_hot 4.74 | schematic | CI 9cfabd9 |
+| p2 high time | at least 92 ns | 94.3 ns at ss_hot | tt 95.7, ss_cold 94.9, ff_hot 96.2 | schematic | CI 9cfabd9 |
+| p1a high time | at least 93 ns | 97.1 ns at ss_hot | tt 97.8, ss_cold 97.5, ff_hot 98.1 | schematic | CI 9cfabd9 |
+| p1a advance on p1 | 1.5 to 3 ns | 1.75 ns at ff_hot | tt 2.03, ss_cold 2.40, ss_hot 2.58 | schematic | CI 9cfabd9 |
+| smallest non-overlap gap | at least 1 ns | 1.77 ns at ff_hot | tt 1.99, ss_cold 2.39, ss_hot 2.73 | schematic | CI 9cfabd9 |
+| phases, 30 mismatch samples at tt | as above | gap 1.98, advance 2.00 to 2.06, read window 3.20 ns | | schematic | CI 9cfabd9 |
+| largest \|VGS\|, unmet | at most 3.6 V | 3.70 V at ff_hot | | extracted | CI 9cfabd9 |
+| largest \|VGD\|, unmet | at most 3.6 V | 3.71 V at ff_hot | | extracted | CI 9cfabd9 |
+| largest \|VDS\|, unmet | at most 3.6 V | 3.77 V at ff_hot | | extracted | CI 9cfabd9 |
+| node above AVDD | at most 0.3 V | 0.12 V at ff_hot | | extracted | CI 9cfabd9 |
+| node below VSS, junction forward bias | at most 0.3 V | 0.19 V at ff_hot | | extracted | CI 9cfabd9 |
+| model THD against the transistors' | at most 3 dB | 0.14 dB at tt | model -76.12, transistors -75.99 dBc | model and extracted | make model-parameters b15db8d |
+| stretch p2 time, transistors minus model (own row) | within 0.5 ns | 0.0007 ns at tt | | schematic and model | phases_cosim e30c5ef |
+| FLAG delay, transistors minus model (own row) | within 0.5 ns | -0.011 ns at tt | | schematic and model | phases_cosim e30c5ef |
+| test logic bench, failed checks | 0 | 0 | | model | signoff sim b19cbbb |
+| outputs unknown after reset in Icarus | 0 | 0 | | RTL | signoff sim b19cbbb |
+| setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 59.05 ns | | flow | signoff sim b19cbbb |
+| hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.127 ns at fast | slow 0.370 | flow | signoff sim b19cbbb |
+| routing violations | 0 | 0 | | flow | signoff sim b19cbbb |
+| LU.b tie distance (own script) | at most 20 um | 13.6 um | | layout | CI 9cfabd9 |
+| spaces beside wide lines (own script) | 0 violations | 0 | | layout | CI 9cfabd9 |
+
+MODEL_RECORDS
 
 The drawn core measures 158.5 by 181.2 um (28707 um2) and is clean in the
 kit's DRC deck, matches its schematic in Magic and netgen LVS, and has
 1300 fF of extracted wiring capacitance. The three device-voltage rows miss
 the 3.6 V at the top of the supply range by 0.10 to 0.17 V. What is left is
 the overshoot of ordinary CMOS stages in the clock generator, and three
-recorded attempts show it out of reach (design notes, Device voltages in
-the clock generator). No hv device shorter
-than the kit's rated lengths sees more than 2.95 V, under its 3.3 V rating.
-These three rows stay on the pending list. Not yet built, and so not measured:
-the real-number model and its THD comparison, the test logic's
-self-checking bench, reset test and flow, the model and logic faults, the
-phases run through d_cosim, and the datasheet. Each is on the pending list.
+recorded attempts show it out of reach (design notes, Device voltages in the
+clock generator). No hv device shorter than the kit's rated lengths sees more
+than 2.95 V, under its 3.3 V rating. These three rows stay on the pending
+list.
 
 ## Sign-off
 
@@ -148,7 +155,8 @@ The design machine needs ngspice 45 or later with its d_cosim code model and
 the ivlng library (the test logic runs in the analog benches through Icarus),
 Icarus Verilog 13, KLayout (the layout script runs in `klayout -zz`), GNU
 make, python3, the `signoff` command and the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`. The Python packages in requirements.txt (numpy,
+`$PDK_ROOT/ihp-sg13g2`. The flow of the test logic needs OpenROAD, Yosys
+with its slang front end, and OpenROAD-flow-scripts in `$FLOW_HOME`. The Python packages in requirements.txt (numpy,
 matplotlib, klayout) are installed by both commands below.
 
 The main job builds the test logic, runs the whole chain at the typical
@@ -173,6 +181,10 @@ extracted core.
 | `make layout-plot` | plots the GDS into doc/agr_core_layout.png |
 | `make crossings` | runs each block's shortest bench at the range crossings (crossings/agrtrackhold_crossings.toml), outside CI |
 | `make mismatch` | runs 300 mismatch samples of the offset bench at tt and prints their mean, sigma and largest sample, outside CI |
+| `make flow` | takes agr_logic through the stock OpenROAD flow into build/flow and prints its slacks and routing violations |
+| `make model-parameters` | runs the model bench at tt and ss_hot and keeps each corner's parameter file in build/model/ |
+| `make spectrum` | 4096 coherent samples of the model with noise on, at tt (plotted into doc/model_spectrum.png) and ss_hot |
+| `make static` | static transfer of the model over 1024 levels with noise off, at tt (plotted into doc/model_static.png) and ss_hot |
 
 ## Benches
 
@@ -201,6 +213,14 @@ settling error of both step directions, start-up, power).
 | stress | largest device voltages and node excursions of the IP at ff_hot, from power-up with full-scale steps |
 | core_loop | hold_pm_deg of the drawn core alone (core configuration) |
 | rules | LU.b tie distance and spaces beside wide lines, measured on the GDS (core configuration) |
+| model | command (model/agr_model.py): runs model_switch, model_loop, model_slew, phases, transfer, noise and droop for the model's parameters, then the model and the thd deck, and prints thd_error_db beside both THDs |
+| model_switch | S1's conductance and channel capacitances against input level (two ac runs a level), for the model |
+| model_loop | hold-loop gain and crossover against output level, for the model |
+| model_slew | slew rate of the hold loop between 25 % and 75 % of a 1.6 V swing, for the model |
+| logic | command: the phases deck for the phase timing, then the self-checking bench of agr_logic around the model (failures) and the Icarus reset test (reset_unknowns) |
+| phases_cosim | one stretch of the transistor clock generator through the d_cosim logic, its timing against the model's (stretch_p2_error_ns, flag_delay_error_ns) |
+| flow | command: the stock OpenROAD flow of agr_logic (setup_slack_ns, hold_slack_ns, route_violations) |
+| thd_half_step | the thd deck at half its time steps and tolerances, run by hand |
 | block_ota_ac, block_bias_startup | open-loop gain and start-up of the core alone, run by hand |
 | logic_smoke, logic_abort | the test logic alone through d_cosim, run by hand |
 
