@@ -317,7 +317,7 @@ Curves
 .. figure:: held_output.png
 
    Held output over a nine-level staircase at the typical corner (transfer
-   bench, schematic transistors, `make main`).
+   bench, extracted core, `make main` on commit 3cb012e).
 
 .. figure:: settling.png
 
