@@ -311,6 +311,51 @@ the make targets. The phase timing is in the table under Timing. Rows from the
 model are the model's figures with its parameters from the block benches at
 the same corner, never a transistor figure.
 
+Model
+-----
+
+model/agr_top_model.sv is a real-number SystemVerilog model of agr_top for
+chip-level simulation. Its analog pins are real, VIN is the column's
+open-circuit voltage behind the column's 2 kOhm and 2 pF, IREF is a current
+and OUT a voltage. It contains agr_logic itself. In track it integrates the
+column, S1 and Cs with S1's conductance and channel capacitances against
+input level. It samples the bottom plate as p1a falls, adds the pedestal
+against level and the static loop error, and settles OUT at the loop's
+crossover frequency within the slew rate. Droop and the seeded hold noise are
+switched on by the plusargs +agr_droop=1 and +agr_noise=1. Its parameters
+are taken by the model bench from block benches at one corner and written to
+a file that the plusarg +agr_parameters names.
+
+=================================== ================ ================
+Model parameter or figure           tt               ss_hot
+=================================== ================ ================
+hold-loop crossover                 43.8 MHz         34.6 MHz
+least loop gain over the range      73.2 dB          66.4 dB
+slew rate, rising and falling       26.4, 25.8 V/us  24.0, 23.4 V/us
+largest S1 resistance               327 ohm          547 ohm
+mean pedestal                       3.45 mV          3.07 mV
+hold noise (.noise estimate)        128.3 uV         133.9 uV
+droop over 10 us                    -0.001 mV        -0.026 mV
+model THD, 64 samples               -76.12 dBc       -70.71 dBc
+transistor THD, same bench          -75.99 dBc       -70.83 dBc
+THD difference (limit 3 dB at tt)   0.14 dB          0.12 dB
+=================================== ================ ================
+
+The parameters come from ``make model-parameters`` on commit b15db8d, with
+the core extracted. The THD comparison runs with noise and droop off. The
+long records below were run on those parameter files.
+
+=================================== ================ ================
+Model record                        tt               ss_hot
+=================================== ================ ================
+THD, 4096 samples, noise on         -76.16 dBc       -70.64 dBc
+SFDR                                77.8 dB          71.7 dB
+SNDR                                71.25 dB         68.48 dB
+static error over 1024 levels,      3.70 mV          3.30 mV
+worst
+departure from the best line        0.061 mV         0.086 mV
+=================================== ================ ================
+
 Curves
 ------
 
@@ -327,12 +372,12 @@ Curves
 .. figure:: model_spectrum.png
 
    Spectrum of 4096 coherent samples of the model at the typical corner, noise
-   on (`make spectrum`, SPECTRUM_RUN).
+   on (`make spectrum` on the parameters of commit b15db8d).
 
 .. figure:: model_static.png
 
    Static transfer error of the model over 1024 levels at the typical corner,
-   noise off (`make static`, STATIC_RUN).
+   noise off (`make static` on the parameters of commit b15db8d).
 
 .. figure:: agr_core_layout.png
 
@@ -341,4 +386,18 @@ Curves
 Unmet rows and runs not made
 ----------------------------
 
-UNMET
+The three device-voltage rows are unmet: the largest gate-source,
+gate-drain and drain-source voltages at ff_hot (3.6 V) are 3.70, 3.71 and
+3.77 V against 3.6 V. The excess is the overshoot of the CMOS stages of the
+clock generator, and three recorded attempts showed it out of reach. The
+level shifter, non-overlap gates and drivers therefore run above the kit's
+3.3 V rating whenever AVDD is above 3.3 V.
+
+The following were not run or not built. The sampler and the clock
+generator are not drawn, so their figures are schematic with estimated wire
+loads. Supply rejection was not simulated. The noise is a .noise estimate,
+because ngspice has no periodic noise analysis. The model's parameters were
+taken at tt and ss_hot only, and its spectra and static sweep were run there
+only. The flow's slacks use its one typical extraction at both Liberty
+corners, and its LVS step was not run. The phases run through the d_cosim
+logic and the logic's benches were run at tt only.

@@ -664,3 +664,10 @@ noise off gave a worst error of 3.70 mV, a mean of 3.46 mV, a gain error of
 static error is the pedestal table of the transfer bench, nine levels, with
 the loop error, so its shape between those levels is a straight-line
 interpolation and finer structure is not in the model.
+
+The same runs at ss_hot, the worst THD corner, on the parameters of the
+model bench there (commit b15db8d) gave -70.64 dBc of THD, 71.7 dB of SFDR
+and 68.48 dB of SNDR, and a worst static error of 3.30 mV with 0.086 mV of
+departure from the best straight line. The model bench at ss_hot gave
+-70.71 dBc for the model against -70.83 dBc for the transistors, 0.12 dB
+apart, with 547 ohm of S1 resistance at 1.2 V and 66.4 dB of least loop gain.

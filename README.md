@@ -122,7 +122,15 @@ commits named. The worst corner is named, and the other corners follow.
 | LU.b tie distance (own script) | at most 20 um | 13.6 um | | layout | CI 9cfabd9 |
 | spaces beside wide lines (own script) | 0 violations | 0 | | layout | CI 9cfabd9 |
 
-MODEL_RECORDS
+The model's long records were run by `make spectrum` and `make static` on
+the parameter files of `make model-parameters` (commit b15db8d, extracted
+core). At tt, 4096 coherent samples with noise on gave -76.16 dBc of THD,
+77.8 dB of SFDR and 71.25 dB of SNDR, and 1024 static levels with noise off
+a worst error of 3.70 mV with 0.061 mV of departure from the best straight
+line. At ss_hot, the worst THD corner, they gave -70.64 dBc of THD,
+71.7 dB of SFDR, 68.48 dB of SNDR, and a worst static error of 3.30 mV
+with 0.086 mV of departure. The model bench at ss_hot gave a THD difference
+of 0.12 dB (model -70.71, transistors -70.83 dBc).
 
 The drawn core measures 158.5 by 181.2 um (28707 um2) and is clean in the
 kit's DRC deck, matches its schematic in Magic and netgen LVS, and has
