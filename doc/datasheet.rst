@@ -60,17 +60,16 @@ stage must connect its capacitor no earlier than the start of hold (p2
 rising), because connecting it during track would dump the previous sample
 onto OUT while S3 is still closed.
 
-=================================== ======== ======== ======== ======== ========
-Interval                            Limit    tt       ss_cold  ss_hot   ff_hot
-=================================== ======== ======== ======== ======== ========
-CLK falling to p2 rising            ≤ 12 ns  7.50     9.45     10.48    6.53
-read window, CLK rising to p2       ≥ 1 ns   3.22     4.31     4.74     2.76
-falling (next stage's hold time)
-p2 high time                        ≥ 92 ns  95.7     94.9     94.3     96.2
-p1a high time                       ≥ 93 ns  97.8     97.5     97.1     98.1
-p1a advance on p1                   1.5 to 3 2.03     2.40     2.58     1.75
-smallest non-overlap gap            ≥ 1 ns   1.99     2.39     2.73     1.77
-=================================== ======== ======== ======== ======== ========
+======================================= =========== ======= ======= ======= =======
+Interval (ns)                           Limit       tt      ss_cold ss_hot  ff_hot
+======================================= =========== ======= ======= ======= =======
+CLK falling to p2 rising                at most 12  7.50    9.45    10.48   6.53
+read window, CLK rising to p2 falling   at least 1  3.22    4.31    4.74    2.76
+p2 high time                            at least 92 95.7    94.9    94.3    96.2
+p1a high time                           at least 93 97.8    97.5    97.1    98.1
+p1a advance on p1                       1.5 to 3    2.03    2.40    2.58    1.75
+smallest non-overlap gap                at least 1  1.99    2.39    2.73    1.77
+======================================= =========== ======= ======= ======= =======
 
 These are schematic transistors of the clock generator with the sampler's
 switch gates as load (phases bench, CI run of 9cfabd9). At the range crossings
@@ -214,19 +213,19 @@ with the passives at their matching extremes.
      -
      - extracted
      - CI 9cfabd9
-   * - largest |VGS| of any device
+   * - largest \|VGS\| of any device
      - ≤ 3.6 V
      - 3.70 V at ff_hot (unmet)
      -
      - extracted
      - CI 9cfabd9
-   * - largest |VGD| of any device
+   * - largest \|VGD\| of any device
      - ≤ 3.6 V
      - 3.71 V at ff_hot (unmet)
      -
      - extracted
      - CI 9cfabd9
-   * - largest |VDS| of any device
+   * - largest \|VDS\| of any device
      - ≤ 3.6 V
      - 3.77 V at ff_hot (unmet)
      -
@@ -351,8 +350,7 @@ Model record                        tt               ss_hot
 THD, 4096 samples, noise on         -76.16 dBc       -70.64 dBc
 SFDR                                77.8 dB          71.7 dB
 SNDR                                71.25 dB         68.48 dB
-static error over 1024 levels,      3.70 mV          3.30 mV
-worst
+worst static error, 1024 levels     3.70 mV          3.30 mV
 departure from the best line        0.061 mV         0.086 mV
 =================================== ================ ================
 

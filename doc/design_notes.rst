@@ -433,8 +433,8 @@ Device voltages in the clock generator
 --------------------------------------
 
 The first stress run at ff_hot (``signoff sim signoff/agrtrackhold.toml stress
---corner ff_hot``, schematic) gave a largest |VGS| of 4.19 V, |VGD| of 4.20 V
-and |VDS| of 4.29 V, and nodes 0.69 V below VSS and 0.57 V above AVDD, all in
+--corner ff_hot``, schematic) gave a largest \|VGS\| of 4.19 V, \|VGD\| of 4.20 V
+and \|VDS\| of 4.29 V, and nodes 0.69 V below VSS and 0.57 V above AVDD, all in
 the clock generator. Two mechanisms were found on a scratch copy of the phases
 bench.
 
@@ -459,8 +459,8 @@ bench.
 The gate resistors add latency, so one of the six delay cells was removed.
 The phases bench then gave a read window of 2.76 ns at ff_hot and 3.22, 4.31
 and 4.74 ns at tt, ss_cold and ss_hot, and CLK falling to p2 rising of at
-most 10.48 ns (ss_hot). The stress run now gives 3.70 V (|VGS|), 3.71 V
-(|VGD|) and 3.77 V (|VDS|), nodes at most 0.13 V above AVDD and 0.19 V below
+most 10.48 ns (ss_hot). The stress run now gives 3.70 V (\|VGS\|), 3.71 V
+(\|VGD\|) and 3.77 V (\|VDS\|), nodes at most 0.13 V above AVDD and 0.19 V below
 VSS, and no junction forward-biased by more than 0.19 V. The lowest nodes are
 inside the kit's delay cells on DVDD.
 
@@ -470,7 +470,7 @@ stage: as an input edge arrives, it couples through the gate-drain
 capacitance onto the output before the output turns, by about that
 capacitance over the load, 3 to 5 % of 3.6 V. A third attempt gave the S3
 drivers short channels with rppd in their sources, to slow the p1a and p1ab
-edges without long gates, and made it worse (3.80 V of |VDS| and a node
+edges without long gates, and made it worse (3.80 V of \|VDS\| and a node
 0.28 V below VSS), so it was not kept. Keeping every node of a 3.6 V clock
 path inside the rails would need edges far slower than the 1 ns that the
 switches are timed with. The rows stay on the pending list with these
