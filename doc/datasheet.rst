@@ -41,8 +41,8 @@ offset, and the bottom plate of Cs follows VIN through S1 and the column. As
 CLK falls, p1a opens S3 first, which freezes the charge on X, and p1 opens S1
 about 2 ns later. p2 then closes S2 and joins the bottom plate to OUT, so OUT
 settles to the sampled VIN. The offset stored on X is subtracted, and what
-remains is the pedestal of S3, about 3.4 mV at the typical corner, which is
-the same for every sample to within 0.4 mV over the range.
+remains is the pedestal of S3, 3.35 to 3.60 mV over the input range at the
+typical corner (model parameters below).
 
 The clock phases come from CLK through a latch on DVDD, one level shifter to
 AVDD and non-overlap logic whose gaps are read back from the phase pins, so the
@@ -83,8 +83,8 @@ Stretched hold
 
 For a droop measurement the test logic holds one sample for 50 clocks. A
 rising edge of TEST_EN, synchronised to CLK, arms one stretch. STRETCH rises on
-the next falling edge of CLK and holds p2 for 50 periods (10.1 us), and FLAG
-rises as the stretch ends. TEST_EN low resets the logic and clears FLAG. A
+the third falling edge of CLK after TEST_EN rises and holds p2 for 50 periods
+(10.1 us), and FLAG rises as the stretch ends. TEST_EN low resets the logic and clears FLAG. A
 change of STRETCH reaches the clock generator through a latch that is open only
 while CLK is low, so TEST_EN falling during a stretch ends it at the next
 rising edge of CLK and never shortens a track pulse. TEST_EN held high arms no
@@ -304,7 +304,7 @@ with the passives at their matching extremes.
      - layout
      - CI 9cfabd9
 
-The runs are the CI run of commit 9cfabd9 (`bash .ci/run` on a fresh clone),
+The runs are the CI run of commit 9cfabd9 (``bash .ci/run`` on a fresh clone),
 single-corner ``signoff sim`` runs on the commits named, and the long runs of
 the make targets. The phase timing is in the table under Timing. Rows from the
 model are the model's figures with its parameters from the block benches at
@@ -360,7 +360,7 @@ Curves
 .. figure:: held_output.png
 
    Held output over a nine-level staircase at the typical corner (transfer
-   bench, extracted core, `make main` on commit 3cb012e).
+   bench, extracted core, ``make main`` on commit 3cb012e).
 
 .. figure:: settling.png
 
@@ -370,16 +370,16 @@ Curves
 .. figure:: model_spectrum.png
 
    Spectrum of 4096 coherent samples of the model at the typical corner, noise
-   on (`make spectrum` on the parameters of commit b15db8d).
+   on (``make spectrum`` on the parameters of commit b15db8d).
 
 .. figure:: model_static.png
 
    Static transfer error of the model over 1024 levels at the typical corner,
-   noise off (`make static` on the parameters of commit b15db8d).
+   noise off (``make static`` on the parameters of commit b15db8d).
 
 .. figure:: agr_core_layout.png
 
-   Drawn core, 158.5 by 181.2 um (`make layout-plot`).
+   Drawn core, 158.5 by 181.2 um (``make layout-plot``).
 
 Unmet rows and runs not made
 ----------------------------

@@ -586,7 +586,8 @@ The planted fault s1_pmos_gate_on_p1 ties the PMOS of S1 to p1 in place of
 p1b. The model_switch deck on that netlist at tt gave 201 ohm at 2.45 V
 before and 1.68 Mohm after, so the fault shows in the model's switch
 resistance at the top of the range as well as in the function_tt row that
-catches it.
+catches it. The transfer bench at tt on a patched copy of commit 45e1719 gave
+a worst error of 73.6 mV against the row's 10 mV.
 
 Test logic around the model
 ---------------------------
