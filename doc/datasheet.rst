@@ -72,7 +72,7 @@ smallest non-overlap gap                at least 1  1.99    2.39    2.73    1.77
 ======================================= =========== ======= ======= ======= =======
 
 These are schematic transistors of the clock generator with the sampler's
-switch gates as load (phases bench, CI run of 9cfabd9). At the range crossings
+switch gates as load (phases bench, CI run of e46ed00). At the range crossings
 (ff at 0 C and 3.6 V) the read window falls to 2.40 ns and the advance to
 1.64 ns (crossings run of a4f9099). Over 30 mismatch samples at the typical
 corner the smallest gap stays at or above 1.98 ns, the advance within 2.00 to
@@ -94,7 +94,7 @@ Supplies and power
 ------------------
 
 The IP draws 1.22 mW from both supplies at the typical corner with CLK
-running (power bench, CI run of 9cfabd9), against the specification's 2.1 mW.
+running (power bench, CI run of e46ed00), against the specification's 2.1 mW.
 The device-voltage rows at the top of the supply range are listed under Unmet
 rows below. No hv device shorter than the kit's rated lengths sees more than
 2.95 V. The level shifter, non-overlap gates and drivers see the full AVDD
@@ -128,61 +128,61 @@ with the passives at their matching extremes.
      - 3.70 mV at tt
      -
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - transfer error
      - ≤ 10 mV
      - 3.74 mV at ss_cold
      - tt 3.70, ss_hot 3.30, ff_hot 3.17
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - hold settling error 80 ns after a 1.6 V step
      - ≤ 0.5 mV
      - 0.0075 mV at ss_hot
      - tt 0.0038, ss_cold 0.0055, ff_hot 0.0048
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - settling error at 60 ns (stretch row)
      - ≤ 0.5 mV
      - 0.133 mV at ss_hot
      - tt 0.022, ss_cold 0.045, ff_hot 0.016
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - THD, 1.6 Vpp at 7/64 of 5 MS/s, 64 samples
      - ≤ -60 dBc (stretch -66)
      - -70.8 dBc at ss_hot
      - tt -76.0, ss_cold -70.9, ff_hot -78.5
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - hold-loop phase margin, three output levels
      - ≥ 60 deg
      - 71.8 deg at tt
      - ss_cold 72.2, ss_hot 74.8, ff_hot 72.2
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - hold-loop phase margin, core alone
      - ≥ 60 deg
      - 81.8 deg at ss_cold
      - tt 82.0, ss_hot 84.8, ff_hot 83.3
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - track-loop phase margin
      - ≥ 45 deg
      - 65.2 deg at tt
      - ss_cold 65.8, ss_hot 69.4, ff_hot 65.6
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - bias start-up to 1 %
      - ≤ 200 ns
      - 111.4 ns at ss_hot
      - tt 102.0, ss_cold 101.5, ff_hot 106.5
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - offset incl. pedestal, sigma of 30 samples
      - ≤ 4 mV
      - 0.062 mV at tt
      - mean 3.41 mV
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - offset incl. pedestal, sigma of 300 samples
      - ≤ 4 mV
      - 0.074 mV at tt
@@ -194,55 +194,55 @@ with the passives at their matching extremes.
      - 0.078 mV at ff_hot
      -
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - output noise, a .noise estimate
      - ≤ 250 uV
      - 152.3 uV at ff_hot
      - tt 128.3, ss_cold 114.8, ss_hot 133.9
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - amplifier noise factor (own row)
      - ≤ 3
      - 2.77 at ff_hot
      - ss_hot 2.63
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - power from both supplies
      - ≤ 2.1 mW
      - 1.22 mW at tt
      -
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - largest \|VGS\| of any device
      - ≤ 3.6 V
      - 3.70 V at ff_hot (unmet)
      -
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - largest \|VGD\| of any device
      - ≤ 3.6 V
      - 3.71 V at ff_hot (unmet)
      -
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - largest \|VDS\| of any device
      - ≤ 3.6 V
      - 3.77 V at ff_hot (unmet)
      -
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - node above AVDD
      - ≤ 0.3 V
      - 0.12 V at ff_hot
      -
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - node below VSS, junction forward bias
      - ≤ 0.3 V
      - 0.19 V at ff_hot
      -
      - extracted
-     - CI 9cfabd9
+     - CI e46ed00
    * - model THD against the transistors'
      - ≤ 3 dB
      - 0.14 dB at tt
@@ -254,57 +254,57 @@ with the passives at their matching extremes.
      - 0.0007 ns at tt
      -
      - schematic and model
-     - phases_cosim e30c5ef
+     - CI e46ed00
    * - FLAG delay, transistors minus model
      - ±0.5 ns (own row)
      - -0.011 ns at tt
      -
      - schematic and model
-     - phases_cosim e30c5ef
+     - CI e46ed00
    * - test logic bench, failed checks
      - 0
      - 0
      -
      - model
-     - signoff sim b19cbbb
+     - CI e46ed00
    * - outputs unknown after reset, Icarus
      - 0
      - 0
      -
      - RTL
-     - signoff sim b19cbbb
+     - CI e46ed00
    * - setup slack, slow and fast Liberty, 5 % derate
      - ≥ 0 ns
      - 59.05 ns
      -
      - flow
-     - signoff sim b19cbbb
+     - CI e46ed00
    * - hold slack, slow and fast Liberty, 5 % derate
      - ≥ 0 ns
      - 0.127 ns (fast)
      - slow 0.370
      - flow
-     - signoff sim b19cbbb
+     - CI e46ed00
    * - routing violations
      - 0
      - 0
      -
      - flow
-     - signoff sim b19cbbb
+     - CI e46ed00
    * - LU.b tie distance (own script)
      - ≤ 20 um
      - 13.6 um
      -
      - layout
-     - CI 9cfabd9
+     - CI e46ed00
    * - spaces beside wide lines below the rule (own script)
      - 0
      - 0
      -
      - layout
-     - CI 9cfabd9
+     - CI e46ed00
 
-The runs are the CI run of commit 9cfabd9 (``bash .ci/run`` on a fresh clone),
+The runs are the CI run of commit e46ed00 (``bash .ci/run`` on a fresh clone),
 single-corner ``signoff sim`` runs on the commits named, and the long runs of
 the make targets. The phase timing is in the table under Timing. Rows from the
 model are the model's figures with its parameters from the block benches at

@@ -672,3 +672,14 @@ and 68.48 dB of SNDR, and a worst static error of 3.30 mV with 0.086 mV of
 departure from the best straight line. The model bench at ss_hot gave
 -70.71 dBc for the model against -70.83 dBc for the transistors, 0.12 dB
 apart, with 547 ohm of S1 resistance at 1.2 V and 66.4 dB of least loop gain.
+
+THD runs past their time-out
+----------------------------
+
+The CI run of commit 3b53e87 ended SIGNOFF FAIL because none of the four THD
+runs on the extracted core had finished after the bench's 30 minutes. Model
+and half-step runs had been started beside it on the same eight cores. The
+THD bench now has 60 minutes and the model bench, which runs the thd deck
+again, 90. In the CI run of e46ed00 each THD run took about 45 minutes and
+the whole run 102 minutes, with a release run at the lowest priority beside
+it for its last 45 minutes.

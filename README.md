@@ -75,52 +75,54 @@ earlier than the start of hold.
 The table follows the datasheet (doc/datasheet.rst), with the same sources
 and runs. "Extracted" is the chain with the drawn core (agr_bias and agr_ota)
 as its extracted netlist with wiring capacitance, and the sampler and clock
-generator as schematic transistors with estimated wire loads. "CI 9cfabd9"
+generator as schematic transistors with estimated wire loads. "CI e46ed00"
 is the CI run of that commit (`bash .ci/run` on a fresh clone with an empty
-HOME, 40 min on eight cores), which ended SIGNOFF OPEN for
-signoff/agrtrackhold.toml and SIGNOFF PASS for signoff/agrtrackhold_core.toml.
-The other runs are single-corner `signoff sim` runs and make targets on the
-commits named. The worst corner is named, and the other corners follow.
+HOME, 102 min on eight cores), which ended SIGNOFF OPEN for
+signoff/agrtrackhold.toml, with only the three device-voltage rows open, and
+SIGNOFF PASS for signoff/agrtrackhold_core.toml. Its circuit figures equal
+those of the CI run of 9cfabd9. The other runs are
+single-corner `signoff sim` runs and make targets on the commits named. The
+worst corner is named, and the other corners follow.
 
 | Row | Limit | Worst | Other corners | Source | Run |
 |---|---|---|---|---|---|
-| transfer error, typical | at most 10 mV | 3.70 mV at tt | | extracted | CI 9cfabd9 |
-| transfer error | at most 10 mV | 3.74 mV at ss_cold | tt 3.70, ss_hot 3.30, ff_hot 3.17 | extracted | CI 9cfabd9 |
-| settling error at 80 ns | at most 0.5 mV | 0.0075 mV at ss_hot | tt 0.0038, ss_cold 0.0055, ff_hot 0.0048 | extracted | CI 9cfabd9 |
-| settling error at 60 ns (stretch) | at most 0.5 mV | 0.133 mV at ss_hot | tt 0.022, ss_cold 0.045, ff_hot 0.016 | extracted | CI 9cfabd9 |
-| THD, 1.6 Vpp | at most -60 dBc (stretch -66) | -70.8 dBc at ss_hot | tt -76.0, ss_cold -70.9, ff_hot -78.5 | extracted | CI 9cfabd9 |
-| hold phase margin, three output levels | at least 60 deg | 71.8 deg at tt | ss_cold 72.2, ss_hot 74.8, ff_hot 72.2 | extracted | CI 9cfabd9 |
-| hold phase margin, core alone | at least 60 deg | 81.8 deg at ss_cold | tt 82.0, ss_hot 84.8, ff_hot 83.3 | extracted | CI 9cfabd9 |
-| track phase margin | at least 45 deg | 65.2 deg at tt | ss_cold 65.8, ss_hot 69.4, ff_hot 65.6 | extracted | CI 9cfabd9 |
-| bias start-up | at most 200 ns | 111.4 ns at ss_hot | tt 102.0, ss_cold 101.5, ff_hot 106.5 | extracted | CI 9cfabd9 |
-| offset, sigma of 30 samples | at most 4 mV | 0.062 mV at tt | mean 3.41 mV | extracted | CI 9cfabd9 |
+| transfer error, typical | at most 10 mV | 3.70 mV at tt | | extracted | CI e46ed00 |
+| transfer error | at most 10 mV | 3.74 mV at ss_cold | tt 3.70, ss_hot 3.30, ff_hot 3.17 | extracted | CI e46ed00 |
+| settling error at 80 ns | at most 0.5 mV | 0.0075 mV at ss_hot | tt 0.0038, ss_cold 0.0055, ff_hot 0.0048 | extracted | CI e46ed00 |
+| settling error at 60 ns (stretch) | at most 0.5 mV | 0.133 mV at ss_hot | tt 0.022, ss_cold 0.045, ff_hot 0.016 | extracted | CI e46ed00 |
+| THD, 1.6 Vpp | at most -60 dBc (stretch -66) | -70.8 dBc at ss_hot | tt -76.0, ss_cold -70.9, ff_hot -78.5 | extracted | CI e46ed00 |
+| hold phase margin, three output levels | at least 60 deg | 71.8 deg at tt | ss_cold 72.2, ss_hot 74.8, ff_hot 72.2 | extracted | CI e46ed00 |
+| hold phase margin, core alone | at least 60 deg | 81.8 deg at ss_cold | tt 82.0, ss_hot 84.8, ff_hot 83.3 | extracted | CI e46ed00 |
+| track phase margin | at least 45 deg | 65.2 deg at tt | ss_cold 65.8, ss_hot 69.4, ff_hot 65.6 | extracted | CI e46ed00 |
+| bias start-up | at most 200 ns | 111.4 ns at ss_hot | tt 102.0, ss_cold 101.5, ff_hot 106.5 | extracted | CI e46ed00 |
+| offset, sigma of 30 samples | at most 4 mV | 0.062 mV at tt | mean 3.41 mV | extracted | CI e46ed00 |
 | offset, sigma of 300 samples | at most 4 mV | 0.074 mV at tt | mean 3.34, largest 3.56 mV | schematic | make mismatch 623b5a3 |
-| droop over a 10 us stretched hold | at most 1 mV | 0.078 mV at ff_hot | | extracted | CI 9cfabd9 |
-| output noise (.noise estimate) | at most 250 uV | 152.3 uV at ff_hot | tt 128.3, ss_cold 114.8, ss_hot 133.9 | extracted | CI 9cfabd9 |
-| amplifier noise factor (own row) | at most 3 | 2.77 at ff_hot | ss_hot 2.63 | extracted | CI 9cfabd9 |
-| power | at most 2.1 mW | 1.22 mW at tt | | extracted | CI 9cfabd9 |
-| CLK falling to p2 rising | at most 12 ns | 10.48 ns at ss_hot | tt 7.50, ss_cold 9.45, ff_hot 6.53 | schematic | CI 9cfabd9 |
-| read window, CLK rising to p2 falling | at least 1 ns | 2.76 ns at ff_hot | tt 3.22, ss_cold 4.31, ss_hot 4.74 | schematic | CI 9cfabd9 |
-| p2 high time | at least 92 ns | 94.3 ns at ss_hot | tt 95.7, ss_cold 94.9, ff_hot 96.2 | schematic | CI 9cfabd9 |
-| p1a high time | at least 93 ns | 97.1 ns at ss_hot | tt 97.8, ss_cold 97.5, ff_hot 98.1 | schematic | CI 9cfabd9 |
-| p1a advance on p1 | 1.5 to 3 ns | 1.75 ns at ff_hot | tt 2.03, ss_cold 2.40, ss_hot 2.58 | schematic | CI 9cfabd9 |
-| smallest non-overlap gap | at least 1 ns | 1.77 ns at ff_hot | tt 1.99, ss_cold 2.39, ss_hot 2.73 | schematic | CI 9cfabd9 |
-| phases, 30 mismatch samples at tt | as above | gap 1.98, advance 2.00 to 2.06, read window 3.20 ns | | schematic | CI 9cfabd9 |
-| largest \|VGS\|, unmet | at most 3.6 V | 3.70 V at ff_hot | | extracted | CI 9cfabd9 |
-| largest \|VGD\|, unmet | at most 3.6 V | 3.71 V at ff_hot | | extracted | CI 9cfabd9 |
-| largest \|VDS\|, unmet | at most 3.6 V | 3.77 V at ff_hot | | extracted | CI 9cfabd9 |
-| node above AVDD | at most 0.3 V | 0.12 V at ff_hot | | extracted | CI 9cfabd9 |
-| node below VSS, junction forward bias | at most 0.3 V | 0.19 V at ff_hot | | extracted | CI 9cfabd9 |
-| model THD against the transistors' | at most 3 dB | 0.14 dB at tt | model -76.12, transistors -75.99 dBc | model and extracted | make model-parameters b15db8d |
-| stretch p2 time, transistors minus model (own row) | within 0.5 ns | 0.0007 ns at tt | | schematic and model | phases_cosim e30c5ef |
-| FLAG delay, transistors minus model (own row) | within 0.5 ns | -0.011 ns at tt | | schematic and model | phases_cosim e30c5ef |
-| test logic bench, failed checks | 0 | 0 | | model | signoff sim b19cbbb |
-| outputs unknown after reset in Icarus | 0 | 0 | | RTL | signoff sim b19cbbb |
-| setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 59.05 ns | | flow | signoff sim b19cbbb |
-| hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.127 ns at fast | slow 0.370 | flow | signoff sim b19cbbb |
-| routing violations | 0 | 0 | | flow | signoff sim b19cbbb |
-| LU.b tie distance (own script) | at most 20 um | 13.6 um | | layout | CI 9cfabd9 |
-| spaces beside wide lines (own script) | 0 violations | 0 | | layout | CI 9cfabd9 |
+| droop over a 10 us stretched hold | at most 1 mV | 0.078 mV at ff_hot | | extracted | CI e46ed00 |
+| output noise (.noise estimate) | at most 250 uV | 152.3 uV at ff_hot | tt 128.3, ss_cold 114.8, ss_hot 133.9 | extracted | CI e46ed00 |
+| amplifier noise factor (own row) | at most 3 | 2.77 at ff_hot | ss_hot 2.63 | extracted | CI e46ed00 |
+| power | at most 2.1 mW | 1.22 mW at tt | | extracted | CI e46ed00 |
+| CLK falling to p2 rising | at most 12 ns | 10.48 ns at ss_hot | tt 7.50, ss_cold 9.45, ff_hot 6.53 | schematic | CI e46ed00 |
+| read window, CLK rising to p2 falling | at least 1 ns | 2.76 ns at ff_hot | tt 3.22, ss_cold 4.31, ss_hot 4.74 | schematic | CI e46ed00 |
+| p2 high time | at least 92 ns | 94.3 ns at ss_hot | tt 95.7, ss_cold 94.9, ff_hot 96.2 | schematic | CI e46ed00 |
+| p1a high time | at least 93 ns | 97.1 ns at ss_hot | tt 97.8, ss_cold 97.5, ff_hot 98.1 | schematic | CI e46ed00 |
+| p1a advance on p1 | 1.5 to 3 ns | 1.75 ns at ff_hot | tt 2.03, ss_cold 2.40, ss_hot 2.58 | schematic | CI e46ed00 |
+| smallest non-overlap gap | at least 1 ns | 1.77 ns at ff_hot | tt 1.99, ss_cold 2.39, ss_hot 2.73 | schematic | CI e46ed00 |
+| phases, 30 mismatch samples at tt | as above | gap 1.98, advance 2.00 to 2.06, read window 3.20 ns | | schematic | CI e46ed00 |
+| largest \|VGS\|, unmet | at most 3.6 V | 3.70 V at ff_hot | | extracted | CI e46ed00 |
+| largest \|VGD\|, unmet | at most 3.6 V | 3.71 V at ff_hot | | extracted | CI e46ed00 |
+| largest \|VDS\|, unmet | at most 3.6 V | 3.77 V at ff_hot | | extracted | CI e46ed00 |
+| node above AVDD | at most 0.3 V | 0.12 V at ff_hot | | extracted | CI e46ed00 |
+| node below VSS, junction forward bias | at most 0.3 V | 0.19 V at ff_hot | | extracted | CI e46ed00 |
+| model THD against the transistors' | at most 3 dB | 0.14 dB at tt | model -76.12, transistors -75.99 dBc | model and extracted | CI e46ed00 |
+| stretch p2 time, transistors minus model (own row) | within 0.5 ns | 0.0007 ns at tt | | schematic and model | CI e46ed00 |
+| FLAG delay, transistors minus model (own row) | within 0.5 ns | -0.011 ns at tt | | schematic and model | CI e46ed00 |
+| test logic bench, failed checks | 0 | 0 | | model | CI e46ed00 |
+| outputs unknown after reset in Icarus | 0 | 0 | | RTL | CI e46ed00 |
+| setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 59.05 ns | | flow | CI e46ed00 |
+| hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.127 ns at fast | slow 0.370 | flow | CI e46ed00 |
+| routing violations | 0 | 0 | | flow | CI e46ed00 |
+| LU.b tie distance (own script) | at most 20 um | 13.6 um | | layout | CI e46ed00 |
+| spaces beside wide lines (own script) | 0 violations | 0 | | layout | CI e46ed00 |
 
 The model's long records were run by `make spectrum` and `make static` on
 the parameter files of `make model-parameters` (commit b15db8d, extracted
@@ -180,8 +182,9 @@ faults, and print the pending list.
     bash .ci/run
 
 `make check` runs the same tests without installing anything. A whole run
-takes about 40 minutes on eight cores, most of it the four THD runs on the
-extracted core.
+took 102 minutes on eight cores in the CI run of e46ed00, most of it the four
+THD runs on the extracted core (about 45 minutes each, run side by side) and
+the model bench, whose own transistor THD run starts after them.
 
 | Target | Does |
 |---|---|
