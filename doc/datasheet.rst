@@ -398,4 +398,7 @@ because ngspice has no periodic noise analysis. The model's parameters were
 taken at tt and ss_hot only, and its spectra and static sweep were run there
 only. The flow's slacks use its one typical extraction at both Liberty
 corners, and its LVS step was not run. The phases run through the d_cosim
-logic and the logic's benches were run at tt only.
+logic and the logic's benches were run at tt only. ``signoff run --release``
+ended SIGNOFF PASS on the core configuration (commit e46ed00). On the main
+configuration it was started on the same commit and had not finished when
+this datasheet was written.
