@@ -24,82 +24,12 @@ DECK_FIGURES = list(PHASE_FIGURES.values()) + [
     "clk_high_ns", "stretch_rise_ns", "stretch_p2_high_ns", "flag_delay_ns"]
 MODEL_FIGURES = ["stretch_rise_ns", "stretch_p2_high_ns", "flag_delay_ns"]
 
-# The sequence of benches/phases_cosim.spice: clk rising at 100 ns + k * 200 ns,
-# test_en rising at 450 ns. The stretch must start within SAME_EDGE_NS of the
-# deck's, or the two did not run the same sequence.
-PERIOD_NS = 200.0
-FIRST_RISE_NS = 100.0
-TEST_EN_RISE_NS = 450.25
-STOP_NS = 11260.0
+# benches/agr_phases_cosim_tb.sv repeats the sequence of benches/phases_cosim.spice.
+# The stretch must start within SAME_EDGE_NS of the deck's, or the two did not
+# run the same sequence.
 SAME_EDGE_NS = 2.0
 
-BENCH = """\
-`timescale 1ns/1ps
-
-module agr_phases_cosim_tb;
-
-    localparam real PERIOD_NS = {period};
-    localparam real FIRST_RISE_NS = {first_rise};
-    localparam real TEST_EN_RISE_NS = {test_en_rise};
-    localparam real STOP_NS = {stop};
-
-    real  avdd, dvdd, vss, vin, iref, vcm, out;
-    logic clk, test_en, flag;
-    real  clk_high_ns;
-    real  stretch_rise_at, stretch_fall_at, flag_rise_at, hold_start_at, hold_end_at;
-
-    agr_top_model dut (
-        .avdd(avdd), .dvdd(dvdd), .vss(vss), .vin(vin), .clk(clk), .iref(iref),
-        .vcm(vcm), .test_en(test_en), .out(out), .flag(flag)
-    );
-
-    initial begin
-        avdd = 3.3;
-        dvdd = 1.2;
-        vss = 0.0;
-        vcm = avdd / 2;
-        vin = vcm;
-        iref = 10e-6;
-        clk = 1'b0;
-        test_en = 1'b0;
-        if (!$value$plusargs("clk_high_ns=%f", clk_high_ns))
-            $fatal(1, "agr_phases_cosim_tb: no +clk_high_ns");
-        #(FIRST_RISE_NS);
-        forever begin
-            clk = 1'b1;
-            #(clk_high_ns);
-            clk = 1'b0;
-            #(PERIOD_NS - clk_high_ns);
-        end
-    end
-
-    initial #(TEST_EN_RISE_NS) test_en = 1'b1;
-
-    // first edges of the stretched hold, as the deck measures them
-    always @(posedge dut.stretch) if (stretch_rise_at == 0) stretch_rise_at = $realtime;
-    always @(negedge dut.stretch) if (stretch_fall_at == 0) stretch_fall_at = $realtime;
-    always @(posedge flag) if (flag_rise_at == 0) flag_rise_at = $realtime;
-    always @(posedge dut.p2) if ($realtime > 950 && hold_start_at == 0) hold_start_at = $realtime;
-    always @(negedge dut.p2) if ($realtime > 1050 && hold_end_at == 0) hold_end_at = $realtime;
-
-    initial begin
-        stretch_rise_at = 0;
-        stretch_fall_at = 0;
-        flag_rise_at = 0;
-        hold_start_at = 0;
-        hold_end_at = 0;
-        #(STOP_NS);
-        if (stretch_rise_at > 0)
-            $display("stretch_rise_ns = %.6f", stretch_rise_at);
-        if (hold_start_at > 0 && hold_end_at > 0)
-            $display("stretch_p2_high_ns = %.6f", hold_end_at - hold_start_at);
-        if (stretch_fall_at > 0 && flag_rise_at > 0)
-            $display("flag_delay_ns = %.6f", flag_rise_at - stretch_fall_at);
-        $finish;
-    end
-
-endmodule
-"""
+BENCH = os.path.join(ROOT, "benches", "agr_phases_cosim_tb.sv")
 
 
 class CosimError(Exception):
@@ -154,15 +84,11 @@ def model_parameters(template, deck):
 
 
 def run_model(folder, parameters, clk_high_ns):
-    bench = os.path.join(folder, "agr_phases_cosim_tb.sv")
     image = os.path.join(folder, "agr_phases_cosim_tb.vvp")
-    text = BENCH.format(period=PERIOD_NS, first_rise=FIRST_RISE_NS, test_en_rise=TEST_EN_RISE_NS, stop=STOP_NS)
-    with open(bench, "w") as handle:
-        handle.write(text)
     log = os.path.join(folder, "agr_phases_cosim_model.log")
     with open(log, "w") as handle:
         for command in (
-            ["iverilog", "-g2012", "-Wall", "-o", image, bench,
+            ["iverilog", "-g2012", "-Wall", "-o", image, BENCH,
              os.path.join(ROOT, "model", "agr_top_model.sv"), os.path.join(ROOT, "rtl", "agr_logic.sv")],
             ["vvp", "-n", image, "+agr_parameters=" + parameters, f"+clk_high_ns={clk_high_ns:.6f}"],
         ):
