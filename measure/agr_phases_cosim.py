@@ -65,22 +65,31 @@ def read_log(path):
         return read_figures(handle.read(), DECK_FIGURES, path)
 
 
-def model_parameters(template, deck):
-    # the template's phase lines give way to the deck's normal period, and its comments are dropped
+def overlay_timing(template, timing, header):
+    """The template's parameter lines with each phase-timing line given way to
+    the value in timing; the template's comments are dropped."""
+    if set(timing) != set(PHASE_FIGURES):
+        raise CosimError(f"timing lacks {', '.join(sorted(set(PHASE_FIGURES) - set(timing)))}")
     lines = []
     replaced = set()
     for line in template.splitlines():
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
-        if fields[0] in PHASE_FIGURES:
-            line = f"{fields[0]} {deck[PHASE_FIGURES[fields[0]]]:.6f}"
+        if fields[0] in timing:
+            line = f"{fields[0]} {timing[fields[0]]:.9g}"
             replaced.add(fields[0])
         lines.append(line)
     if replaced != set(PHASE_FIGURES):
         raise CosimError(f"template lacks {', '.join(sorted(set(PHASE_FIGURES) - replaced))}")
-    header = "# phase timing of the phases_cosim deck, analog values of agr_model_tt.par\n"
-    return header + "\n".join(lines) + "\n"
+    return header + "\n" + "\n".join(lines) + "\n"
+
+
+def model_parameters(template, deck):
+    # the deck's normal period gives the phase timing
+    timing = {name: deck[figure] for name, figure in PHASE_FIGURES.items()}
+    return overlay_timing(template, timing,
+                          "# phase timing of the phases_cosim deck, analog values of agr_model_tt.par")
 
 
 def run_model(folder, parameters, clk_high_ns):

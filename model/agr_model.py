@@ -21,6 +21,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 
 import agr_measure  # noqa: E402
+import agr_phases_cosim  # noqa: E402
 
 CELL_FILES = {"spice/agr_bias.spice", "spice/agr_ota.spice", "spice/agr_core.spice",
               "spice/agr_sampler.spice", "spice/agr_clockgen.spice"}
@@ -311,17 +312,13 @@ def logic_benches(header, netlist, folder):
     not bear on the logic's sequence, are the typed ones of the test case."""
     _, text = run_deck("phases", header, netlist, folder)
     timing = phase_timing(text)
-    with open(os.path.join(ROOT, "tests", "cases", "agr_model_tt.par")) as handle:
-        typed = handle.read().splitlines()
+    with open(agr_phases_cosim.TEMPLATE) as handle:
+        typed = handle.read()
     path = os.path.join(folder, "agr_logic.par")
     with open(path, "w") as handle:
-        handle.write("# written by model/agr_model.py --logic\n")
-        for line in typed:
-            words = line.split()
-            if words and not words[0].startswith("#") and words[0] not in timing:
-                handle.write(line + "\n")
-        for name, value in timing.items():
-            handle.write(f"{name} {value:.9g}\n")
+        handle.write(agr_phases_cosim.overlay_timing(
+            typed, timing, "# written by model/agr_model.py --logic: phase timing of the phases bench "
+            "at this corner, analog values of agr_model_tt.par"))
     result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "agr_logic_bench.py"),
                              path, os.path.join(folder, "logic")], cwd=ROOT)
     return result.returncode
@@ -356,7 +353,7 @@ def main(argv=None):
         held = run_model(binary, parameter_file, folder, avdd)
         model = agr_measure.thd_db(held[:, 1], 7)
         transistors = None if arguments.no_thd else transistor_thd(runs["thd"][0])
-    except (ModelError, agr_measure.MeasureError, OSError) as error:
+    except (ModelError, agr_measure.MeasureError, agr_phases_cosim.CosimError, OSError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
 
