@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/agrtrackhold.sim.transfer/spec/transfer/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all deps rtl layout layout-plot test signoff check main crossings mismatch flow model-parameters spectrum static clean
+.PHONY: all deps rtl layout layout-plot test signoff check main settling-plot crossings mismatch flow model-parameters spectrum static clean
 
 all: rtl
 
@@ -40,10 +40,17 @@ check: test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-main: deps rtl
+main: deps rtl layout
 	$(SIGNOFF) sim signoff/agrtrackhold.toml transfer --corner tt
 	cd measure && $(PYTHON) plot_held.py ../$(MAIN_RUN)/transfer.txt ../doc/held_output.png \
 		"transfer bench, typical corner, extracted core"
+
+SETTLING_RUN := build/signoff/agrtrackhold.sim.settling/spec/settling/tt
+
+settling-plot: deps rtl layout
+	$(SIGNOFF) sim signoff/agrtrackhold.toml settling --corner tt
+	cd measure && $(PYTHON) plot_settling.py ../$(SETTLING_RUN)/settling.txt ../doc/settling.png \
+		"settling bench, typical corner, extracted core"
 
 crossings: rtl layout
 	$(SIGNOFF) run crossings/agrtrackhold_crossings.toml -v
