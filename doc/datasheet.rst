@@ -365,7 +365,7 @@ Curves
 .. figure:: settling.png
 
    Hold settling after a 1.6 V step in both directions at the typical corner
-   (settling bench, extracted core, CI run of 3b53e87).
+   (settling bench, extracted core, ``make settling-plot`` on commit 3950eaa).
 
 .. figure:: model_spectrum.png
 
