@@ -399,6 +399,9 @@ taken at tt and ss_hot only, and its spectra and static sweep were run there
 only. The flow's slacks use its one typical extraction at both Liberty
 corners, and its LVS step was not run. The phases run through the d_cosim
 logic and the logic's benches were run at tt only. ``signoff run --release``
-ended SIGNOFF PASS on the core configuration (commit e46ed00). On the main
-configuration it was started on the same commit and had not finished when
-this datasheet was written.
+ended SIGNOFF PASS on the core configuration (commit e46ed00, fresh clone,
+empty HOME). On the main configuration (commit 4d81653, fresh clone, empty
+HOME, 85 min with nothing beside it) it ended SIGNOFF OPEN with the three
+device-voltage rows above as its only open items, 32 of 35 rows met and the
+three planted faults caught; each of its 179 figures equals the one in the
+CI run of e46ed00.

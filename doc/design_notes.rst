@@ -683,3 +683,17 @@ THD bench now has 60 minutes and the model bench, which runs the thd deck
 again, 90. In the CI run of e46ed00 each THD run took about 45 minutes and
 the whole run 102 minutes, with a release run at the lowest priority beside
 it for its last 45 minutes.
+
+Release runs
+------------
+
+``signoff run --release`` on signoff/agrtrackhold_core.toml, in a fresh
+clone of commit e46ed00 with an empty HOME, ended SIGNOFF PASS. The same on
+signoff/agrtrackhold.toml, started on that commit beside the CI run, was
+cut off by the end of its session before its verdict. It was run again on
+its own in a fresh clone of commit 4d81653 with an empty HOME: 85 minutes,
+SIGNOFF OPEN with the three device-voltage rows as the only open items,
+faults 3 of 3 caught, and each of its 179 figures equal to the CI run of
+e46ed00. Of the 85 minutes, about 40 went to the four THD runs and about 40
+to the model bench, whose own transistor THD ran on one core with the other
+seven idle once the other benches had ended.
