@@ -9,7 +9,11 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TEMPLATE = os.path.join(ROOT, "tests", "cases", "agr_model_tt.par")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import agr_model  # noqa: E402
+
+TEMPLATE = agr_model.TYPED_PARAMETERS
 
 # model parameter from each normal-period figure of the deck
 PHASE_FIGURES = {
@@ -65,31 +69,14 @@ def read_log(path):
         return read_figures(handle.read(), DECK_FIGURES, path)
 
 
-def overlay_timing(template, timing, header):
-    """The template's parameter lines with each phase-timing line given way to
-    the value in timing; the template's comments are dropped."""
-    if set(timing) != set(PHASE_FIGURES):
-        raise CosimError(f"timing lacks {', '.join(sorted(set(PHASE_FIGURES) - set(timing)))}")
-    lines = []
-    replaced = set()
-    for line in template.splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        if fields[0] in timing:
-            line = f"{fields[0]} {timing[fields[0]]:.9g}"
-            replaced.add(fields[0])
-        lines.append(line)
-    if replaced != set(PHASE_FIGURES):
-        raise CosimError(f"template lacks {', '.join(sorted(set(PHASE_FIGURES) - replaced))}")
-    return header + "\n" + "\n".join(lines) + "\n"
-
-
 def model_parameters(template, deck):
     # the deck's normal period gives the phase timing
     timing = {name: deck[figure] for name, figure in PHASE_FIGURES.items()}
-    return overlay_timing(template, timing,
-                          "# phase timing of the phases_cosim deck, analog values of agr_model_tt.par")
+    try:
+        return agr_model.overlay_timing(
+            template, timing, "# phase timing of the phases_cosim deck, analog values of agr_model_tt.par")
+    except agr_model.ModelError as error:
+        raise CosimError(str(error))
 
 
 def run_model(folder, parameters, clk_high_ns):

@@ -53,20 +53,6 @@ class PhasesCosim(unittest.TestCase):
         self.assertIn("\nhold_start_ns 7.496\n", text)
         self.assertIn("\nr_column 2000\n", text)
 
-    def test_overlay_needs_every_phase_line(self):
-        timing = {name: 1.0 for name in agr_phases_cosim.PHASE_FIGURES}
-        with open(agr_phases_cosim.TEMPLATE) as handle:
-            template = handle.read()
-        text = agr_phases_cosim.overlay_timing(template, timing, "# test")
-        self.assertIn("\nread_ns 1\n", text)
-        self.assertNotIn("read_ns 3.217", text)
-        short = "\n".join(line for line in template.splitlines() if not line.startswith("p1_fall_ns"))
-        with self.assertRaises(agr_phases_cosim.CosimError):
-            agr_phases_cosim.overlay_timing(short, timing, "# test")
-        del timing["hold_start_ns"]
-        with self.assertRaises(agr_phases_cosim.CosimError):
-            agr_phases_cosim.overlay_timing(template, timing, "# test")
-
     @unittest.skipUnless(shutil.which("iverilog"), "no Icarus")
     def test_model_on_deck_timing(self):
         self.write_log(LOG)

@@ -21,7 +21,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 
 import agr_measure  # noqa: E402
-import agr_phases_cosim  # noqa: E402
 
 CELL_FILES = {"spice/agr_bias.spice", "spice/agr_ota.spice", "spice/agr_core.spice",
               "spice/agr_sampler.spice", "spice/agr_clockgen.spice"}
@@ -29,6 +28,11 @@ SOURCES = ["model/agr_model_tb.sv", "model/agr_top_model.sv", "rtl/agr_logic.sv"
 COLUMN_OHM = 2000.0
 COLUMN_FARAD = 2.0e-12
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+# typed model parameters of the logic benches and phases_cosim
+TYPED_PARAMETERS = os.path.join(ROOT, "tests", "cases", "agr_model_tt.par")
+# the phase-timing parameters of agr_top_model.sv
+PHASE_PARAMETERS = ("read_ns", "p1_after_p2_ns", "p1a_after_p2_ns", "p1a_fall_ns", "p1_fall_ns",
+                    "hold_start_ns")
 
 
 class ModelError(Exception):
@@ -195,6 +199,26 @@ def phase_timing(text):
             "hold_start_ns": found["clk_fall_to_p2_rise_ns"]}
 
 
+def overlay_timing(template, timing, header):
+    """The template's parameter lines with each phase-timing line given way to
+    the value in timing; the template's comments are dropped."""
+    if set(timing) != set(PHASE_PARAMETERS):
+        raise ModelError(f"timing has {', '.join(sorted(timing))}, not {', '.join(sorted(PHASE_PARAMETERS))}")
+    lines = []
+    replaced = set()
+    for line in template.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if fields[0] in timing:
+            line = f"{fields[0]} {timing[fields[0]]:.9g}"
+            replaced.add(fields[0])
+        lines.append(line)
+    if replaced != set(PHASE_PARAMETERS):
+        raise ModelError(f"template lacks {', '.join(sorted(set(PHASE_PARAMETERS) - replaced))}")
+    return header + "\n" + "\n".join(lines) + "\n"
+
+
 def pedestal_table(folder, loop, middle):
     """Transfer error at each staircase level, less the static loop error that
     the model adds itself."""
@@ -312,11 +336,11 @@ def logic_benches(header, netlist, folder):
     not bear on the logic's sequence, are the typed ones of the test case."""
     _, text = run_deck("phases", header, netlist, folder)
     timing = phase_timing(text)
-    with open(agr_phases_cosim.TEMPLATE) as handle:
+    with open(TYPED_PARAMETERS) as handle:
         typed = handle.read()
     path = os.path.join(folder, "agr_logic.par")
     with open(path, "w") as handle:
-        handle.write(agr_phases_cosim.overlay_timing(
+        handle.write(overlay_timing(
             typed, timing, "# written by model/agr_model.py --logic: phase timing of the phases bench "
             "at this corner, analog values of agr_model_tt.par"))
     result = subprocess.run([sys.executable, os.path.join(ROOT, "measure", "agr_logic_bench.py"),
@@ -353,7 +377,7 @@ def main(argv=None):
         held = run_model(binary, parameter_file, folder, avdd)
         model = agr_measure.thd_db(held[:, 1], 7)
         transistors = None if arguments.no_thd else transistor_thd(runs["thd"][0])
-    except (ModelError, agr_measure.MeasureError, agr_phases_cosim.CosimError, OSError) as error:
+    except (ModelError, agr_measure.MeasureError, OSError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
 

@@ -65,6 +65,22 @@ class Records(unittest.TestCase):
         with self.assertRaises(agr_model.ModelError):
             agr_model.phase_timing(text.replace("p1a_advance_ns", "advance"))
 
+        self.assertEqual(set(timing), set(agr_model.PHASE_PARAMETERS))
+
+    def test_overlay_needs_every_phase_line(self):
+        timing = {name: 1.0 for name in agr_model.PHASE_PARAMETERS}
+        with open(agr_model.TYPED_PARAMETERS) as handle:
+            template = handle.read()
+        text = agr_model.overlay_timing(template, timing, "# test")
+        self.assertIn("\nread_ns 1\n", text)
+        self.assertNotIn("read_ns 3.217", text)
+        self.assertIn("\nr_column 2000\n", text)
+        short = "\n".join(line for line in template.splitlines() if not line.startswith("p1_fall_ns"))
+        with self.assertRaises(agr_model.ModelError):
+            agr_model.overlay_timing(short, timing, "# test")
+        del timing["hold_start_ns"]
+        with self.assertRaises(agr_model.ModelError):
+            agr_model.overlay_timing(template, timing, "# test")
 
 class Waveforms(unittest.TestCase):
     def test_pedestal_removes_the_loop_error(self):

@@ -82,8 +82,9 @@ signoff/agrtrackhold.toml, with only the three device-voltage rows open, and
 SIGNOFF PASS for signoff/agrtrackhold_core.toml. Its circuit figures equal
 those of the CI run of 9cfabd9. `signoff run --release` ended SIGNOFF PASS
 on the core configuration (e46ed00) and SIGNOFF OPEN on the main one
-(4d81653), with the same three rows open and each figure equal to CI e46ed00. The other runs are
-single-corner `signoff sim` runs and make targets on the commits named. The
+(4d81653), with the same three rows open and each figure equal to CI
+e46ed00. The other runs are single-corner `signoff sim` runs and make
+targets on the commits named. The
 worst corner is named, and the other corners follow.
 
 | Row | Limit | Worst | Other corners | Source | Run |
