@@ -4,7 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/agrtrackhold.sim.transfer/spec/transfer/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all deps rtl layout layout-plot test signoff check main settling-plot crossings mismatch flow model-parameters spectrum static clean
+.PHONY: all deps rtl layout layout-plot extracted test signoff check main settling-plot crossings mismatch flow model-parameters \
+	spectrum static compare-extraction clean
 
 all: rtl
 
@@ -22,6 +23,21 @@ layout: build/layout/agr_core.gds
 build/layout/agr_core.gds: layout/agr_core.py
 	$(KLAYOUT) $<
 
+# drawn cells, each judged by signoff/agrtrackhold_NAME.toml for agr_NAME
+DRAWN := agr_core
+EXTRACTED := $(DRAWN:%=build/extracted/%_merged.spice)
+
+extracted: $(EXTRACTED)
+
+# the cell's own extracted key is blanked here, so signoff extracts Magic's netlist from the layout
+build/extracted/%.spice: build/layout/%.gds
+	$(SIGNOFF) extract signoff/agrtrackhold_$(*:agr_%=%).toml $* -D $*_extracted=
+
+build/extracted/%_merged.spice: build/extracted/%.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+
 layout-plot: doc/agr_core_layout.png
 
 doc/agr_core_layout.png: build/layout/agr_core.gds layout/plot_layout.py
@@ -30,29 +46,29 @@ doc/agr_core_layout.png: build/layout/agr_core.gds layout/plot_layout.py
 test:
 	cd measure && $(PYTHON) -m unittest -v test_agr_measure test_agr_stress test_agr_samples test_agr_noise \
 		test_agr_logic_bench test_agr_phases_cosim
-	cd tests && $(PYTHON) -m unittest -v test_loop_gain test_rule_figures
+	cd tests && $(PYTHON) -m unittest -v test_loop_gain test_rule_figures test_merge_fingers
 	cd model && PYTHONPATH=../measure $(PYTHON) -m unittest -v test_agr_model test_agr_spectrum
 
-signoff: rtl layout
+signoff: rtl layout $(EXTRACTED)
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 check: test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-main: deps rtl layout
+main: deps rtl layout $(EXTRACTED)
 	$(SIGNOFF) sim signoff/agrtrackhold.toml transfer --corner tt
 	cd measure && $(PYTHON) plot_held.py ../$(MAIN_RUN)/transfer.txt ../doc/held_output.png \
 		"transfer bench, typical corner, extracted core"
 
 SETTLING_RUN := build/signoff/agrtrackhold.sim.settling/spec/settling/tt
 
-settling-plot: deps rtl layout
+settling-plot: deps rtl layout $(EXTRACTED)
 	$(SIGNOFF) sim signoff/agrtrackhold.toml settling --corner tt
 	cd measure && $(PYTHON) plot_settling.py ../$(SETTLING_RUN)/settling.txt ../doc/settling.png \
 		"settling bench, typical corner, extracted core"
 
-crossings: rtl layout
+crossings: rtl layout $(EXTRACTED)
 	$(SIGNOFF) run crossings/agrtrackhold_crossings.toml -v
 
 mismatch: rtl
@@ -67,7 +83,7 @@ flow:
 MODEL_CORNERS := tt ss_hot
 MODEL_RUN := build/signoff/agrtrackhold.sim.model/spec/model
 
-model-parameters: rtl layout
+model-parameters: rtl layout $(EXTRACTED)
 	mkdir -p build/model
 	for corner in $(MODEL_CORNERS); do \
 		$(SIGNOFF) sim signoff/agrtrackhold.toml model --corner $$corner || exit 1; \
@@ -83,6 +99,51 @@ static:
 	$(PYTHON) model/agr_spectrum.py static build/model/tt.par --avdd 3.3 --points 1024 --noise 0 \
 		--plot doc/model_static.png --title "model, 1024 levels, noise off, typical corner"
 	$(PYTHON) model/agr_spectrum.py static build/model/ss_hot.par --avdd 3.0 --points 1024 --noise 0
+
+# transistor chain on Magic's netlist of the core and on the merged one, at tt
+COMPARE_BENCHES ?= transfer settling thd offset
+COMPARE_SAMPLES ?= 30
+COMPARE_JOBS ?= 2
+COMPARE_RUN := build/compare-extraction
+
+# figures of the summary lines that signoff sim prints, one column a netlist
+COMPARE_TABLE := awk -v bench="$$bench" ' \
+	FNR == 1 { column++ } \
+	/^seconds / { value[column, "wall time (s)"] = $$2; next } \
+	index($$0, bench " ") == 1 || /^row / { \
+		text = substr($$0, index($$0, ": ") + 2); \
+		if (/^row /) { name = substr($$0, 1, index($$0, ": ") - 1); items[1] = name "=" text; count = 1 } \
+		else count = split(text, items, ", "); \
+		for (i = 1; i <= count; i++) { \
+			name = substr(items[i], 1, index(items[i], "=") - 1); \
+			if (!(name in known)) { known[name] = 1; order[++names] = name } \
+			value[column, name] = substr(items[i], length(name) + 2) \
+		} \
+	} \
+	END { \
+		printf "%-28s %-36s %s\n", bench " at tt", "magic", "merged"; \
+		printf "  %-26s %-36s %s\n", "wall time (s)", value[1, "wall time (s)"], value[2, "wall time (s)"]; \
+		for (i = 1; i <= names; i++) printf "  %-26s %-36s %s\n", order[i], value[1, order[i]], value[2, order[i]]; \
+	}'
+
+compare-extraction: rtl layout $(EXTRACTED)
+	mkdir -p $(COMPARE_RUN)
+	for bench in $(COMPARE_BENCHES); do \
+		for netlist in magic merged; do \
+			options="--corner tt -j $(COMPARE_JOBS) --out $(COMPARE_RUN)/$$netlist.$$bench"; \
+			[ $$bench = offset ] && options="$$options --samples $(COMPARE_SAMPLES)"; \
+			[ $$netlist = magic ] && options="$$options -D agr_core_extracted="; \
+			log=$(COMPARE_RUN)/$$netlist.$$bench.log; \
+			echo "$(SIGNOFF) sim signoff/agrtrackhold.toml $$bench $$options"; \
+			start=$$(date +%s); \
+			$(SIGNOFF) sim signoff/agrtrackhold.toml $$bench $$options > $$log 2>&1; \
+			status=$$?; \
+			echo "seconds $$(( $$(date +%s) - start )) exit $$status" >> $$log; \
+		done; \
+	done
+	@for bench in $(COMPARE_BENCHES); do \
+		$(COMPARE_TABLE) $(COMPARE_RUN)/magic.$$bench.log $(COMPARE_RUN)/merged.$$bench.log; \
+	done
 
 clean:
 	rm -rf build
