@@ -29,7 +29,8 @@ EXTRACTED := $(DRAWN:%=build/extracted/%_merged.spice)
 
 extracted: $(EXTRACTED)
 
-# the cell's own extracted key is blanked here, so signoff extracts Magic's netlist from the layout
+# a configuration names a cell's netlist by the entry CELL_extracted of its [vars], which is blanked
+# here, so signoff extracts Magic's netlist from the layout
 build/extracted/%.spice: build/layout/%.gds
 	$(SIGNOFF) extract signoff/agrtrackhold_$(*:agr_%=%).toml $* -D $*_extracted=
 
@@ -112,7 +113,7 @@ COMPARE_TABLE := awk -v bench="$$bench" ' \
 	/^seconds / { value[column, "wall time (s)"] = $$2; next } \
 	index($$0, bench " ") == 1 || /^row / { \
 		text = substr($$0, index($$0, ": ") + 2); \
-		if (/^row /) { name = substr($$0, 1, index($$0, ": ") - 1); items[1] = name "=" text; count = 1 } \
+		if (/^row /) { split($$0, words, "[ ,]"); split(text, figure, " "); items[1] = "row " words[2] "=" figure[1] " " figure[2]; count = 1 } \
 		else count = split(text, items, ", "); \
 		for (i = 1; i <= count; i++) { \
 			name = substr(items[i], 1, index(items[i], "=") - 1); \
@@ -121,9 +122,9 @@ COMPARE_TABLE := awk -v bench="$$bench" ' \
 		} \
 	} \
 	END { \
-		printf "%-28s %-36s %s\n", bench " at tt", "magic", "merged"; \
-		printf "  %-26s %-36s %s\n", "wall time (s)", value[1, "wall time (s)"], value[2, "wall time (s)"]; \
-		for (i = 1; i <= names; i++) printf "  %-26s %-36s %s\n", order[i], value[1, order[i]], value[2, order[i]]; \
+		printf "%-28s %-28s %s\n", bench " at tt", "magic", "merged"; \
+		printf "  %-26s %-28s %s\n", "wall time (s)", value[1, "wall time (s)"], value[2, "wall time (s)"]; \
+		for (i = 1; i <= names; i++) printf "  %-26s %-28s %s\n", order[i], value[1, order[i]], value[2, order[i]]; \
 	}'
 
 compare-extraction: rtl layout $(EXTRACTED)
