@@ -1,5 +1,8 @@
 import os
-import pya
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from agr_draw import begin, box, cut, gds, label, layout, pcell, place, shapes, stack, via_array, write
 
 # sizes in um and nets, as in spice/agr_bias.spice and spice/agr_ota.spice.
 # a resistor is drawn as ng straight segments in series, l long in all
@@ -68,53 +71,7 @@ source_width = 0.5
 well_gap = 3.0
 segment_pitch = 2.9  # rppd segments 0.9 apart, clear of SalBlock, pSD and EXTBlock spacing
 
-gds = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-       "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "Via1": (19, 0),
-       "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-       "Metal2.pin": (10, 2), "Metal4.pin": (50, 2)}
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-top = layout.create_cell("agr_core")
-pcells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", params)
-    return pcells[key]
-
-
-def place(cell, x, y, mirror=False):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, x, y)))
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layout.layer(*gds[name])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def cut(name, x, y, half=0.095):
-    box(name, x - half, y - half, x + half, y + half)
-
-
-def stack(x, y, low, high):
-    for level in range(low, high + 1):
-        cut(f"Metal{level}", x, y, 0.2)
-    for level in range(low, high):
-        cut(f"Via{level}", x, y)
-
-
-def via_array(level, x1, y1, x2, y2):
-    nx = int((x2 - x1 - 0.1) // 0.48) + 1
-    ny = int((y2 - y1 - 0.1) // 0.48) + 1
-    for i in range(nx):
-        for j in range(ny):
-            cut(f"Via{level}", (x1 + x2) / 2 + (i - (nx - 1) / 2) * 0.48, (y1 + y2) / 2 + (j - (ny - 1) / 2) * 0.48)
-
-
-def shapes(cell, name):
-    return sorted((s.dbox for s in cell.shapes(layout.layer(*gds[name])).each() if s.is_box()), key=lambda b: b.left)
+begin("agr_core")
 
 
 def unit_cell(name):
@@ -352,9 +309,6 @@ for strip_y in landed:
 
 # port labels
 for net in ports:
-    x, y, pin = labels[net]
-    cut(pin, x, y, 0.1)
-    top.shapes(layout.layer(*gds[pin])).insert(pya.DText(net, pya.DTrans(x, y)))
+    label(net, *labels[net])
 
-os.makedirs("build/layout", exist_ok=True)
-layout.write("build/layout/agr_core.gds")
+write()

@@ -1,8 +1,10 @@
 import os
 import pya
 
-source = os.environ.get("GDS", "build/layout/agr_core.gds")
-target = os.environ.get("PNG", "doc/agr_core_layout.png")
+# the cell comes from klayout's -rd cell=NAME
+cell = globals().get("cell", "agr_core")
+source = f"build/layout/{cell}.gds"
+target = f"doc/{cell}_layout.png"
 
 view = pya.LayoutView()
 view.load_layout(source, "sg13g2", False)

@@ -22,10 +22,4 @@ XM3P out p1ab x avdd sg13_hv_pmos w=20u l=0.4u ng=4
 * sampling capacitor, 25.8 um square for 1 pF
 * top plate (PLUS) on x because its parasitic lowers the feedback factor
 XCS x b cap_cmim w=25.8u l=25.8u
-
-* estimated wiring and bottom-plate parasitics
-Cw_b b vss 25f
-Cw_x x vss 8f
-Cw_out out vss 20f
-Cw_vin vin vss 10f
 .ends agr_sampler
