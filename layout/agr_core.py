@@ -63,6 +63,7 @@ units = {name: order.count(name) for _, lower, upper in sections for order in (l
 rails = {"n": "vss", "r": "vss", "p": "avdd"}
 ports = ["avdd", "vss", "iref", "inp", "inn", "out"]
 sensitive = ["fold_d", "fold_o", "mirror", "out", "pd_d", "pd_o", "inp", "inn"]
+inputs = ["inp", "inn"]
 widened = ["vss", "avdd", "sm_d", "sm_o"]
 
 gap = 1.0
@@ -99,6 +100,9 @@ def riser_nets(name, rail):
     if kind == "r":
         return nets
     drain, gate, source = nets
+    if gate in inputs:
+        # the tail riser runs between drain and gate, where it screens the input from its own drain
+        return [drain, source, gate]
     nets = [] if source == rail else [source]
     return nets + [n for n in dict.fromkeys([drain, gate]) if n not in nets]
 
@@ -220,6 +224,12 @@ for (kind, _, _), nets in zip(sections, band_nets):
     if rails[kind] not in nets and any(rails[kind] in other for other in band_nets):
         nets.append(rails[kind])
 
+# the inputs take the tracks nearest the pair, between the rail's bus and a shield on the
+# rail, so neither runs beside a bus that follows AVDD
+for (kind, _, _), nets in zip(sections, band_nets):
+    if inputs[0] in nets:
+        nets[:] = [net for net in nets if net not in inputs + [rails[kind]]] + [rails[kind]] + inputs
+
 # a trunk joins the buses of a net in several bands unless every one is a rail on its strap
 shared = [net for net in dict.fromkeys(sum(band_nets, []))
           if sum(net in nets for nets in band_nets) > 1
@@ -251,7 +261,8 @@ for (kind, lower, upper), nets in zip(sections, band_nets):
     edge = y + 2.4
     band = edge + max(body(n).height() for n in lower) + 2.0
     buses = tracks(nets, band + 0.6)
-    height = max(2.4, max(buses.values()) - band + 0.6)
+    shield = max(buses.values()) + 2 * pitch if inputs[0] in nets else None
+    height = max(2.4, (shield or max(buses.values())) - band + 0.6)
     for strip_y in (band, band + height - 1.2):
         rail_strip(kind, strip_y)
     upper_edge = band + height + 2.0 + max(body(n).height() for n in upper)
@@ -275,9 +286,11 @@ for (kind, lower, upper), nets in zip(sections, band_nets):
     if kind == "p":
         box("NWell", -1.0, bottom - 1.0, right + 1.0, y + 1.0)
 
-    # buses, tied to the strap or to a trunk
+    # buses, tied to the strap or to a trunk. both inputs span the whole pair, so a drain
+    # riser of the pair crosses both of them or neither
+    pair = sum((ends[net] for net in inputs if net in ends), [])
     for net in nets:
-        xs = ends[net]
+        xs = ends[net] + (pair if net in inputs else [])
         if net in trunks:
             xs.append(trunks[net])
             stack(trunks[net], buses[net], 3, 4)
@@ -287,6 +300,9 @@ for (kind, lower, upper), nets in zip(sections, band_nets):
             stack(sum(strap) / 2, buses[net], 2, 4)
         box("Metal4", min(xs) - 0.2, buses[net] - 0.2, max(xs) + 0.2, buses[net] + 0.2)
         labels.setdefault(net, (min(xs), buses[net], "Metal4.pin"))
+        if net == rail and shield:
+            stack(sum(strap) / 2, shield, 2, 4)
+            box("Metal4", min(xs) - 0.2, shield - 0.2, max(xs) + 0.2, shield + 0.2)
     labels[rail] = (sum(strap) / 2, (bottom + y) / 2, "Metal2.pin")
     y += well_gap
 
