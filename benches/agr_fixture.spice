@@ -1,9 +1,5 @@
 .include benches/agr_next_stage.spice
 
-* supplies, ramped from zero
-Vavdd avdd 0 PWL(0 0 20n {vdd})
-Vdvdd dvdd 0 PWL(0 0 20n {dvdd})
-
 * clock and test enable pins, driven by kit buffers
 Xclkdrv clk clk_src dvdd 0 sg13g2_buf_1
 Xtendrv test_en ten_src dvdd 0 sg13g2_buf_1

@@ -18,17 +18,18 @@ Vp1a p1a 0 0
 Vp1ab p1ab 0 {vdd}
 Vp2 p2 0 {vdd}
 Vp2b p2b 0 0
-Xsampler avdd 0 vin out x p1 p1b p1a p1ab p2 p2b agr_sampler
-Xcore avdd 0 iref vcm x amp agr_core
+Xsampler avdd 0 vin vcm out x xr p1 p1b p1a p1ab p2 p2b agr_sampler
+Xcore avdd 0 iref xr x amp agr_core
 
 * loop break at the amplifier output
 Vinject out amp dc 0 ac 0
 Iinject 0 out dc 0 ac 0
 
-* x has no dc path in hold, so one is added that is open at every analysed
+* x and xr have no dc path in hold, so each gets one that is open at every analysed
 * frequency (1 GH is 6 Gohm at 1 kHz); vhold sets out to vcm + vhold
 Vhold out fixture dc 0
 Lfixture fixture x 1G
+Lfixture_xr vcm xr 1G
 
 * next stage, connected in hold
 Vnext next_gate 0 {vdd}

@@ -18,8 +18,8 @@ Vp1a p1a 0 0
 Vp1ab p1ab 0 {vdd}
 Vp2 p2 0 {vdd}
 Vp2b p2b 0 0
-Xsampler avdd 0 vin out x p1 p1b p1a p1ab p2 p2b agr_sampler
-Xcore avdd 0 iref vcm x amp agr_core
+Xsampler avdd 0 vin vcm out x xr p1 p1b p1a p1ab p2 p2b agr_sampler
+Xcore avdd 0 iref xr x amp agr_core
 
 * a 1.6 V step into x through a copy of Cs, which the loop must take back
 * by moving out across the range
@@ -27,9 +27,10 @@ Vstep step 0 PULSE(0 1.6 10n 0.5n 0.5n 70n 200n)
 Cstep step x 1p
 Vwire amp out 0
 
-* x has no dc path in hold; the inductor is open over the run
+* x and xr have no dc path in hold; the inductors are open over the run
 Vhold out fixture dc 0.8
 Lfixture fixture x 1G
+Lfixture_xr vcm xr 1G
 
 * next stage, connected in hold
 Vnext next_gate 0 {vdd}

@@ -12,9 +12,10 @@ Vp2b p2b 0 {vdd}
 
 * the amplifier holds out, and x through s3, at vcm
 Vout out 0 {vdd/2}
+Vcm vcm 0 {vdd/2}
 Vx x 0 dc {vdd/2} ac 0
 Vin vin 0 dc {vdd/2} ac 0
-Xsampler avdd 0 vin out x p1 p1b p1a p1ab p2 p2b agr_sampler
+Xsampler avdd 0 vin vcm out x xr p1 p1b p1a p1ab p2 p2b agr_sampler
 
 .control
 * Two ac runs a level, one driving vin and one driving x. With the bottom

@@ -20,15 +20,18 @@ Vp1a p1a 0 {vdd}
 Vp1ab p1ab 0 0
 Vp2 p2 0 0
 Vp2b p2b 0 {vdd}
-Xsampler avdd 0 vin out x p1 p1b p1a p1ab p2 p2b agr_sampler
-Xcore avdd 0 iref vcm x amp agr_core
+Xsampler avdd 0 vin vcm out x xr p1 p1b p1a p1ab p2 p2b agr_sampler
+Xcore avdd 0 iref xr x amp agr_core
 
 * feedback factor probe at the amplifier output, off during .noise
 Vprobe out amp dc 0 ac 0
 
-* dc path at x for the hold phase, open at every analysed frequency
+* dc paths at x and xr for the hold phase, open at every analysed frequency
 Vhold out fixture dc 0
 Lfixture fixture x 1G
+Lfixture_xr vcm xr 1G
+
+Btrack track_sample 0 V = v(x) - v(xsampler.b) - v(xr)
 
 Vnext next_gate 0 0
 Vnextb next_gateb 0 {vdd}
@@ -42,8 +45,9 @@ op
 let supply = v(avdd)
 set supply_volts = $&supply
 
-* noise across cs in track is what p1a freezes
-noise v(x, xsampler.b) vsrc dec 20 10k 10G
+* p1a freezes the noise across cs and on the replica plate xr, and the hold
+* loop returns x to xr, so their difference is what stays on the sample
+noise v(track_sample) vsrc dec 20 10k 10G
 let track = onoise_total
 set track_run = $curplot
 
@@ -62,25 +66,20 @@ let hold = onoise_total
 set hold_run = $curplot
 
 * shares of the hold noise at out, from the spectra: the next stage (its
-* switch and the series resistance of its capacitor), the sampler's
-* switches and capacitor, the reference's 10 Mohm, and the rest, agr_core
+* switch and the series resistance of its capacitor), the reference's
+* 10 Mohm, and the rest, the sampler and agr_core, whose drawn devices carry
+* the names of the extraction
 setplot previous
 let spectrum = onoise_spectrum^2
 let next = onoise_n.xnext.xmn.nsg13_hv_nmos^2 + onoise_n.xnext.xmp.nsg13_hv_pmos^2
 let next = next + onoise_r.xnext.xc.r1^2
-let sampler = onoise_n.xsampler.xm1n.nsg13_hv_nmos^2 + onoise_n.xsampler.xm1p.nsg13_hv_pmos^2
-let sampler = sampler + onoise_n.xsampler.xm2n.nsg13_hv_nmos^2 + onoise_n.xsampler.xm2p.nsg13_hv_pmos^2
-let sampler = sampler + onoise_n.xsampler.xm3n.nsg13_hv_nmos^2 + onoise_n.xsampler.xm3p.nsg13_hv_pmos^2
-let sampler = sampler + onoise_r.xsampler.xcs.r1^2
 let fixture = onoise_rref^2
 let all_power = integ(spectrum)
 let next_power = integ(next)
-let sampler_power = integ(sampler)
-let core_power = all_power - next_power - sampler_power - integ(fixture)
+let ip_power = all_power - next_power - integ(fixture)
 let last = length(all_power) - 1
 let next_fraction = next_power[last] / all_power[last]
-let sampler_fraction = sampler_power[last] / all_power[last]
-let core_fraction = core_power[last] / all_power[last]
+let ip_fraction = ip_power[last] / all_power[last]
 set spectrum_run = $curplot
 
 * sampled charge reaches out scaled by 1/beta, beta = Cs/(Cs + Cx) read in hold
@@ -94,12 +93,10 @@ let total = sqrt(sampled^2 + held^2)
 echo "feedback_factor = $&beta"
 echo "track_sampled_uv = $&sampled"
 let next_share = held * sqrt({$spectrum_run}.next_fraction)
-let sampler_share = held * sqrt({$spectrum_run}.sampler_fraction)
-let core_share = held * sqrt({$spectrum_run}.core_fraction)
+let ip_share = held * sqrt({$spectrum_run}.ip_fraction)
 echo "hold_uv = $&held"
-echo "hold_core_uv = $&core_share"
+echo "hold_ip_uv = $&ip_share"
 echo "hold_next_stage_uv = $&next_share"
-echo "hold_sampler_uv = $&sampler_share"
 echo "output_noise_uv = $&total"
 .endc
 .end

@@ -27,7 +27,7 @@ Xclock avdd dvdd 0 clk stretch p1 p1b p1a p1ab p2 p2b agr_clockgen
 
 * switch gates as loads
 * The sampler's nodes all sit at VCM, where its switches spend their time.
-Xload avdd_load 0 vcm vcm vcm p1 p1b p1a p1ab p2 p2b agr_sampler
+Xload avdd_load 0 vcm vcm vcm vcm vcm p1 p1b p1a p1ab p2 p2b agr_sampler
 
 .save clk p1 p1b p1a p1ab p2 p2b xclock.ls_hold xclock.ls_track
 + i(Vavdd) i(Vdvdd)

@@ -28,7 +28,7 @@ Xlogic dvdd 0 clk test_en stretch flag agr_logic
 Xclock avdd dvdd 0 clk stretch p1 p1b p1a p1ab p2 p2b agr_clockgen
 
 * switch gates as loads, the sampler's nodes at VCM
-Xload avdd_load 0 vcm vcm vcm p1 p1b p1a p1ab p2 p2b agr_sampler
+Xload avdd_load 0 vcm vcm vcm vcm vcm p1 p1b p1a p1ab p2 p2b agr_sampler
 
 .save clk_source clk stretch flag p1 p1a p2
 

@@ -1,6 +1,7 @@
 agrtrackhold startup, supplies and reference current ramped from zero in 20 ns
 .include spice/agr_top.spice
 .include benches/agr_logic.spice
+.include benches/agr_supplies.spice
 .include benches/agr_fixture.spice
 .model agr_logic_cosim d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/agr_logic.vvp"] delay=200p

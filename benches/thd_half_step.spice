@@ -1,6 +1,7 @@
 agrtrackhold thd at half the time steps, 64 coherent samples at 7/64 of 5 MS/s
 .include spice/agr_top.spice
 .include benches/agr_logic.spice
+.include benches/agr_supplies.spice
 .include benches/agr_fixture.spice
 .model agr_logic_cosim d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/agr_logic.vvp"] delay=200p

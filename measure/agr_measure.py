@@ -158,6 +158,25 @@ def measure_thd(table, args):
     return {"thd_dbc": thd_db(held, args.bin)}
 
 
+def bin_amplitude(samples, ripple_bin):
+    samples = np.asarray(samples, dtype=float)
+    points = len(samples)
+    if points < 8 or math.gcd(ripple_bin, points) != 1 or 2 * ripple_bin >= points:
+        raise MeasureError(f"{points} samples and bin {ripple_bin} are not coherent")
+    return 2 * float(np.abs(np.fft.rfft(samples - samples.mean())[ripple_bin])) / points
+
+
+def measure_rejection(table, args):
+    """Supply ripple over its image on the held samples, both read at CLK rising."""
+    falls, reads = clock_edges(table, args.first, args.count)
+    pin = bin_amplitude(sample(table["time"], table[args.supply], reads), args.bin)
+    if pin < 1e-3:
+        raise MeasureError(f"no ripple on {args.supply} at bin {args.bin}")
+    held = bin_amplitude(sample(table["time"], table["out"], reads), args.bin)
+    return {"rejection_db": 20 * math.log10(pin / max(held, 1e-12)),
+            "held_ripple_mv": 1e3 * held}
+
+
 def hold_windows(table):
     """Start and end of every hold (p2 high), the last one ending with the record."""
     level = table["vdd"][-1] / 2
@@ -234,8 +253,8 @@ BENCHES = {
     "droop": (measure_droop, ["vdd", "dvdd", "p2", "clk", "out"]),
     "startup": (measure_startup, ["vdd"]),
     "power": (measure_power, ["clk", "dvdd", "vdd", "i_avdd", "i_dvdd"]),
+    "supply": (measure_rejection, ["clk", "dvdd", "vdd", "out"]),
 }
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
@@ -247,6 +266,7 @@ def main(argv=None):
     parser.add_argument("--long-hold", type=float, default=900)
     parser.add_argument("--nodes", nargs="*", default=[])
     parser.add_argument("--from-supply", nargs="*", default=[])
+    parser.add_argument("--supply", choices=["vdd", "dvdd"], default="vdd")
     args = parser.parse_args(argv)
 
     path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")

@@ -204,5 +204,52 @@ class Benches(unittest.TestCase):
         self.assertAlmostEqual(figures["total_mw"], 0.66 + 0.012, places=4)
 
 
+class Supply(unittest.TestCase):
+    RIPPLE_HZ = 937.5e3
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def record(self, column, pin, held, spur=0.0):
+        time = np.linspace(0, 3.9e-6, 39001)
+        ripple = np.sin(2 * math.pi * self.RIPPLE_HZ * time)
+        table = {"time": time, "clk": clock(time), "dvdd": np.full_like(time, DVDD),
+                 "vdd": np.full_like(time, VDD)}
+        table[column] = table[column] + pin * ripple
+        # a spur at bin 5 of the held samples must not be read as the ripple
+        table["out"] = 1.65 + held * ripple + spur * np.sin(2 * math.pi * 5 / 16 / PERIOD * time)
+        return write(table, self.folder.name)
+
+    def measure(self, path, supply):
+        return run(["supply", "--file", path, "--supply", supply, "--first", "3", "--count", "16", "--bin", "3"])
+
+    def test_known_rejection_of_each_supply(self):
+        status, figures, _ = self.measure(self.record("vdd", 50e-3, 0.5e-3, spur=5e-3), "vdd")
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["rejection_db"], 40.0, delta=0.05)
+        self.assertAlmostEqual(figures["held_ripple_mv"], 0.5, delta=0.002)
+        status, figures, _ = self.measure(self.record("dvdd", 50e-3, 0.025e-3), "dvdd")
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["rejection_db"], 66.02, delta=0.05)
+
+    def test_ripple_read_on_the_named_supply(self):
+        # the ripple is on DVDD, and AVDD's record is flat
+        status, _, error = self.measure(self.record("dvdd", 50e-3, 0.5e-3), "vdd")
+        self.assertEqual(status, 1)
+        self.assertIn("no ripple", error)
+
+    def test_missing_record_fails(self):
+        status, _, error = self.measure(os.path.join(self.folder.name, "none.txt"), "vdd")
+        self.assertEqual(status, 1)
+        self.assertIn("no such file", error)
+
+    def test_garbled_record_fails(self):
+        path = self.record("vdd", 50e-3, 0.5e-3)
+        with open(path, "a") as handle:
+            handle.write("1e-6 0.5 1.2\n")
+        status, _, _ = self.measure(path, "vdd")
+        self.assertEqual(status, 1)
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,5 +1,5 @@
 * agr_sampler
-.subckt agr_sampler avdd vss vin out x p1 p1b p1a p1ab p2 p2b
+.subckt agr_sampler avdd vss vin vcm out x xr p1 p1b p1a p1ab p2 p2b
 
 * s1 input switch, vin to bottom plate
 * The 2 kohm column sees the channel capacitance of s1, and b lags the column
@@ -22,4 +22,12 @@ XM3P out p1ab x avdd sg13_hv_pmos w=20u l=0.4u ng=4
 * sampling capacitor, 25.8 um square for 1 pF
 * top plate (PLUS) on x because its parasitic lowers the feedback factor
 XCS x b cap_cmim w=25.8u l=25.8u
+
+* replica of s3 and cs on the amplifier's other input
+* The nmos charge of s3 follows AVDD at the sampling instant, and the pmos
+* well and overlap tie x to AVDD through the hold. The same devices on an equal
+* capacitor put the same step on xr, so it cancels at the amplifier's input.
+XM4N vcm p1a xr vss sg13_hv_nmos w=14u l=0.45u ng=4
+XM4P vcm p1ab xr avdd sg13_hv_pmos w=20u l=0.4u ng=4
+XCR xr vss cap_cmim w=25.8u l=25.8u
 .ends agr_sampler

@@ -8,10 +8,10 @@ Xlogic dvdd vss clk test_en stretch flag agr_logic
 Xclock avdd dvdd vss clk stretch p1 p1b p1a p1ab p2 p2b agr_clockgen
 
 * switches and sampling capacitor
-Xsampler avdd vss vin out x p1 p1b p1a p1ab p2 p2b agr_sampler
+Xsampler avdd vss vin vcm out x xr p1 p1b p1a p1ab p2 p2b agr_sampler
 
 * amplifier and bias
-Xcore avdd vss iref vcm x out agr_core
+Xcore avdd vss iref xr x out agr_core
 
 * pin and routing estimates
 Cw_vcm vcm vss 15f
