@@ -11,13 +11,14 @@ devices = {
     "XM1P": ("p", 35.0, 0.4, 8, "vin", "p1b", "b"),
     "XM2N": ("n", 20.0, 0.45, 4, "out", "p2", "b"),
     "XM2P": ("p", 40.0, 0.4, 8, "out", "p2b", "b"),
-    "XM3N": ("n", 14.0, 0.45, 4, "out", "p1a", "x"),
-    "XM3P": ("p", 20.0, 0.4, 4, "out", "p1ab", "x"),
-    "XM4N": ("n", 14.0, 0.45, 4, "vcm", "p1a", "xr"),
-    "XM4P": ("p", 20.0, 0.4, 4, "vcm", "p1ab", "xr"),
+    "XM3N": ("n", 7.0, 0.45, 2, "out", "p1a", "x"),
+    "XM3P": ("p", 30.0, 0.4, 6, "out", "p1ab", "x"),
+    "XM4N": ("n", 7.0, 0.45, 2, "vcm", "p1a", "xr"),
+    "XM4P": ("p", 30.0, 0.4, 6, "vcm", "p1ab", "xr"),
     #        type   w     l     ng  plus   minus
     "XCS":  ("c", 25.8, 25.8, 1, "x", "b"),
     "XCR":  ("c", 25.8, 25.8, 1, "xr", "vss"),
+    "XCV":  ("c", 25.8, 25.8, 1, "vcm", "vss"),
 }
 
 strap = (0.4, 1.4)
@@ -25,6 +26,7 @@ cap_x = 3.0
 bus_pitch = 0.8
 well_gap = 3.0     # nmos to pmos active, across the NWell edge
 pair_gap = 1.5     # s3 and s4 active to the x or xr axis
+vcm_width = 2.0    # vcm riser from s4 to cv
 tie_width = 1.0
 grid = 0.005
 
@@ -95,6 +97,7 @@ def tie(kind, x1, y1, x2, y2):
 begin("agr_sampler")
 cap_w, cap_l = devices["XCS"][1:3]
 assert devices["XCR"][1:3] == (cap_w, cap_l), "cr mirrors cs"
+assert devices["XCV"][1:3] == (cap_w, cap_l), "cv shares the mim cell"
 mim = pcell("cmim", w=f"{cap_w:g}u", l=f"{cap_l:g}u")
 cx = snap(cap_x + cap_w / 2)
 labels = {}
@@ -208,7 +211,8 @@ for pair, net in ((s3, "out"), (s4, "vcm")):
 bus(middle_buses["out"], s3["XM3N"]["right"] - 0.5, east)
 box("Metal3", out_x - 0.25, south["XM2P"]["drain"], out_x + 0.25, middle_buses["out"])
 labels["out"] = (east - 0.2, middle_buses["out"], "Metal3.pin")
-bus(middle_buses["vcm"], 0, s4["XM4P"]["left"] + 0.5)
+vcm_x = snap(out_x - 0.25 + vcm_width / 2)
+bus(middle_buses["vcm"], 0, vcm_x + vcm_width / 2)
 labels["vcm"] = (0.2, middle_buses["vcm"], "Metal3.pin")
 
 # s3 and s4 pmos in one NWell, tied on its east side to the avdd strap
@@ -235,14 +239,28 @@ top_y = cr_y + cap_l + 1.0
 tie("p", strap[1] - 0.2, top_y, east - 0.5, top_y + 1.0)
 box("Metal1", strap[0], top_y + 0.03, strap[1], top_y + 0.97)
 via_array(1, strap[0], top_y, strap[1], top_y + 1.0)
-box("Metal5", cap_x - 0.6, cr_y + cap_l, cap_x + cap_w + 0.6, top_y + 1.0)
 for xb in (cap_x + 1.0, cx, cap_x + cap_w - 1.0):
     stack(xb, top_y + 0.5, 1, 5)
+
+# cv above the strip, its bottom plate joined to that of cr. The space between
+# the top plates of cr and cv keeps xr's coupling to vcm close to x's to out.
+cv_y = top_y + 2.6
+place(mim, cap_x, cv_y)
+box("Metal5", cap_x - 0.6, cr_y + cap_l, cap_x + cap_w + 0.6, cv_y)
+
+# vcm rises east of cr, where out passes cs, and enters cv at its south corner.
+# The wide riser is drawn on Metal2, where it couples less to xr than on Metal3.
+tap_y = cv_y + 1.3
+box("Metal2", vcm_x - vcm_width / 2, middle_buses["vcm"] - 0.2, vcm_x + vcm_width / 2, tap_y + 0.35)
+via_array(2, vcm_x - vcm_width / 2, middle_buses["vcm"] - 0.2, vcm_x + vcm_width / 2, middle_buses["vcm"] + 0.2)
+place(pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2), vcm_x, tap_y)
+box("TopMetal1", cap_x + cap_w - 1.0, tap_y - 1.0, vcm_x + 0.82, tap_y + 1.0)
+cell_top = cv_y + cap_l + 1.0
 
 # vss strap on the west edge
 box("Metal2", strap[0], 0.5, strap[1], top_y + 1.0)
 labels["vss"] = (sum(strap) / 2, 1.0, "Metal2.pin")
-box("ThickGateOx", 0, 0, east, top_y + 1.5)
+box("ThickGateOx", 0, 0, east, cell_top)
 
 for net, (x, y, pin) in labels.items():
     label(net, x, y, pin)
