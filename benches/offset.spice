@@ -13,7 +13,7 @@ Vsrc vsrc 0 PWL(0 0 20n {vdd/2})
 .options method=gear reltol=1e-4
 .control
 save clk dvdd vsrc out
-tran 0.2n 1410n 0 1n
+tran 0.2n 1010n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt clk dvdd vsrc out

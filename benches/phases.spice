@@ -33,7 +33,7 @@ Xload avdd_load 0 vcm vcm vcm vcm vcm p1 p1b p1a p1ab p2 p2b agr_sampler
 + i(Vavdd) i(Vdvdd)
 
 .control
-tran 20p 1850n 0 50p
+tran 20p 1850n 0 200p
 
 let failures = 0
 let unset = 1e30

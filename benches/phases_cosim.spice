@@ -34,7 +34,7 @@ Xload avdd_load 0 vcm vcm vcm vcm vcm p1 p1b p1a p1ab p2 p2b agr_sampler
 
 .control
 set num_threads=1
-tran 20p 11260n 0 50p
+tran 20p 11260n 0 200p
 
 let failures = 0
 let unset = 1e30

@@ -303,10 +303,13 @@ def transistor_thd(folder):
 
 
 def parameters(header, netlist, base, avdd, with_thd=True):
-    benches = ["model_switch", "model_loop", "model_slew", "phases", "transfer", "noise", "droop"]
+    benches = ["model_switch", "model_loop", "model_slew", "phases", "transfer", "noise"]
     runs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+
+    # the two long transients each get a worker of their own
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         thd = pool.submit(run_deck, "thd", header, netlist, base) if with_thd else None
+        droop = pool.submit(run_deck, "droop", header, netlist, base)
 
         def sequence():
             for bench in benches:
@@ -314,6 +317,7 @@ def parameters(header, netlist, base, avdd, with_thd=True):
 
         parameter_runs = pool.submit(sequence)
         parameter_runs.result()
+        runs["droop"] = droop.result()
         if thd is not None:
             runs["thd"] = thd.result()
 

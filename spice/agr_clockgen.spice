@@ -111,10 +111,10 @@ XMP1BP p1b gate1 avdd avdd sg13_hv_pmos w=4u l=0.5u ng=2        ; as XMP1BN
 * through s1, whose resistance follows the input, and the pedestal bends.
 XMPAAN pre1a gate1a vss vss sg13_hv_nmos w=1u l=0.6u           ; unit inverter into the p1a driver
 XMPAAP pre1a gate1a avdd avdd sg13_hv_pmos w=2u l=0.5u         ; as XMPAAN
-XMPAN p1a pre1a vss vss sg13_hv_nmos w=1u l=1.2u                ; s3 nmos gate (14u), falls in 0.5 to 0.75 ns
-XMPAP p1a pre1a avdd avdd sg13_hv_pmos w=2u l=0.5u              ; s3 nmos gate, edges under 1 ns
-XMPABN p1ab gate1a vss vss sg13_hv_nmos w=1u l=0.6u             ; s3 pmos gate (20u), edges under 1 ns
-XMPABP p1ab gate1a avdd avdd sg13_hv_pmos w=2u l=1u             ; s3 pmos gate, rises in 0.8 to 1.1 ns
+XMPAN p1a pre1a vss vss sg13_hv_nmos w=1u l=1.2u                ; s3 and replica nmos gates (2 x 7u), falls in 0.55 to 0.8 ns
+XMPAP p1a pre1a avdd avdd sg13_hv_pmos w=2u l=0.5u              ; as XMPAN, edges under 1 ns
+XMPABN p1ab gate1a vss vss sg13_hv_nmos w=1u l=0.6u             ; s3 and replica pmos gates (2 x 30u)
+XMPABP p1ab gate1a avdd avdd sg13_hv_pmos w=2u l=1u             ; rises in 1.3 to 1.8 ns
 
 * p2 drivers
 XMP2AN pre2 gate2 vss vss sg13_hv_nmos w=1u l=0.6u             ; unit inverter into the p2 driver

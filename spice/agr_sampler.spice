@@ -14,10 +14,11 @@ XM2N b p2 out vss sg13_hv_nmos w=20u l=0.45u ng=4
 XM2P b p2b out avdd sg13_hv_pmos w=40u l=0.4u ng=8
 
 * s3 reset switch, out to top plate
-* only sees VCM, so the smallest gate that keeps the track pole above 300 MHz
-* nmos width set so its charge into x cancels the pmos charge as p1a falls
-XM3N out p1a x vss sg13_hv_nmos w=14u l=0.45u ng=4
-XM3P out p1ab x avdd sg13_hv_pmos w=20u l=0.4u ng=4
+* Only sees VCM. The nmos channel charge follows AVDD as p1a falls, so the
+* nmos is the smaller half and the pmos carries the conductance, 7u and 30u
+* keeping the track pole above 300 MHz.
+XM3N out p1a x vss sg13_hv_nmos w=7u l=0.45u ng=2
+XM3P out p1ab x avdd sg13_hv_pmos w=30u l=0.4u ng=6
 
 * sampling capacitor, 25.8 um square for 1 pF
 * top plate (PLUS) on x because its parasitic lowers the feedback factor
@@ -27,7 +28,12 @@ XCS x b cap_cmim w=25.8u l=25.8u
 * The nmos charge of s3 follows AVDD at the sampling instant, and the pmos
 * well and overlap tie x to AVDD through the hold. The same devices on an equal
 * capacitor put the same step on xr, so it cancels at the amplifier's input.
-XM4N vcm p1a xr vss sg13_hv_nmos w=14u l=0.45u ng=4
-XM4P vcm p1ab xr avdd sg13_hv_pmos w=20u l=0.4u ng=4
+XM4N vcm p1a xr vss sg13_hv_nmos w=7u l=0.45u ng=2
+XM4P vcm p1ab xr avdd sg13_hv_pmos w=30u l=0.4u ng=6
 XCR xr vss cap_cmim w=25.8u l=25.8u
+
+* vcm decoupling at the replica
+* The amplifier's output holds the far side of s3 as p1a falls, so the far
+* side of the replica needs a capacitor too, or the two charges split apart.
+XCV vcm vss cap_cmim w=25.8u l=25.8u
 .ends agr_sampler
