@@ -697,3 +697,83 @@ faults 3 of 3 caught, and each of its 179 figures equal to the CI run of
 e46ed00. Of the 85 minutes, about 40 went to the four THD runs and about 40
 to the model bench, whose own transistor THD ran on one core with the other
 seven idle once the other benches had ended.
+
+Supply rejection
+----------------
+
+The supply_avdd and supply_dvdd decks put 50 mV on one supply at 3/16 of the
+sample rate, hold the column at VCM with VCM clean, and read 16 samples at
+the rising edge of CLK after three warm-up periods. The rejection is the
+ripple on the pin over its image on the held samples, both taken at bin 3
+of the 16 samples. Every figure below is from a single-corner ``signoff sim``
+run at tt unless a corner is named. The splits were run on scratch copies in
+which agr_top fed one block, or one driver of the clock generator, from the
+rippling supply and the rest from a clean copy of it.
+
+================================================  ==========  ========
+Circuit                                           Held (mV)   dB
+================================================  ==========  ========
+commit 59c9e4b, schematic sampler, Magic's core   1.44        30.8
+replica of S3 and Cs, schematic sampler           0.385       42.3
+the same, sampler drawn                           0.509       39.8
+and 1 pF on VCM at the replica                    0.198       48.1
+and the pair's wiring drawn alike in the core     0.157       50.1
+S3 and replica as 7u NMOS and 30u PMOS            0.059       58.5
+================================================  ==========  ========
+
+The first split, with the replica on the schematic sampler, gave 0.284 mV
+through the clock generator's supply, 0.088 mV through the core, 0.077 mV
+through the sampler's wells and 0.015 mV through the reference current's
+source. The replica had removed most of S3's charge, but the two halves
+still split it unequally as p1a fell. The far side of S3 is OUT, held by the
+amplifier and its 1 pF, while the far side of the replica was VCM behind
+the bench's 1 kOhm. A 1 pF cap_cmim on VCM at the replica took the clock
+generator's share from 0.28 to 0.115 mV on the drawn sampler. Half or four
+times that capacitor gave 0.161 and 0.093 mV.
+
+The core's share was found by an .ac of the hold loop with the source on
+the core's supply alone (benches of this kind were run on scratch copies and
+are not kept). The extracted core gave -51.5 dB at OUT against -64.5 dB for
+its schematic, and removing the extraction's capacitors group by group
+pointed to the inputs. inp had 13.15 fF to the pair's drains and inn
+10.01 fF. The drains follow AVDD, because the pair's cascodes have their
+gates on AVDD, and in hold both inputs float on 1 pF, so only the difference
+reaches OUT. The inputs now take the tracks nearest the pair between a vss
+bus and a vss shield, and both buses span the whole pair (commit 7c7f6d0).
+The difference fell to 0.025 fF, the .ac to -65.5 dB and the core's share to
+0.028 mV.
+
+Splitting the clock generator's share by driver, with 1 pF on VCM, gave
+0.122 mV from the p1a driver, 0.047 mV from the p1ab driver and 0.069 mV
+from the rest. The NMOS half of S3 and of its replica takes a channel
+charge that follows p1a's high level, which is AVDD. Trials with both pairs
+resized, on the drawn sampler:
+
+=====================  ===========  ====================================
+S3 and replica         1 pF on VCM  dB at tt (other corners)
+=====================  ===========  ====================================
+14u NMOS, 20u PMOS     yes          50.1
+4u NMOS, 40u PMOS      yes          53.5
+4u NMOS, 40u PMOS      no           47.3
+7u NMOS, 30u PMOS      no           54.7 (ss_cold 59.3, ss_hot 57.8,
+                                    ff_hot 49.3)
+7u NMOS, 30u PMOS      yes          58.5 (ss_cold 60.0, ss_hot 58.5,
+                                    ff_hot 56.0)
+=====================  ===========  ====================================
+
+The last is kept. With it the transfer error at tt is 2.6 mV, flat within
+2.1 mV over the range, against 0.56 mV with the first replica. The larger
+PMOS's charge divides between X and OUT through S1, whose resistance
+follows the input. THD at tt is -78.4 dBc and at ss_hot -71.3 dBc on a
+scratch copy of this circuit, against -76.0 and -70.8 dBc before.
+DVDD ripple reaches the held samples at -98.4 dB at tt.
+
+p1a advance with the replica on its line
+----------------------------------------
+
+The first replica copied S3's 14u NMOS, so p1a carried twice its load and
+fell later. The p1a advance at ff_hot went from 1.75 to 1.57 ns against the
+1.5 ns floor. With both NMOS halves at 7u the p1a line carries what it did
+before the replica, and the advance at ff_hot is 1.73 ns. The p1ab line now
+carries 60u of PMOS gate and rises in 1.3 to 1.8 ns, still 0.65 ns or more
+before p1 falls.

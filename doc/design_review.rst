@@ -200,3 +200,57 @@ Third review
        phase_read_window_mismatch over 30 samples at tt; the crossing run
        (design notes, range crossings).
 
+
+Fourth review
+-------------
+
+The fourth review read the project after the specification was met with the
+core drawn. DR-22 to DR-26 concern the fully differential follow-on and the
+THD against input frequency and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-18
+     - 50 mV on AVDD at 3/16 of the sample rate left 1.44 mV on the held
+       samples at tt (-30.8 dB), near one code of the ADC, and every column
+       sees it at once.
+     - high
+     - Supply-rejection benches with the ripple on AVDD and on DVDD, own rows
+       of at least 50 dB and 60 dB at every corner. The paths were split
+       before the fix (design notes, Supply rejection).
+     - supply_rejection_avdd and supply_rejection_dvdd rows at every corner,
+       with the sampler and core drawn and extracted.
+   * - DR-19
+     - CI took 43 to 73 minutes and about 240 CPU-minutes, because Magic's
+       netlist of the core carries every finger (285 MOS against 27).
+     - medium
+     - Drawn blocks are simulated on a merged netlist (layout/merge_fingers.py
+       through the cells' extracted key). The merged and per-finger
+       netlists were compared once at tt.
+     - CI time and CPU time printed by every CI run; the comparison and the
+       time split in the design notes (CI time).
+   * - DR-20
+     - The sampler's plates and the phase lines ran on wire-load estimates.
+     - medium
+     - The sampler is drawn (layout/agr_sampler.py) and judged alone in
+       signoff/agrtrackhold_sampler.toml; the chain rows run on it. The clock
+       generator and the macro come next and stand on the pending list.
+     - sampler_droop at every corner; the chain rows on the drawn sampler;
+       pending keys clockgen-layout and top-macro.
+   * - DR-21
+     - S3's NMOS charge follows AVDD at the sampling instant, and the rest of
+       the ripple came through the amplifier.
+     - high
+     - A replica of S3 on its own 1 pF puts the same charge on the
+       amplifier's non-inverting input, with 1 pF on VCM at the replica. The
+       amplifier's share was unequal wiring between the inputs and the pair's
+       drains in the drawn core, now drawn alike.
+     - supply rows; the split by block and by phase driver in the design
+       notes.
