@@ -133,7 +133,7 @@ compare-extraction: rtl layout $(EXTRACTED)
 		for netlist in magic merged; do \
 			options="--corner tt -j $(COMPARE_JOBS) --out $(COMPARE_RUN)/$$netlist.$$bench"; \
 			[ $$bench = offset ] && options="$$options --samples $(COMPARE_SAMPLES)"; \
-			[ $$netlist = magic ] && options="$$options -D agr_core_extracted="; \
+			[ $$netlist = magic ] && options="$$options $(DRAWN:%=-D %_extracted=)"; \
 			log=$(COMPARE_RUN)/$$netlist.$$bench.log; \
 			echo "$(SIGNOFF) sim signoff/agrtrackhold.toml $$bench $$options"; \
 			start=$$(date +%s); \

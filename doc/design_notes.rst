@@ -777,3 +777,34 @@ fell later. The p1a advance at ff_hot went from 1.75 to 1.57 ns against the
 before the replica, and the advance at ff_hot is 1.73 ns. The p1ab line now
 carries 60u of PMOS gate and rises in 1.3 to 1.8 ns, still 0.65 ns or more
 before p1 falls.
+
+Drawn sampler
+-------------
+
+layout/agr_sampler.py draws S1 and S2 in a row at the south edge, Cs above
+them with its bottom plate on Metal5, S3 above Cs, a middle band with the
+p1a, p1ab, OUT and VCM lines, and the replica S4 and Cr as the mirror image of
+S3 and Cs about that band, with Cv north of Cr. X and xr reach their top
+plates on TopMetal1, and no phase line runs beside either. On commit 1a3e015
+the extraction gave 11.62 fF on X and 11.82 fF on xr from the wiring, each
+phase line coupling to X and to xr alike within 0.02 fF, and the cell is 32 by
+118 um. The drawn sampler alone holds X against xr within 0.34 uV over 10 us
+at ff_hot (sampler_hold bench), which is the simulator's resolution rather
+than leakage: a 100 GOhm resistor from X to ground in a scratch copy read
+0.133 mV as it should. The bench therefore lists droop_mv as printed.
+
+The layout left VCM with 4.2 fF to p1ab, where OUT has 2.1 fF, because the
+VCM bus runs beside the p1ab bus on its way to the west pin. It is part of
+what the supply figures above already contain.
+
+Noise shares of the drawn blocks
+--------------------------------
+
+The noise deck split the hold noise into the next stage, the sampler and the
+core by device name. The extracted sampler's devices carry the names that
+its merged netlist gives them, so the deck now prints the next stage's share
+(hold_next_stage_uv) and the rest together as hold_ip_uv. The track sample
+is now the noise across Cs less the noise on xr, which the hold loop returns
+X to, so the replica's own kT/C is counted. At tt the noise went from 128.3
+to 140.3 uV and at ff_hot from 152.3 to 165.4 uV (``signoff sim`` of the
+noise bench on commit 632ff99).

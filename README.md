@@ -27,10 +27,14 @@ TEST_EN are 1.2 V logic on DVDD (1.08 to 1.32 V). The IP is specified from 0 to
                   │                  │
                   │  ┌────────────┐  │
                   └──┤ -          │  │
-       VCM ─────────┤ +   OTA     ├──┘
-                     └─────┬──────┘
-                           │ bias
-       IREF ──────── wide-swing cascode mirror
+                  ┌──┤ +   OTA     ├──┘
+                  │  └─────┬──────┘
+                  │ xr     │ bias
+                 ═╪═ Cr    │
+                  │ 1 pF   │
+            p1a   │       IREF ─── wide-swing cascode mirror
+   VCM ──┬──[S4]──┘
+        ═╪═ Cv 1 pF
 
    CLK ─► latch gate ─► level shifter 1.2 V to 3.3 V ─► non-overlap ─► p1, p1a, p2
    TEST_EN ─► test logic (50-clock hold stretch, FLAG) ─┘
@@ -38,12 +42,16 @@ TEST_EN are 1.2 V logic on DVDD (1.08 to 1.32 V). The IP is specified from 0 to
 
 In track (CLK high) S1 and S3 are closed, the amplifier sits in unity feedback
 and Cs charges to VIN minus the amplifier's input. S3 opens first (p1a falls),
-then S1. In hold (CLK low after p2 rises) S2 joins the bottom plate to OUT. OUT
-is valid from 80 ns after p2 rises until the rising edge of CLK at the pin,
-which is where the next stage should sample it. p2 falls at least 2.4 ns after
-that edge at every corner and crossing, so the next stage's sampling edge may
-lag CLK by up to that hold time. The next stage must connect its capacitor no
-earlier than the start of hold.
+then S1. S4, a copy of S3 on p1a, holds the non-inverting input xr at VCM on
+its own 1 pF Cr, so the charge that S3 leaves on X, and its share that follows
+AVDD, lands on xr too and cancels. Cv, 1 pF on VCM beside S4, gives S4's far
+side the capacitance that OUT gives S3. In hold (CLK low after p2 rises) S2
+joins the bottom plate to OUT. OUT is valid from 80 ns after p2 rises until
+the rising edge of CLK at the pin, which is where the next stage should
+sample it. p2 falls at least 2.4 ns after that edge at every corner and
+crossing, so the next stage's sampling edge may lag CLK by up to that hold
+time. The next stage must connect its capacitor no earlier than the start of
+hold.
 
 ## Blocks
 
@@ -53,7 +61,7 @@ earlier than the start of hold.
 | agr_core | spice/agr_core.spice, layout/agr_core.py | agr_bias and agr_ota, drawn by a klayout.db script on the kit's PCells |
 | agr_bias | spice/agr_bias.spice | wide-swing cascode current mirror from IREF |
 | agr_ota | spice/agr_ota.spice | single-ended folded cascode, cascoded NMOS input pair, rppd-degenerated folding sources and mirror, compensated by its load |
-| agr_sampler | spice/agr_sampler.spice | S1, S2 and S3 as transmission gates, Cs on cap_cmim |
+| agr_sampler | spice/agr_sampler.spice, layout/agr_sampler.py | S1, S2, S3 and the replica S4 as transmission gates, Cs, Cr and Cv on cap_cmim, drawn by a klayout.db script on the kit's PCells |
 | agr_clockgen | spice/agr_clockgen.spice | latch gate on DVDD, cross-coupled level shifter, non-overlap, p1a advance, drivers |
 | agr_logic | rtl/agr_logic.sv | test logic: armed TEST_EN edge, 50-clock stretch, FLAG |
 | agr_top_model | model/agr_top_model.sv | real-number model of agr_top for chip-level simulation, with agr_logic inside |
@@ -64,7 +72,7 @@ earlier than the start of hold.
 |---|---|---|---|
 | AVDD, DVDD, VSS |  | supply | 3.0 to 3.6 V, 1.08 to 1.32 V, one ground |
 | VIN | AVDD | in | VCM ± 0.8 V from the pixel column |
-| VCM | AVDD | in | AVDD/2, drives only the amplifier's non-inverting gate |
+| VCM | AVDD | in | AVDD/2, loaded by 1 pF and the replica switch; its ripple reaches OUT at unity |
 | IREF | AVDD | in | 10 uA into the bias diode |
 | CLK, TEST_EN | DVDD | in | CLK high tracks, CLK low holds. TEST_EN must be low for one clock after power-up |
 | OUT | AVDD | out | drives 1 pF, valid from 80 ns after p2 rises to the rising edge of CLK |
@@ -151,12 +159,16 @@ list.
 
 The project is judged by `signoff`, a sign-off command installed on the
 design machine, which the project needs and does not contain. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. Two configurations are
+the verdict, and only SIGNOFF PASS is signed off. Three configurations are
 judged. signoff/agrtrackhold.toml (kind models) runs every chain and block
-bench at every corner that its row names, with the drawn core extracted.
-signoff/agrtrackhold_core.toml (kind analog) holds the drawn core to the kit's
-DRC deck, to Magic and netgen LVS, to its own hold-loop bench on the
-extraction, and to the project's own measure of two layout rules. SIGNOFF
+bench at every corner that its row names, with the drawn core and sampler
+extracted. signoff/agrtrackhold_core.toml and signoff/agrtrackhold_sampler.toml
+(kind analog) hold each drawn block to the kit's DRC deck, to Magic and netgen
+LVS, to its own bench on the extraction (the core's hold loop, the sampler's
+droop), and to the project's own measure of two layout rules. Each drawn block
+is simulated on a netlist in which layout/merge_fingers.py has merged Magic's
+parallel fingers into one device each, every capacitor kept, and signoff
+matches that netlist to the schematic and checks its capacitance. SIGNOFF
 OPEN means that every item that failed is on the pending list,
 signoff/pending, which the test command prints. Each row there gives its
 figure and the reason it is open, and keys without a colon name the parts that
@@ -178,8 +190,8 @@ doc/held_output.png.
 
     make main
 
-The tests run the measurement code's own tests, draw the core, run both
-configurations with every bench at every corner of its row and the planted
+The tests run the measurement code's own tests, draw the core and the
+sampler, run the three configurations with every bench at every corner of its row and the planted
 faults, and print the pending list.
 
     bash .ci/run
@@ -191,8 +203,10 @@ the model bench, whose own transistor THD run starts after them.
 
 | Target | Does |
 |---|---|
-| `make layout` | draws build/layout/agr_core.gds from layout/agr_core.py |
-| `make layout-plot` | plots the GDS into doc/agr_core_layout.png |
+| `make layout` | draws build/layout/agr_core.gds and agr_sampler.gds from layout/agr_core.py and layout/agr_sampler.py |
+| `make extracted` | extracts each drawn block with `signoff extract` and merges its fingers into build/extracted/CELL_merged.spice |
+| `make layout-plot` | plots the GDS into doc/agr_core_layout.png and doc/agr_sampler_layout.png |
+| `make compare-extraction` | runs transfer, settling, thd and the 30-sample offset at tt on Magic's netlists and on the merged ones, and prints them side by side |
 | `make crossings` | runs each block's shortest bench at the range crossings (crossings/agrtrackhold_crossings.toml), outside CI |
 | `make mismatch` | runs 300 mismatch samples of the offset bench at tt and prints their mean, sigma and largest sample, outside CI |
 | `make flow` | takes agr_logic through the stock OpenROAD flow into build/flow and prints its slacks and routing violations |
@@ -220,13 +234,15 @@ settling error of both step directions, start-up, power).
 | startup | bias_settle_ns |
 | offset | offset_mv over 30 mismatch samples |
 | droop | droop_mv over a 10 us stretched hold |
-| noise | output_noise_uv (.noise of the track sample and the hold phase), with the shares track_sampled_uv, hold_uv and, within hold_uv, hold_core_uv, hold_next_stage_uv and hold_sampler_uv |
+| noise | output_noise_uv (.noise of the track sample and the hold phase), with the shares track_sampled_uv, hold_uv and, within hold_uv, hold_next_stage_uv and hold_ip_uv (sampler and core) |
 | power | total_mw |
+| supply_avdd, supply_dvdd | rejection_db of 50 mV on one supply at 3/16 of the sample rate, over its image on 16 held samples, VCM clean |
 | phases | clock-phase delays, widths, gaps and the p1a advance |
 | block_ota_noise | noise_factor of the amplifier in its hold loop, the pair found by its nodes so that the extraction is measured too |
 | stress | largest device voltages and node excursions of the IP at ff_hot, from power-up with full-scale steps |
 | core_loop | hold_pm_deg of the drawn core alone (core configuration) |
-| rules | LU.b tie distance and spaces beside wide lines, measured on the GDS (core configuration) |
+| sampler_hold | droop_mv, the drift of X against xr over a 10 us hold from the drawn sampler's leakage, OUT at VCM and VCM ± 0.8 V (sampler configuration) |
+| rules | LU.b tie distance and spaces beside wide lines, measured on the GDS (core and sampler configurations) |
 | model | command (model/agr_model.py): runs model_switch, model_loop, model_slew, phases, transfer, noise and droop for the model's parameters, then the model and the thd deck, and prints thd_error_db beside both THDs |
 | model_switch | S1's conductance and channel capacitances against input level (two ac runs a level), for the model |
 | model_loop | hold-loop gain and crossover against output level, for the model |
