@@ -14,7 +14,10 @@ Vclk clk_src 0 PWL(0 0 0.5n {dvdd} 100n {dvdd} 100.5n 0
 Vten ten_src 0 0
 
 * low samples up to 900 ns, a high one at 1100 ns, then low again at 2200 ns
-Vsrc vsrc 0 PWL(0 0 20n {vdd/2-0.8} 950n {vdd/2-0.8} 951n {vdd/2+0.8} 1600n {vdd/2+0.8} 1601n {vdd/2-0.8})
+* The column steps back at 1700 ns, after the final value of the high sample
+* is read at 500 ns into its hold, because its edge kicks OUT through S1's
+* drain to source coupling for about 30 ns.
+Vsrc vsrc 0 PWL(0 0 20n {vdd/2-0.8} 950n {vdd/2-0.8} 951n {vdd/2+0.8} 1700n {vdd/2+0.8} 1701n {vdd/2-0.8})
 
 .options method=gear reltol=1e-4
 .control

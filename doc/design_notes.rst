@@ -808,3 +808,30 @@ is now the noise across Cs less the noise on xr, which the hold loop returns
 X to, so the replica's own kT/C is counted. At tt the noise went from 128.3
 to 140.3 uV and at ff_hot from 152.3 to 165.4 uV (``signoff sim`` of the
 noise bench on commit 632ff99).
+
+Column step read as the settled value
+-------------------------------------
+
+The first CI run with the drawn sampler (commit 710cc56) failed the settling
+row at ff_hot with 0.503 mV and gave 0.21 to 0.50 mV at every corner, against
+0.008 mV before. OUT itself settled as before. The bench takes the value
+500 ns into the long hold as the final one, and the column stepped back to
+VCM - 0.8 V at that very moment (1600 ns), ready for the next sample. In the
+drawn sampler the drain and source strips of S1 couple VIN to the bottom
+plate by 2.5 fF, which a schematic does not carry, and the 1.6 V edge kicked
+OUT by -0.58 mV at tt, decaying with about 5 ns and gone within 30 ns. The
+final value was read 7 ns after the edge. The column now steps back at
+1700 ns, after that read and still 400 ns before the next track phase. The
+settling errors at 80 ns are then 0.0031, 0.0052, 0.0078 and 0.0025 mV at
+tt, ss_cold, ss_hot and ff_hot (``signoff sim`` of the settling bench on
+commit 18b8124 with that change). An integrator whose column moves during
+hold should let it settle 30 ns before CLK rises.
+
+Droop below the bench's unit check
+----------------------------------
+
+The same CI run read 0.00098 mV of droop over the 10 us stretched hold at
+ff_hot, against 0.078 mV before the replica, because the leakage of S4 onto
+xr now cancels most of that of S3 onto X. signoff took so small a figure
+for a misprinted unit and failed the row, so the droop bench lists droop_mv
+as printed.
