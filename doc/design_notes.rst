@@ -824,7 +824,7 @@ final value was read 7 ns after the edge. The column now steps back at
 1700 ns, after that read and still 400 ns before the next track phase. The
 settling errors at 80 ns are then 0.0031, 0.0052, 0.0078 and 0.0025 mV at
 tt, ss_cold, ss_hot and ff_hot (``signoff sim`` of the settling bench on
-commit 18b8124 with that change). An integrator whose column moves during
+commit f549f0e). An integrator whose column moves during
 hold should let it settle 30 ns before CLK rises.
 
 Droop below the bench's unit check
