@@ -60,14 +60,14 @@ check: test signoff
 main: deps rtl layout $(EXTRACTED)
 	$(SIGNOFF) sim signoff/agrtrackhold.toml transfer --corner tt
 	cd measure && $(PYTHON) plot_held.py ../$(MAIN_RUN)/transfer.txt ../doc/held_output.png \
-		"transfer bench, typical corner, extracted core"
+		"transfer bench, typical corner, extracted core and sampler"
 
 SETTLING_RUN := build/signoff/agrtrackhold.sim.settling/spec/settling/tt
 
 settling-plot: deps rtl layout $(EXTRACTED)
 	$(SIGNOFF) sim signoff/agrtrackhold.toml settling --corner tt
 	cd measure && $(PYTHON) plot_settling.py ../$(SETTLING_RUN)/settling.txt ../doc/settling.png \
-		"settling bench, typical corner, extracted core"
+		"settling bench, typical corner, extracted core and sampler"
 
 crossings: rtl layout $(EXTRACTED)
 	$(SIGNOFF) run crossings/agrtrackhold_crossings.toml -v

@@ -7,8 +7,10 @@ front of the 10-bit column ADC of an image sensor. It samples the pixel column
 hold, flips the capacitor around a single-ended folded-cascode amplifier that
 drives the next stage's 1 pF sampling capacitor on OUT. The amplifier is reset
 into unity feedback while the input is tracked, so its offset and
-low-frequency noise cancel in the held sample. The input range is VCM ± 0.8 V
-(1.6 Vpp single-ended).
+low-frequency noise cancel in the held sample. Its other input sits on a
+replica of the reset switch and the capacitor, so the charge that the reset
+switch leaves behind, and the part of it that follows AVDD, cancels too. The
+input range is VCM ± 0.8 V (1.6 Vpp single-ended).
 
 The analog part runs from AVDD (3.0 to 3.6 V) on sg13_hv devices. CLK and
 TEST_EN are 1.2 V logic on DVDD (1.08 to 1.32 V). The IP is specified from
@@ -24,7 +26,7 @@ AVDD            supply    3.0 to 3.6 V, amplifier, bias, switches and drivers
 DVDD            supply    1.08 to 1.32 V, clock input, test logic, latch gate
 VSS             supply    common ground
 VIN      AVDD   in        pixel column, VCM - 0.8 V to VCM + 0.8 V
-VCM      AVDD   in        AVDD/2, drives the amplifier's non-inverting gate only
+VCM      AVDD   in        AVDD/2, into the replica switch and 1 pF inside the IP
 IREF     AVDD   in        10 uA reference current into the bias diode
 CLK      DVDD   in        5 MHz, high tracks, low holds
 TEST_EN  DVDD   in        stretched-hold test, low for one clock after power-up
@@ -40,9 +42,13 @@ amplifier sits in unity feedback, its inverting input X settles at VCM plus its
 offset, and the bottom plate of Cs follows VIN through S1 and the column. As
 CLK falls, p1a opens S3 first, which freezes the charge on X, and p1 opens S1
 about 2 ns later. p2 then closes S2 and joins the bottom plate to OUT, so OUT
-settles to the sampled VIN. The offset stored on X is subtracted, and what
-remains is the pedestal of S3, 3.35 to 3.60 mV over the input range at the
-typical corner (model parameters below).
+settles to the sampled VIN. The offset stored on X is subtracted. S4, a copy
+of S3 on the same phases, opens at the same instant and leaves the same charge
+on the amplifier's non-inverting input xr, which sits on its own 1 pF (Cr),
+so the pedestal of S3 cancels to the two switches' difference. The mean
+offset with the pedestal is 0.50 mV at the typical corner (offset bench, 30
+samples). A 1 pF capacitor on VCM beside S4 gives S4's far side the
+capacitance that OUT gives S3, so both split their charge alike.
 
 The clock phases come from CLK through a latch on DVDD, one level shifter to
 AVDD and non-overlap logic whose gaps are read back from the phase pins, so the
@@ -63,20 +69,21 @@ onto OUT while S3 is still closed.
 ======================================= =========== ======= ======= ======= =======
 Interval (ns)                           Limit       tt      ss_cold ss_hot  ff_hot
 ======================================= =========== ======= ======= ======= =======
-CLK falling to p2 rising                at most 12  7.50    9.45    10.48   6.53
-read window, CLK rising to p2 falling   at least 1  3.22    4.31    4.74    2.76
-p2 high time                            at least 92 95.7    94.9    94.3    96.2
+CLK falling to p2 rising                at most 12  7.52    9.48    10.52   6.55
+read window, CLK rising to p2 falling   at least 1  3.23    4.33    4.77    2.78
+p2 high time                            at least 92 95.7    94.8    94.2    96.2
 p1a high time                           at least 93 97.8    97.5    97.1    98.1
-p1a advance on p1                       1.5 to 3    2.03    2.40    2.58    1.75
-smallest non-overlap gap                at least 1  1.99    2.39    2.73    1.77
+p1a advance on p1                       1.5 to 3    2.00    2.37    2.54    1.73
+smallest non-overlap gap                at least 1  2.00    2.40    2.74    1.78
 ======================================= =========== ======= ======= ======= =======
 
-These are schematic transistors of the clock generator with the sampler's
-switch gates as load (phases bench, CI run of e46ed00). At the range crossings
-(ff at 0 C and 3.6 V) the read window falls to 2.40 ns and the advance to
-1.64 ns (crossings run of a4f9099). Over 30 mismatch samples at the typical
-corner the smallest gap stays at or above 1.98 ns, the advance within 2.00 to
-2.06 ns and the read window at or above 3.20 ns.
+These are schematic transistors of the clock generator with the drawn
+sampler's switch gates as load (phases bench, CI run of 29a8af1). At the
+range crossings the least margins are at ff, 0 C and 3.6 V, where the read
+window falls to 2.41 ns, the advance to 1.62 ns and the smallest gap to
+1.56 ns (``make crossings`` on commit 29a8af1). Over 30 mismatch samples at the typical corner the smallest gap
+stays at or above 1.99 ns, the advance within 1.98 to 2.04 ns and the read
+window at or above 3.21 ns.
 
 Stretched hold
 ~~~~~~~~~~~~~~
@@ -94,24 +101,45 @@ Supplies and power
 ------------------
 
 The IP draws 1.22 mW from both supplies at the typical corner with CLK
-running (power bench, CI run of e46ed00), against the specification's 2.1 mW.
-The device-voltage rows at the top of the supply range are listed under Unmet
-rows below. No hv device shorter than the kit's rated lengths sees more than
-2.95 V. The level shifter, non-overlap gates and drivers see the full AVDD
-between gate and source, which is above the kit's 3.3 V rating for AVDD above
-3.3 V.
+running (power bench, CI run of 29a8af1), against the specification's
+2.1 mW. The device-voltage rows at the top of the supply range are listed
+under Unmet rows below. No hv device shorter than the kit's rated lengths
+sees more than 3.00 V (stress bench, CI run of 29a8af1). The level shifter,
+non-overlap gates and drivers see the full AVDD between gate and source,
+which is above the kit's 3.3 V rating for AVDD above 3.3 V.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+Ripple on a supply reaches every column at the same instant, so it shows as
+row banding. The rejection below is 50 mV of ripple at 3/16 of the sample
+rate (937.5 kHz) on one supply over its image on 16 held samples read at the
+rising edge of CLK, with VIN at VCM and VCM clean (supply_avdd and
+supply_dvdd benches, drawn core and sampler extracted, CI run of 29a8af1).
+
+=============================== =========== ======= ======= ======= =======
+Rejection (dB)                  Own row     tt      ss_cold ss_hot  ff_hot
+=============================== =========== ======= ======= ======= =======
+AVDD to the held samples        at least 50 58.6    60.2    58.6    56.0
+DVDD to the held samples        at least 60 98.4    89.4    94.2    102.1
+=============================== =========== ======= ======= ======= =======
+
+VCM is an input, and ripple on it reaches OUT at unity. It must be as quiet
+as the signal it is compared with. IREF's source impedance matters too: the
+benches drive IREF from AVDD through 10 MOhm and 0.5 pF.
 
 Performance
 -----------
 
 Each figure is the worst over the corners that its row names. The source is
-"extracted" where the drawn core (agr_bias and agr_ota) is simulated as its
-extracted netlist with wiring capacitance, and the sampler and clock generator
-as schematic transistors with estimated wire loads. "Schematic" is schematic
-transistors throughout, "model" the real-number model, "layout" a measure on
-the drawn GDS, and "flow" the routed test logic. The corners are tt (3.3 V,
-27 C), ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C),
-with the passives at their matching extremes.
+"extracted" where the drawn core (agr_bias and agr_ota) and the drawn sampler
+are simulated as their extracted netlists with wiring capacitance (parallel
+fingers merged, every capacitor kept), and the clock generator as schematic
+transistors with estimated wire loads. "Schematic" is schematic transistors
+throughout, "model" the real-number model, "layout" a measure on the drawn
+GDS, and "flow" the routed test logic. The corners are tt (3.3 V, 27 C),
+ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with the
+passives at their matching extremes.
 
 .. list-table::
    :header-rows: 1
@@ -125,190 +153,204 @@ with the passives at their matching extremes.
      - Run
    * - transfer error, typical corner
      - ≤ 10 mV
-     - 3.70 mV at tt
+     - 2.60 mV at tt
      -
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - transfer error
      - ≤ 10 mV
-     - 3.74 mV at ss_cold
-     - tt 3.70, ss_hot 3.30, ff_hot 3.17
+     - 3.15 mV at ff_hot
+     - tt 2.60, ss_cold 2.23, ss_hot 2.29
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - hold settling error 80 ns after a 1.6 V step
      - ≤ 0.5 mV
-     - 0.0075 mV at ss_hot
-     - tt 0.0038, ss_cold 0.0055, ff_hot 0.0048
+     - 0.0078 mV at ss_hot
+     - tt 0.0031, ss_cold 0.0052, ff_hot 0.0025
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - settling error at 60 ns (stretch row)
      - ≤ 0.5 mV
-     - 0.133 mV at ss_hot
-     - tt 0.022, ss_cold 0.045, ff_hot 0.016
+     - 0.131 mV at ss_hot
+     - tt 0.022, ss_cold 0.054, ff_hot 0.015
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - THD, 1.6 Vpp at 7/64 of 5 MS/s, 64 samples
      - ≤ -60 dBc (stretch -66)
-     - -70.8 dBc at ss_hot
-     - tt -76.0, ss_cold -70.9, ff_hot -78.5
+     - -71.3 dBc at ss_hot
+     - tt -78.4, ss_cold -72.4, ff_hot -80.3
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - hold-loop phase margin, three output levels
      - ≥ 60 deg
-     - 71.8 deg at tt
-     - ss_cold 72.2, ss_hot 74.8, ff_hot 72.2
+     - 73.6 deg at tt
+     - ss_cold 73.9, ss_hot 76.1, ff_hot 74.0
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - hold-loop phase margin, core alone
      - ≥ 60 deg
-     - 81.8 deg at ss_cold
-     - tt 82.0, ss_hot 84.8, ff_hot 83.3
+     - 81.7 deg at ss_cold
+     - tt 81.9, ss_hot 84.7, ff_hot 83.2
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - track-loop phase margin
      - ≥ 45 deg
-     - 65.2 deg at tt
-     - ss_cold 65.8, ss_hot 69.4, ff_hot 65.6
+     - 64.8 deg at tt
+     - ss_cold 64.9, ss_hot 68.5, ff_hot 65.4
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - bias start-up to 1 %
      - ≤ 200 ns
-     - 111.4 ns at ss_hot
-     - tt 102.0, ss_cold 101.5, ff_hot 106.5
+     - 111.6 ns at ss_hot
+     - tt 102.0, ss_cold 101.4, ff_hot 106.5
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - offset incl. pedestal, sigma of 30 samples
      - ≤ 4 mV
-     - 0.062 mV at tt
-     - mean 3.41 mV
+     - 0.105 mV at tt
+     - mean 0.50 mV
      - extracted
-     - CI e46ed00
-   * - offset incl. pedestal, sigma of 300 samples
-     - ≤ 4 mV
-     - 0.074 mV at tt
-     - mean 3.34, largest 3.56 mV
-     - schematic
-     - make mismatch 623b5a3
+     - CI 29a8af1
    * - droop over a 10 us stretched hold
      - ≤ 1 mV
-     - 0.078 mV at ff_hot
+     - 0.0010 mV at ff_hot
      -
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
+   * - droop of the drawn sampler alone over 10 us
+     - ≤ 1 mV
+     - 0.00034 mV at ff_hot
+     - tt 0.00006, ss_cold 0.00008, ss_hot 0.00005
+     - extracted
+     - CI 29a8af1
    * - output noise, a .noise estimate
      - ≤ 250 uV
-     - 152.3 uV at ff_hot
-     - tt 128.3, ss_cold 114.8, ss_hot 133.9
+     - 165.4 uV at ff_hot
+     - tt 140.3, ss_cold 126.5, ss_hot 147.5
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - amplifier noise factor (own row)
      - ≤ 3
-     - 2.77 at ff_hot
-     - ss_hot 2.63
+     - 2.87 at ff_hot
+     - ss_hot 2.74
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - power from both supplies
      - ≤ 2.1 mW
      - 1.22 mW at tt
      -
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
+   * - AVDD ripple rejection (own row)
+     - ≥ 50 dB
+     - 56.0 dB at ff_hot
+     - tt 58.6, ss_cold 60.2, ss_hot 58.6
+     - extracted
+     - CI 29a8af1
+   * - DVDD ripple rejection (own row)
+     - ≥ 60 dB
+     - 89.4 dB at ss_cold
+     - tt 98.4, ss_hot 94.2, ff_hot 102.1
+     - extracted
+     - CI 29a8af1
    * - largest \|VGS\| of any device
      - ≤ 3.6 V
      - 3.70 V at ff_hot (unmet)
      -
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - largest \|VGD\| of any device
      - ≤ 3.6 V
      - 3.71 V at ff_hot (unmet)
      -
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - largest \|VDS\| of any device
      - ≤ 3.6 V
-     - 3.77 V at ff_hot (unmet)
+     - 3.74 V at ff_hot (unmet)
      -
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - node above AVDD
      - ≤ 0.3 V
-     - 0.12 V at ff_hot
+     - 0.09 V at ff_hot
      -
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - node below VSS, junction forward bias
      - ≤ 0.3 V
      - 0.19 V at ff_hot
      -
      - extracted
-     - CI e46ed00
+     - CI 29a8af1
    * - model THD against the transistors'
      - ≤ 3 dB
-     - 0.14 dB at tt
-     - model -76.12, transistors -75.99 dBc
+     - 0.002 dB at tt
+     - model -78.375, transistors -78.372 dBc
      - model and extracted
-     - make model-parameters b15db8d
+     - CI 29a8af1
    * - stretch p2 time, transistors minus model
      - ±0.5 ns (own row)
-     - 0.0007 ns at tt
+     - 0.0005 ns at tt
      -
      - schematic and model
-     - CI e46ed00
+     - CI 29a8af1
    * - FLAG delay, transistors minus model
      - ±0.5 ns (own row)
      - -0.011 ns at tt
      -
      - schematic and model
-     - CI e46ed00
+     - CI 29a8af1
    * - test logic bench, failed checks
      - 0
      - 0
      -
      - model
-     - CI e46ed00
+     - CI 29a8af1
    * - outputs unknown after reset, Icarus
      - 0
      - 0
      -
      - RTL
-     - CI e46ed00
+     - CI 29a8af1
    * - setup slack, slow and fast Liberty, 5 % derate
      - ≥ 0 ns
      - 59.05 ns
      -
      - flow
-     - CI e46ed00
+     - CI 29a8af1
    * - hold slack, slow and fast Liberty, 5 % derate
      - ≥ 0 ns
      - 0.127 ns (fast)
      - slow 0.370
      - flow
-     - CI e46ed00
+     - CI 29a8af1
    * - routing violations
      - 0
      - 0
      -
      - flow
-     - CI e46ed00
+     - CI 29a8af1
    * - LU.b tie distance (own script)
      - ≤ 20 um
-     - 13.6 um
-     -
+     - 13.6 um (core)
+     - sampler 10.5
      - layout
-     - CI e46ed00
+     - CI 29a8af1
    * - spaces beside wide lines below the rule (own script)
      - 0
-     - 0
-     -
+     - 0 (core)
+     - sampler 0
      - layout
-     - CI e46ed00
+     - CI 29a8af1
 
-The runs are the CI run of commit e46ed00 (``bash .ci/run`` on a fresh clone),
-single-corner ``signoff sim`` runs on the commits named, and the long runs of
-the make targets. The phase timing is in the table under Timing. Rows from the
-model are the model's figures with its parameters from the block benches at
-the same corner, never a transistor figure.
+The runs are the CI run of commit 29a8af1 (``bash .ci/run`` on a fresh clone
+with an empty HOME) and the long runs of the make targets named below. The
+phase timing is in the table under Timing. Rows from the model are the
+model's figures with its parameters from the block benches at the same
+corner, never a transistor figure. The 300-sample offset run of the earlier
+circuit (sigma 0.074 mV, make mismatch on commit 623b5a3) was not repeated
+on this one.
 
 Model
 -----
@@ -360,12 +402,13 @@ Curves
 .. figure:: held_output.png
 
    Held output over a nine-level staircase at the typical corner (transfer
-   bench, extracted core, ``make main`` on commit 3cb012e).
+   bench, extracted core and sampler, ``make main`` on commit 29a8af1).
 
 .. figure:: settling.png
 
    Hold settling after a 1.6 V step in both directions at the typical corner
-   (settling bench, extracted core, ``make settling-plot`` on commit 3950eaa).
+   (settling bench, extracted core and sampler, ``make settling-plot`` on
+   commit 29a8af1).
 
 .. figure:: model_spectrum.png
 
@@ -379,29 +422,32 @@ Curves
 
 .. figure:: agr_core_layout.png
 
-   Drawn core, 158.5 by 181.2 um (``make layout-plot``).
+   Drawn core, 158.5 by 182.8 um (``make layout-plot`` on commit 18b8124).
+
+.. figure:: agr_sampler_layout.png
+
+   Drawn sampler, 32.0 by 118.0 um: S1 and S2 at the bottom, Cs, S3, the
+   phase band, the replica S4, Cr and Cv (``make layout-plot`` on commit
+   1a3e015).
 
 Unmet rows and runs not made
 ----------------------------
 
 The three device-voltage rows are unmet: the largest gate-source,
 gate-drain and drain-source voltages at ff_hot (3.6 V) are 3.70, 3.71 and
-3.77 V against 3.6 V. The excess is the overshoot of the CMOS stages of the
+3.74 V against 3.6 V. The excess is the overshoot of the CMOS stages of the
 clock generator, and three recorded attempts showed it out of reach. The
 level shifter, non-overlap gates and drivers therefore run above the kit's
 3.3 V rating whenever AVDD is above 3.3 V.
 
-The following were not run or not built. The sampler and the clock
-generator are not drawn, so their figures are schematic with estimated wire
-loads. Supply rejection was not simulated. The noise is a .noise estimate,
-because ngspice has no periodic noise analysis. The model's parameters were
-taken at tt and ss_hot only, and its spectra and static sweep were run there
-only. The flow's slacks use its one typical extraction at both Liberty
-corners, and its LVS step was not run. The phases run through the d_cosim
-logic and the logic's benches were run at tt only. ``signoff run --release``
-ended SIGNOFF PASS on the core configuration (commit e46ed00, fresh clone,
-empty HOME). On the main configuration (commit 4d81653, fresh clone, empty
-HOME, 85 min with nothing beside it) it ended SIGNOFF OPEN with the three
-device-voltage rows above as its only open items, 32 of 35 rows met and the
-three planted faults caught; each of its 179 figures equals the one in the
-CI run of e46ed00.
+The following were not run or not built. The clock generator is not drawn,
+so its figures are schematic with estimated wire loads, and there is no
+assembled macro, GDS of agr_top or LEF yet. The noise is a .noise estimate,
+because ngspice has no periodic noise analysis. The supply rejection was
+simulated with VIN at VCM only, and with ripple at 3/16 of the sample rate
+only. The model's parameters were taken at tt and ss_hot only, and its
+spectra and static sweep were run there only. The flow's slacks use its one
+typical extraction at both Liberty corners, and its LVS step was not run.
+The phases run through the d_cosim logic and the logic's benches were run
+at tt only. The 300-sample offset run was not repeated on this circuit.
+``signoff run --release`` was not run on this circuit.

@@ -512,6 +512,25 @@ crossing run on the circuit of the CI run of efd449b). The read window, the
 next stage's hold time, is smallest at ff_cold_3v6 (2.40 ns), below the
 2.76 ns of ff_hot.
 
+With the sampler drawn and the replica in it, ``make crossings`` was run
+again on commit 29a8af1, and every row held:
+
+=====================  ===========  ==========  ===========  ==========  ===========
+Figure                 ss_cold_3v6  ff_hot_3v0  ff_cold_3v6  ss_hot_bcs  ff_cold_wcs
+=====================  ===========  ==========  ===========  ==========  ===========
+transfer error (mV)    2.46         2.85        2.97         2.76        2.47
+hold margin (deg)      73.4         74.5        71.5         74.9        72.7
+track margin (deg)     65.1         65.5        61.2         65.4        64.4
+bias start-up (ns)     103.2        104.9       96.2         105.1       103.5
+CLK fall to p2 (ns)    9.21         6.91        5.77         9.32        6.82
+read window (ns)       4.36         2.83        2.41         4.67        2.48
+p2 high (ns)           95.2         95.9        96.7         95.4        95.7
+p1a high (ns)          97.7         97.8        98.3         97.5        97.9
+p1a advance (ns)       2.29         1.80        1.62         1.89        2.21
+smallest gap (ns)      2.22         1.98        1.56         2.30        1.95
+stretch clocks         50           50          50           50          50
+=====================  ===========  ==========  ===========  ==========  ===========
+
 Offset over 300 mismatch samples
 --------------------------------
 
@@ -835,3 +854,55 @@ ff_hot, against 0.078 mV before the replica, because the leakage of S4 onto
 xr now cancels most of that of S3 onto X. signoff took so small a figure
 for a misprinted unit and failed the row, so the droop bench lists droop_mv
 as printed.
+
+CI time
+-------
+
+Before this change CI took 73 minutes on eight cores, about 240 CPU-minutes
+in the review's own run, on Magic's netlist of the core with every finger a
+device (285 MOS against 26 in the schematic). Each drawn block is now
+simulated on the netlist that layout/merge_fingers.py makes from
+``signoff extract``'s: parallel fingers with the same nets, model and length
+become one device with w, ng and the junction areas and perimeters summed,
+and every capacitor is kept. The core comes to 26 devices and the sampler to
+11, and signoff matches that netlist to the schematic by LVS and checks that
+it holds Magic's capacitance (1306 fF of 1306 fF for the core).
+
+The split below is the CI run of commit 710cc56, from the start and end of
+every run folder of the main configuration. Each run is one ngspice process
+on one core, and at most eight ran at once, so a run's minutes are its CPU
+minutes. Four processes of a scratch comparison ran beside it at the lowest
+priority.
+
+=====================  ====  ============  ==============================
+Bench                  Runs  Run-minutes   Started (min into the run)
+=====================  ====  ============  ==============================
+thd                    4     38.6          1.0 to 1.3
+offset                 30    20.6          2.1 to 7.0
+model                  1     15.9          7.5
+phases                 34    14.2          12.5 to 16
+supply_avdd            4     10.6          9.1 to 10.1
+supply_dvdd            4     9.8           10.2 to 12.5
+transfer               4     7.7           0
+settling               4     4.4           0
+droop                  1     3.1           7.0
+phases_cosim           1     2.0           13.0
+power                  1     1.9           7.2
+planted faults         3     4.0           17.0
+the rest               22    2.5
+=====================  ====  ============  ==============================
+
+The model bench's runs are its own folders (the thd deck, the droop deck and
+its block benches) on three workers. Of the main configuration's 136
+run-minutes the four THD runs take 39. signoff starts the runs in the order
+of the specification's rows, those of the locked limits file first and then
+the project's own, and each row's corners in turn: a scratch configuration
+whose benches were listed in one order and whose rows named them in
+another ran them in the rows' order, and so did its run folders here. The
+model row comes after the 30 offset samples in the locked file, so the model
+bench starts 7.5 minutes in. Its own THD and droop runs now each get a
+worker beside its block benches, and it ended at 17 minutes, with the rest
+of the configuration. The phase decks run at a 200 ps maximum step
+(50 ps before): at tt with 30 mismatch samples every phase figure moved by
+2 ps at most, and the runs took half the time. The offset deck reads two
+held samples after its three warm-up periods instead of four.

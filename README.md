@@ -80,60 +80,58 @@ hold.
 
 ## Results
 
-The table follows the datasheet (doc/datasheet.rst), with the same sources
-and runs. "Extracted" is the chain with the drawn core (agr_bias and agr_ota)
-as its extracted netlist with wiring capacitance, and the sampler and clock
-generator as schematic transistors with estimated wire loads. "CI e46ed00"
-is the CI run of that commit (`bash .ci/run` on a fresh clone with an empty
-HOME, 102 min on eight cores), which ended SIGNOFF OPEN for
-signoff/agrtrackhold.toml, with only the three device-voltage rows open, and
-SIGNOFF PASS for signoff/agrtrackhold_core.toml. Its circuit figures equal
-those of the CI run of 9cfabd9. `signoff run --release` ended SIGNOFF PASS
-on the core configuration (e46ed00) and SIGNOFF OPEN on the main one
-(4d81653), with the same three rows open and each figure equal to CI
-e46ed00. The other runs are single-corner `signoff sim` runs and make
-targets on the commits named. The
-worst corner is named, and the other corners follow.
+The table follows the datasheet, with the same sources and runs.
+"Extracted" is the chain with the drawn core (agr_bias and agr_ota) and the
+drawn sampler as their extracted netlists with wiring capacitance, and the
+clock generator as schematic transistors with estimated wire loads. "CI
+29a8af1" is the CI run of that commit (`bash .ci/run` on a fresh clone with
+an empty HOME, 20 min and 132 CPU-minutes on eight cores), which ended
+SIGNOFF OPEN for signoff/agrtrackhold.toml, with only the three
+device-voltage rows open, and SIGNOFF PASS for signoff/agrtrackhold_core.toml
+and signoff/agrtrackhold_sampler.toml. The worst corner is named, and the
+other corners follow.
 
 | Row | Limit | Worst | Other corners | Source | Run |
 |---|---|---|---|---|---|
-| transfer error, typical | at most 10 mV | 3.70 mV at tt | | extracted | CI e46ed00 |
-| transfer error | at most 10 mV | 3.74 mV at ss_cold | tt 3.70, ss_hot 3.30, ff_hot 3.17 | extracted | CI e46ed00 |
-| settling error at 80 ns | at most 0.5 mV | 0.0075 mV at ss_hot | tt 0.0038, ss_cold 0.0055, ff_hot 0.0048 | extracted | CI e46ed00 |
-| settling error at 60 ns (stretch) | at most 0.5 mV | 0.133 mV at ss_hot | tt 0.022, ss_cold 0.045, ff_hot 0.016 | extracted | CI e46ed00 |
-| THD, 1.6 Vpp | at most -60 dBc (stretch -66) | -70.8 dBc at ss_hot | tt -76.0, ss_cold -70.9, ff_hot -78.5 | extracted | CI e46ed00 |
-| hold phase margin, three output levels | at least 60 deg | 71.8 deg at tt | ss_cold 72.2, ss_hot 74.8, ff_hot 72.2 | extracted | CI e46ed00 |
-| hold phase margin, core alone | at least 60 deg | 81.8 deg at ss_cold | tt 82.0, ss_hot 84.8, ff_hot 83.3 | extracted | CI e46ed00 |
-| track phase margin | at least 45 deg | 65.2 deg at tt | ss_cold 65.8, ss_hot 69.4, ff_hot 65.6 | extracted | CI e46ed00 |
-| bias start-up | at most 200 ns | 111.4 ns at ss_hot | tt 102.0, ss_cold 101.5, ff_hot 106.5 | extracted | CI e46ed00 |
-| offset, sigma of 30 samples | at most 4 mV | 0.062 mV at tt | mean 3.41 mV | extracted | CI e46ed00 |
-| offset, sigma of 300 samples | at most 4 mV | 0.074 mV at tt | mean 3.34, largest 3.56 mV | schematic | make mismatch 623b5a3 |
-| droop over a 10 us stretched hold | at most 1 mV | 0.078 mV at ff_hot | | extracted | CI e46ed00 |
-| output noise (.noise estimate) | at most 250 uV | 152.3 uV at ff_hot | tt 128.3, ss_cold 114.8, ss_hot 133.9 | extracted | CI e46ed00 |
-| amplifier noise factor (own row) | at most 3 | 2.77 at ff_hot | ss_hot 2.63 | extracted | CI e46ed00 |
-| power | at most 2.1 mW | 1.22 mW at tt | | extracted | CI e46ed00 |
-| CLK falling to p2 rising | at most 12 ns | 10.48 ns at ss_hot | tt 7.50, ss_cold 9.45, ff_hot 6.53 | schematic | CI e46ed00 |
-| read window, CLK rising to p2 falling | at least 1 ns | 2.76 ns at ff_hot | tt 3.22, ss_cold 4.31, ss_hot 4.74 | schematic | CI e46ed00 |
-| p2 high time | at least 92 ns | 94.3 ns at ss_hot | tt 95.7, ss_cold 94.9, ff_hot 96.2 | schematic | CI e46ed00 |
-| p1a high time | at least 93 ns | 97.1 ns at ss_hot | tt 97.8, ss_cold 97.5, ff_hot 98.1 | schematic | CI e46ed00 |
-| p1a advance on p1 | 1.5 to 3 ns | 1.75 ns at ff_hot | tt 2.03, ss_cold 2.40, ss_hot 2.58 | schematic | CI e46ed00 |
-| smallest non-overlap gap | at least 1 ns | 1.77 ns at ff_hot | tt 1.99, ss_cold 2.39, ss_hot 2.73 | schematic | CI e46ed00 |
-| phases, 30 mismatch samples at tt | as above | gap 1.98, advance 2.00 to 2.06, read window 3.20 ns | | schematic | CI e46ed00 |
-| largest \|VGS\|, unmet | at most 3.6 V | 3.70 V at ff_hot | | extracted | CI e46ed00 |
-| largest \|VGD\|, unmet | at most 3.6 V | 3.71 V at ff_hot | | extracted | CI e46ed00 |
-| largest \|VDS\|, unmet | at most 3.6 V | 3.77 V at ff_hot | | extracted | CI e46ed00 |
-| node above AVDD | at most 0.3 V | 0.12 V at ff_hot | | extracted | CI e46ed00 |
-| node below VSS, junction forward bias | at most 0.3 V | 0.19 V at ff_hot | | extracted | CI e46ed00 |
-| model THD against the transistors' | at most 3 dB | 0.14 dB at tt | model -76.12, transistors -75.99 dBc | model and extracted | CI e46ed00 |
-| stretch p2 time, transistors minus model (own row) | within 0.5 ns | 0.0007 ns at tt | | schematic and model | CI e46ed00 |
-| FLAG delay, transistors minus model (own row) | within 0.5 ns | -0.011 ns at tt | | schematic and model | CI e46ed00 |
-| test logic bench, failed checks | 0 | 0 | | model | CI e46ed00 |
-| outputs unknown after reset in Icarus | 0 | 0 | | RTL | CI e46ed00 |
-| setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 59.05 ns | | flow | CI e46ed00 |
-| hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.127 ns at fast | slow 0.370 | flow | CI e46ed00 |
-| routing violations | 0 | 0 | | flow | CI e46ed00 |
-| LU.b tie distance (own script) | at most 20 um | 13.6 um | | layout | CI e46ed00 |
-| spaces beside wide lines (own script) | 0 violations | 0 | | layout | CI e46ed00 |
+| transfer error, typical | at most 10 mV | 2.60 mV at tt |  | extracted | CI 29a8af1 |
+| transfer error | at most 10 mV | 3.15 mV at ff_hot | tt 2.60, ss_cold 2.23, ss_hot 2.29 | extracted | CI 29a8af1 |
+| settling error at 80 ns | at most 0.5 mV | 0.0078 mV at ss_hot | tt 0.0031, ss_cold 0.0052, ff_hot 0.0025 | extracted | CI 29a8af1 |
+| settling error at 60 ns (stretch) | at most 0.5 mV | 0.131 mV at ss_hot | tt 0.022, ss_cold 0.054, ff_hot 0.015 | extracted | CI 29a8af1 |
+| THD, 1.6 Vpp | at most -60 dBc (stretch -66) | -71.3 dBc at ss_hot | tt -78.4, ss_cold -72.4, ff_hot -80.3 | extracted | CI 29a8af1 |
+| hold phase margin, three output levels | at least 60 deg | 73.6 deg at tt | ss_cold 73.9, ss_hot 76.1, ff_hot 74.0 | extracted | CI 29a8af1 |
+| hold phase margin, core alone | at least 60 deg | 81.7 deg at ss_cold | tt 81.9, ss_hot 84.7, ff_hot 83.2 | extracted | CI 29a8af1 |
+| track phase margin | at least 45 deg | 64.8 deg at tt | ss_cold 64.9, ss_hot 68.5, ff_hot 65.4 | extracted | CI 29a8af1 |
+| bias start-up | at most 200 ns | 111.6 ns at ss_hot | tt 102.0, ss_cold 101.4, ff_hot 106.5 | extracted | CI 29a8af1 |
+| offset, sigma of 30 samples | at most 4 mV | 0.105 mV at tt | mean 0.50 mV | extracted | CI 29a8af1 |
+| droop over a 10 us stretched hold | at most 1 mV | 0.0010 mV at ff_hot |  | extracted | CI 29a8af1 |
+| droop of the drawn sampler alone | at most 1 mV | 0.00034 mV at ff_hot | tt 0.00006, ss_cold 0.00008, ss_hot 0.00005 | extracted | CI 29a8af1 |
+| output noise (.noise estimate) | at most 250 uV | 165.4 uV at ff_hot | tt 140.3, ss_cold 126.5, ss_hot 147.5 | extracted | CI 29a8af1 |
+| amplifier noise factor (own row) | at most 3 | 2.87 at ff_hot | ss_hot 2.74 | extracted | CI 29a8af1 |
+| power | at most 2.1 mW | 1.22 mW at tt |  | extracted | CI 29a8af1 |
+| AVDD ripple rejection (own row) | at least 50 dB | 56.0 dB at ff_hot | tt 58.6, ss_cold 60.2, ss_hot 58.6 | extracted | CI 29a8af1 |
+| DVDD ripple rejection (own row) | at least 60 dB | 89.4 dB at ss_cold | tt 98.4, ss_hot 94.2, ff_hot 102.1 | extracted | CI 29a8af1 |
+| CLK falling to p2 rising | at most 12 ns | 10.52 ns at ss_hot | tt 7.52, ss_cold 9.48, ff_hot 6.55 | schematic | CI 29a8af1 |
+| read window, CLK rising to p2 falling | at least 1 ns | 2.78 ns at ff_hot | tt 3.23, ss_cold 4.33, ss_hot 4.77 | schematic | CI 29a8af1 |
+| p2 high time | at least 92 ns | 94.2 ns at ss_hot | tt 95.7, ss_cold 94.8, ff_hot 96.2 | schematic | CI 29a8af1 |
+| p1a high time | at least 93 ns | 97.1 ns at ss_hot | tt 97.8, ss_cold 97.5, ff_hot 98.1 | schematic | CI 29a8af1 |
+| p1a advance on p1 | 1.5 to 3 ns | 1.73 ns at ff_hot | tt 2.00, ss_cold 2.37, ss_hot 2.54 | schematic | CI 29a8af1 |
+| smallest non-overlap gap | at least 1 ns | 1.78 ns at ff_hot | tt 2.00, ss_cold 2.40, ss_hot 2.74 | schematic | CI 29a8af1 |
+| phases, 30 mismatch samples at tt | as above | gap 1.99, advance 1.98 to 2.04, read window 3.21 ns |  | schematic | CI 29a8af1 |
+| largest \|VGS\|, unmet | at most 3.6 V | 3.70 V at ff_hot |  | extracted | CI 29a8af1 |
+| largest \|VGD\|, unmet | at most 3.6 V | 3.71 V at ff_hot |  | extracted | CI 29a8af1 |
+| largest \|VDS\|, unmet | at most 3.6 V | 3.74 V at ff_hot |  | extracted | CI 29a8af1 |
+| node above AVDD | at most 0.3 V | 0.09 V at ff_hot |  | extracted | CI 29a8af1 |
+| node below VSS, junction forward bias | at most 0.3 V | 0.19 V at ff_hot |  | extracted | CI 29a8af1 |
+| model THD against the transistors' | at most 3 dB | 0.002 dB at tt | model -78.375, transistors -78.372 dBc | model and extracted | CI 29a8af1 |
+| stretch p2 time, transistors minus model (own row) | within 0.5 ns | 0.0005 ns at tt |  | schematic and model | CI 29a8af1 |
+| FLAG delay, transistors minus model (own row) | within 0.5 ns | -0.011 ns at tt |  | schematic and model | CI 29a8af1 |
+| test logic bench, failed checks | 0 | 0 |  | model | CI 29a8af1 |
+| outputs unknown after reset in Icarus | 0 | 0 |  | RTL | CI 29a8af1 |
+| setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 59.05 ns |  | flow | CI 29a8af1 |
+| hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.127 ns at fast | slow 0.370 | flow | CI 29a8af1 |
+| routing violations | 0 | 0 |  | flow | CI 29a8af1 |
+| LU.b tie distance (own script) | at most 20 um | 13.6 um (core) | sampler 10.5 | layout | CI 29a8af1 |
+| spaces beside wide lines (own script) | 0 violations | 0 (core) | sampler 0 | layout | CI 29a8af1 |
 
 The model's long records were run by `make spectrum` and `make static` on
 the parameter files of `make model-parameters` (commit b15db8d, extracted
@@ -145,15 +143,17 @@ line. At ss_hot, the worst THD corner, they gave -70.64 dBc of THD,
 with 0.086 mV of departure. The model bench at ss_hot gave a THD difference
 of 0.12 dB (model -70.71, transistors -70.83 dBc).
 
-The drawn core measures 158.5 by 181.2 um (28707 um2) and is clean in the
-kit's DRC deck, matches its schematic in Magic and netgen LVS, and has
-1300 fF of extracted wiring capacitance. The three device-voltage rows miss
-the 3.6 V at the top of the supply range by 0.10 to 0.17 V. What is left is
-the overshoot of ordinary CMOS stages in the clock generator, and three
-recorded attempts show it out of reach (design notes, Device voltages in the
-clock generator). No hv device shorter than the kit's rated lengths sees more
-than 2.95 V, under its 3.3 V rating. These three rows stay on the pending
-list.
+The drawn core measures 158.5 by 182.8 um (28961 um2) and the drawn sampler
+32.0 by 118.0 um (3777 um2). Each is clean in the kit's DRC deck, matches
+its schematic in Magic and netgen LVS, and has 1306 fF and 110 fF of
+extracted wiring capacitance. The three device-voltage rows miss the 3.6 V
+at the top of the supply range by 0.10 to 0.14 V. What is left is the
+overshoot of ordinary CMOS stages in the clock generator, and three recorded
+attempts show it out of reach (design notes, Device voltages in the clock
+generator). No hv device shorter than the kit's rated lengths sees more than
+3.00 V, under its 3.3 V rating. These three rows stay on the pending list,
+with the clock generator's layout and the assembled macro, which are not
+built yet.
 
 ## Sign-off
 
