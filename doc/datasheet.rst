@@ -370,31 +370,39 @@ a file that the plusarg +agr_parameters names.
 =================================== ================ ================
 Model parameter or figure           tt               ss_hot
 =================================== ================ ================
-hold-loop crossover                 43.8 MHz         34.6 MHz
-least loop gain over the range      73.2 dB          66.4 dB
-slew rate, rising and falling       26.4, 25.8 V/us  24.0, 23.4 V/us
+hold-loop crossover                 42.5 MHz         33.8 MHz
+least loop gain over the range      72.7 dB          66.0 dB
+slew rate, rising and falling       26.9, 26.2 V/us  24.3, 23.8 V/us
 largest S1 resistance               327 ohm          547 ohm
-mean pedestal                       3.45 mV          3.07 mV
-hold noise (.noise estimate)        128.3 uV         133.9 uV
-droop over 10 us                    -0.001 mV        -0.026 mV
-model THD, 64 samples               -76.12 dBc       -70.71 dBc
-transistor THD, same bench          -75.99 dBc       -70.83 dBc
-THD difference (limit 3 dB at tt)   0.14 dB          0.12 dB
+mean pedestal                       0.50 mV          0.38 mV
+hold noise (.noise estimate)        140.3 uV         147.5 uV
+droop over 10 us                    -0.0005 mV       -0.0010 mV
+model THD, 64 samples               -78.375 dBc      -71.143 dBc
+transistor THD, same bench          -78.372 dBc      -71.303 dBc
+THD difference (limit 3 dB at tt)   0.002 dB         0.160 dB
 =================================== ================ ================
 
-The parameters come from ``make model-parameters`` on commit b15db8d, with
-the core extracted. The THD comparison runs with noise and droop off. The
-long records below were run on those parameter files.
+The parameters come from ``make model-parameters`` on commit 29a8af1, with
+the core and sampler extracted. The THD comparison runs with noise and droop
+off. The long records below were run on those parameter files.
 
 =================================== ================ ================
 Model record                        tt               ss_hot
 =================================== ================ ================
-THD, 4096 samples, noise on         -76.16 dBc       -70.64 dBc
-SFDR                                77.8 dB          71.7 dB
-SNDR                                71.25 dB         68.48 dB
-worst static error, 1024 levels     3.70 mV          3.30 mV
-departure from the best line        0.061 mV         0.086 mV
+THD, 4096 samples, noise on         -78.24 dBc       -71.02 dBc
+SFDR                                79.9 dB          72.6 dB
+SNDR                                71.21 dB         68.34 dB
+worst static error, 1024 levels     2.60 mV          2.29 mV
+gain error                          -0.27 %          -0.24 %
+departure from the best line        0.035 mV         0.055 mV
 =================================== ================ ================
+
+The held output carries a gain error of about -0.27 %: the pedestal runs
+from +2.6 mV at VCM - 0.8 V to -1.6 mV at VCM + 0.8 V at the typical
+corner. The charge of S3's PMOS half divides between X and OUT through S1,
+whose resistance follows the input, while the replica's divides against a
+fixed VCM. The column ADC's gain calibration takes it up, and it is alike in
+every column.
 
 Curves
 ------
@@ -413,12 +421,12 @@ Curves
 .. figure:: model_spectrum.png
 
    Spectrum of 4096 coherent samples of the model at the typical corner, noise
-   on (``make spectrum`` on the parameters of commit b15db8d).
+   on (``make spectrum`` on the parameters of commit 29a8af1).
 
 .. figure:: model_static.png
 
    Static transfer error of the model over 1024 levels at the typical corner,
-   noise off (``make static`` on the parameters of commit b15db8d).
+   noise off (``make static`` on the parameters of commit 29a8af1).
 
 .. figure:: agr_core_layout.png
 

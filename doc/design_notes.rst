@@ -780,10 +780,11 @@ S3 and replica         1 pF on VCM  dB at tt (other corners)
                                     ff_hot 56.0)
 =====================  ===========  ====================================
 
-The last is kept. With it the transfer error at tt is 2.6 mV, flat within
-2.1 mV over the range, against 0.56 mV with the first replica. The larger
-PMOS's charge divides between X and OUT through S1, whose resistance
-follows the input. THD at tt is -78.4 dBc and at ss_hot -71.3 dBc on a
+The last is kept. With it the transfer error at tt is 2.6 mV, a gain error
+of -0.27 % (the model's static sweep, +2.6 mV at VCM - 0.8 V to -1.6 mV at
+VCM + 0.8 V), against 0.56 mV and nearly flat with the first replica. The
+larger PMOS's charge divides between X and OUT through S1, whose resistance
+follows the input, and the replica's against a fixed VCM. THD at tt is -78.4 dBc and at ss_hot -71.3 dBc on a
 scratch copy of this circuit, against -76.0 and -70.8 dBc before.
 DVDD ripple reaches the held samples at -98.4 dB at tt.
 
@@ -868,41 +869,79 @@ and every capacitor is kept. The core comes to 26 devices and the sampler to
 11, and signoff matches that netlist to the schematic by LVS and checks that
 it holds Magic's capacitance (1306 fF of 1306 fF for the core).
 
-The split below is the CI run of commit 710cc56, from the start and end of
+The split below is the CI run of commit 29a8af1, from the start and end of
 every run folder of the main configuration. Each run is one ngspice process
-on one core, and at most eight ran at once, so a run's minutes are its CPU
-minutes. Four processes of a scratch comparison ran beside it at the lowest
-priority.
+on one core, and at most eight ran at once, so a run's minutes are close to
+its CPU minutes. Processes of scratch runs started by hand ran beside it at
+the lowest priority.
 
 =====================  ====  ============  ==============================
 Bench                  Runs  Run-minutes   Started (min into the run)
 =====================  ====  ============  ==============================
-thd                    4     38.6          1.0 to 1.3
-offset                 30    20.6          2.1 to 7.0
-model                  1     15.9          7.5
-phases                 34    14.2          12.5 to 16
-supply_avdd            4     10.6          9.1 to 10.1
-supply_dvdd            4     9.8           10.2 to 12.5
+thd                    4     37.6          1.0 to 1.3
+offset                 30    19.9          2.1 to 6.8
+model                  1     16.6          7.2
+phases                 34    16.2          12.5 to 16
+supply_avdd            4     11.9          8.9 to 9.9
+supply_dvdd            4     10.7          9.9 to 12.5
 transfer               4     7.7           0
 settling               4     4.4           0
-droop                  1     3.1           7.0
-phases_cosim           1     2.0           13.0
-power                  1     1.9           7.2
-planted faults         3     4.0           17.0
-the rest               22    2.5
+planted faults         3     4.1           17.1
+droop                  1     3.1           6.8
+phases_cosim           1     2.1           13.0
+power                  1     1.8           7.0
+the rest               22    3.3
 =====================  ====  ============  ==============================
 
+The whole CI run took 20 minutes on eight cores, of which the main
+configuration took 19.5 and the core and sampler configurations 20 seconds
+each, and 132 CPU-minutes by bash's times at the end of .ci/run. On two cores
+that is about 66 minutes of simulation, inside CI's 120-minute limit. The
+first CI run on the drawn sampler (commit 710cc56) split alike, 136
+run-minutes in the main configuration.
+
 The model bench's runs are its own folders (the thd deck, the droop deck and
-its block benches) on three workers. Of the main configuration's 136
-run-minutes the four THD runs take 39. signoff starts the runs in the order
+its block benches) on three workers. Of the main configuration's 138
+run-minutes the four THD runs take 38. signoff starts the runs in the order
 of the specification's rows, those of the locked limits file first and then
 the project's own, and each row's corners in turn: a scratch configuration
 whose benches were listed in one order and whose rows named them in
 another ran them in the rows' order, and so did its run folders here. The
 model row comes after the 30 offset samples in the locked file, so the model
-bench starts 7.5 minutes in. Its own THD and droop runs now each get a
+bench starts 7.2 minutes in. Its own THD and droop runs now each get a
 worker beside its block benches, and it ended at 17 minutes, with the rest
 of the configuration. The phase decks run at a 200 ps maximum step
 (50 ps before): at tt with 30 mismatch samples every phase figure moved by
 2 ps at most, and the runs took half the time. The offset deck reads two
 held samples after its three warm-up periods instead of four.
+
+Merged and per-finger netlists
+------------------------------
+
+``make compare-extraction`` runs the main benches at tt on Magic's netlists
+of the drawn core and sampler (the extracted keys blanked with -D) and on the
+merged ones. The runs were made on commit 710cc56, whose circuit the later
+commits of this round keep, and the settling rows with the deck of commit
+f549f0e:
+
+==============================  ============  ============
+Figure at tt                    Magic's       merged
+==============================  ============  ============
+transfer error (mV)             2.604         2.595
+settling error at 80 ns (mV)    0.00310       0.00310
+settling error at 60 ns (mV)    0.0217        0.0217
+THD (dBc)                       -78.354       -78.372
+offset sigma, 30 samples (mV)   0.070         0.105
+offset mean (mV)                0.507         0.499
+transfer run, wall (s)          276           121
+==============================  ============  ============
+
+The two transfer runs ran side by side on an otherwise lightly loaded
+machine, and their CPU time equals their wall time within 2 s. The other
+runs of the comparison ran at the lowest priority beside CI runs, so their
+times are not compared. Each finger of Magic's netlist draws its own
+mismatch from its own size, and a merged device one draw from the total, so
+with mismatch that scales with area both netlists carry the same sigma. The two 30-sample estimates differ by
+more than their 13 % standard error would suggest, and the merged netlist
+gives the larger one, so CI judges the offset on the more pessimistic
+figure. Why they differ was not looked into further.

@@ -134,14 +134,15 @@ other corners follow.
 | spaces beside wide lines (own script) | 0 violations | 0 (core) | sampler 0 | layout | CI 29a8af1 |
 
 The model's long records were run by `make spectrum` and `make static` on
-the parameter files of `make model-parameters` (commit b15db8d, extracted
-core). At tt, 4096 coherent samples with noise on gave -76.16 dBc of THD,
-77.8 dB of SFDR and 71.25 dB of SNDR, and 1024 static levels with noise off
-a worst error of 3.70 mV with 0.061 mV of departure from the best straight
-line. At ss_hot, the worst THD corner, they gave -70.64 dBc of THD,
-71.7 dB of SFDR, 68.48 dB of SNDR, and a worst static error of 3.30 mV
-with 0.086 mV of departure. The model bench at ss_hot gave a THD difference
-of 0.12 dB (model -70.71, transistors -70.83 dBc).
+the parameter files of `make model-parameters` (commit 29a8af1, core and
+sampler extracted). At tt, 4096 coherent samples with noise on gave
+-78.24 dBc of THD, 79.9 dB of SFDR and 71.21 dB of SNDR, and 1024 static
+levels with noise off a worst error of 2.60 mV, a gain error of -0.27 % and
+0.035 mV of departure from the best straight line. At ss_hot, the worst THD
+corner, they gave -71.02 dBc of THD, 72.6 dB of SFDR, 68.34 dB of SNDR, and a
+worst static error of 2.29 mV with 0.055 mV of departure. The model bench at
+ss_hot gave a THD difference of 0.16 dB (model -71.14, transistors
+-71.30 dBc).
 
 The drawn core measures 158.5 by 182.8 um (28961 um2) and the drawn sampler
 32.0 by 118.0 um (3777 um2). Each is clean in the kit's DRC deck, matches
