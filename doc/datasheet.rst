@@ -348,9 +348,11 @@ The runs are the CI run of commit 29a8af1 (``bash .ci/run`` on a fresh clone
 with an empty HOME) and the long runs of the make targets named below. The
 phase timing is in the table under Timing. Rows from the model are the
 model's figures with its parameters from the block benches at the same
-corner, never a transistor figure. The 300-sample offset run of the earlier
-circuit (sigma 0.074 mV, make mismatch on commit 623b5a3) was not repeated
-on this one.
+corner, never a transistor figure. Over 300 mismatch samples at tt on
+schematic transistors (``make mismatch`` on commit d381c74) the offset with
+the pedestal had a mean of 0.59 mV, a sigma of 0.095 mV and a largest sample
+of 0.80 mV. The sampler's schematic carries no wire loads now that its
+layout is extracted, so that run has none on the sampler.
 
 Model
 -----
@@ -457,5 +459,4 @@ only. The model's parameters were taken at tt and ss_hot only, and its
 spectra and static sweep were run there only. The flow's slacks use its one
 typical extraction at both Liberty corners, and its LVS step was not run.
 The phases run through the d_cosim logic and the logic's benches were run
-at tt only. The 300-sample offset run was not repeated on this circuit.
-``signoff run --release`` was not run on this circuit.
+at tt only. ``signoff run --release`` was not run on this circuit.

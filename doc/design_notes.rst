@@ -546,6 +546,12 @@ amplifier changed how S3's charge divides, and it lies well inside the
 transfer row. Sigma stays far below the plan's 1 mV, because the amplifier's
 offset is auto-zeroed and only S3's mismatch remains.
 
+With the replica in the sampler, ``make mismatch`` on commit d381c74 gave a
+mean of 0.59 mV, a sigma of 0.095 mV and a largest sample of 0.80 mV. S3's
+pedestal now cancels against S4's, so the mean fell from 3.34 mV, and the
+sigma is set by the two switches' mismatch. The sampler's schematic has no
+wire loads since it was drawn, so this run carries none on the sampler.
+
 Slew rate of the hold loop
 --------------------------
 

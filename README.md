@@ -103,6 +103,7 @@ other corners follow.
 | track phase margin | at least 45 deg | 64.8 deg at tt | ss_cold 64.9, ss_hot 68.5, ff_hot 65.4 | extracted | CI 29a8af1 |
 | bias start-up | at most 200 ns | 111.6 ns at ss_hot | tt 102.0, ss_cold 101.4, ff_hot 106.5 | extracted | CI 29a8af1 |
 | offset, sigma of 30 samples | at most 4 mV | 0.105 mV at tt | mean 0.50 mV | extracted | CI 29a8af1 |
+| offset, sigma of 300 samples | at most 4 mV | 0.095 mV at tt | mean 0.59, largest 0.80 mV | schematic | make mismatch d381c74 |
 | droop over a 10 us stretched hold | at most 1 mV | 0.0010 mV at ff_hot |  | extracted | CI 29a8af1 |
 | droop of the drawn sampler alone | at most 1 mV | 0.00034 mV at ff_hot | tt 0.00006, ss_cold 0.00008, ss_hot 0.00005 | extracted | CI 29a8af1 |
 | output noise (.noise estimate) | at most 250 uV | 165.4 uV at ff_hot | tt 140.3, ss_cold 126.5, ss_hot 147.5 | extracted | CI 29a8af1 |
@@ -198,9 +199,10 @@ faults, and print the pending list.
     bash .ci/run
 
 `make check` runs the same tests without installing anything. A whole run
-took 102 minutes on eight cores in the CI run of e46ed00, most of it the four
-THD runs on the extracted core (about 45 minutes each, run side by side) and
-the model bench, whose own transistor THD run starts after them.
+took 20 minutes and 132 CPU-minutes on eight cores in the CI run of 29a8af1,
+which .ci/run prints at its end. The four THD runs (about 10 minutes each,
+side by side) and the model bench, which starts 7 minutes in, set the
+length.
 
 | Target | Does |
 |---|---|
