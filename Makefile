@@ -101,31 +101,11 @@ static:
 		--plot doc/model_static.png --title "model, 1024 levels, noise off, typical corner"
 	$(PYTHON) model/agr_spectrum.py static build/model/ss_hot.par --avdd 3.0 --points 1024 --noise 0
 
-# transistor chain on Magic's netlist of the core and on the merged one, at tt
+# transistor chain on Magic's netlists of the drawn blocks and on the merged ones, at tt
 COMPARE_BENCHES ?= transfer settling thd offset
 COMPARE_SAMPLES ?= 30
 COMPARE_JOBS ?= 2
 COMPARE_RUN := build/compare-extraction
-
-# figures of the summary lines that signoff sim prints, one column a netlist
-COMPARE_TABLE := awk -v bench="$$bench" ' \
-	FNR == 1 { column++ } \
-	/^seconds / { value[column, "wall time (s)"] = $$2; next } \
-	index($$0, bench " ") == 1 || /^row / { \
-		text = substr($$0, index($$0, ": ") + 2); \
-		if (/^row /) { split($$0, words, "[ ,]"); split(text, figure, " "); items[1] = "row " words[2] "=" figure[1] " " figure[2]; count = 1 } \
-		else count = split(text, items, ", "); \
-		for (i = 1; i <= count; i++) { \
-			name = substr(items[i], 1, index(items[i], "=") - 1); \
-			if (!(name in known)) { known[name] = 1; order[++names] = name } \
-			value[column, name] = substr(items[i], length(name) + 2) \
-		} \
-	} \
-	END { \
-		printf "%-28s %-28s %s\n", bench " at tt", "magic", "merged"; \
-		printf "  %-26s %-28s %s\n", "wall time (s)", value[1, "wall time (s)"], value[2, "wall time (s)"]; \
-		for (i = 1; i <= names; i++) printf "  %-26s %-28s %s\n", order[i], value[1, order[i]], value[2, order[i]]; \
-	}'
 
 compare-extraction: rtl layout $(EXTRACTED)
 	mkdir -p $(COMPARE_RUN)
@@ -143,7 +123,11 @@ compare-extraction: rtl layout $(EXTRACTED)
 		done; \
 	done
 	@for bench in $(COMPARE_BENCHES); do \
-		$(COMPARE_TABLE) $(COMPARE_RUN)/magic.$$bench.log $(COMPARE_RUN)/merged.$$bench.log; \
+		for netlist in magic merged; do \
+			echo "$$bench on the $$netlist netlists:"; \
+			grep -E "^$$bench tt|^seconds" $(COMPARE_RUN)/$$netlist.$$bench.log; \
+			grep -q "^seconds .* exit 0$$" $(COMPARE_RUN)/$$netlist.$$bench.log || exit 1; \
+		done; \
 	done
 
 clean:

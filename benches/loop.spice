@@ -25,8 +25,8 @@ Xcore avdd 0 iref xr x amp agr_core
 Vinject out amp dc 0 ac 0
 Iinject 0 out dc 0 ac 0
 
-* x and xr have no dc path in hold, so each gets one that is open at every analysed
-* frequency (1 GH is 6 Gohm at 1 kHz); vhold sets out to vcm + vhold
+* x and xr have no dc path in hold, so each gets one that is open at every
+* analysed frequency (1 GH is 6 Gohm at 1 kHz); vhold sets out to vcm + vhold
 Vhold out fixture dc 0
 Lfixture fixture x 1G
 Lfixture_xr vcm xr 1G

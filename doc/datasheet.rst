@@ -41,13 +41,13 @@ While CLK is high the input switch S1 and the reset switch S3 are closed. The
 amplifier sits in unity feedback, its inverting input X settles at VCM plus its
 offset, and the bottom plate of Cs follows VIN through S1 and the column. As
 CLK falls, p1a opens S3 first, which freezes the charge on X, and p1 opens S1
-about 2 ns later. p2 then closes S2 and joins the bottom plate to OUT, so OUT
+after the p1a advance given under Timing. p2 then closes S2 and joins the bottom plate to OUT, so OUT
 settles to the sampled VIN. The offset stored on X is subtracted. S4, a copy
 of S3 on the same phases, opens at the same instant and leaves the same charge
 on the amplifier's non-inverting input xr, which sits on its own 1 pF (Cr),
 so the pedestal of S3 cancels to the two switches' difference. The mean
 offset with the pedestal is 0.50 mV at the typical corner (offset bench, 30
-samples). A 1 pF capacitor on VCM beside S4 gives S4's far side the
+samples, core and sampler extracted, CI run of 29a8af1). A 1 pF capacitor on VCM beside S4 gives S4's far side the
 capacitance that OUT gives S3, so both split their charge alike.
 
 The clock phases come from CLK through a latch on DVDD, one level shifter to

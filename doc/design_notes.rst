@@ -731,8 +731,11 @@ sample rate, hold the column at VCM with VCM clean, and read 16 samples at
 the rising edge of CLK after three warm-up periods. The rejection is the
 ripple on the pin over its image on the held samples, both taken at bin 3
 of the 16 samples. Every figure below is from a single-corner ``signoff sim``
-run at tt unless a corner is named. The splits were run on scratch copies in
-which agr_top fed one block, or one driver of the clock generator, from the
+run at tt unless a corner is named, on scratch copies of the work between
+commits 3f866ee and 632ff99, each with the circuit its row describes. The
+first row is commit 59c9e4b itself, and the last the circuit of commit
+632ff99 and of the CI runs. The splits ran on scratch copies in which
+agr_top fed one block, or one driver of the clock generator, from the
 rippling supply and the rest from a clean copy of it.
 
 ================================================  ==========  ========
@@ -798,11 +801,14 @@ p1a advance with the replica on its line
 ----------------------------------------
 
 The first replica copied S3's 14u NMOS, so p1a carried twice its load and
-fell later. The p1a advance at ff_hot went from 1.75 to 1.57 ns against the
-1.5 ns floor. With both NMOS halves at 7u the p1a line carries what it did
-before the replica, and the advance at ff_hot is 1.73 ns. The p1ab line now
-carries 60u of PMOS gate and rises in 1.3 to 1.8 ns, still 0.65 ns or more
-before p1 falls.
+fell later. The p1a advance at ff_hot went from 1.75 ns (CI run of e46ed00)
+to 1.57 ns (phases bench at ff_hot on a scratch copy with that replica)
+against the 1.5 ns floor. With both NMOS halves at 7u the p1a line carries
+what it did before the replica, and the advance at ff_hot is 1.73 ns (CI run
+of 29a8af1). The p1ab line now carries 60u of PMOS gate and rises in 1.3 to
+1.8 ns between 10 and 90 %, its 90 % point still 0.65 ns or more before p1
+falls (phases bench at tt, ss_hot and ff_hot on a scratch copy of the circuit
+of commit 632ff99).
 
 Drawn sampler
 -------------
@@ -815,9 +821,10 @@ plates on TopMetal1, and no phase line runs beside either. On commit 1a3e015
 the extraction gave 11.62 fF on X and 11.82 fF on xr from the wiring, each
 phase line coupling to X and to xr alike within 0.02 fF, and the cell is 32 by
 118 um. The drawn sampler alone holds X against xr within 0.34 uV over 10 us
-at ff_hot (sampler_hold bench), which is the simulator's resolution rather
-than leakage: a 100 GOhm resistor from X to ground in a scratch copy read
-0.133 mV as it should. The bench therefore lists droop_mv as printed.
+at ff_hot (sampler_hold bench, extracted, CI run of 29a8af1), which is the
+simulator's resolution rather than leakage: a 100 GOhm resistor from X to
+ground in a scratch copy of commit 3749f96 read 0.133 mV at ss_cold, as it
+should. The bench therefore lists droop_mv as printed.
 
 The layout left VCM with 4.2 fF to p1ab, where OUT has 2.1 fF, because the
 VCM bus runs beside the p1ab bus on its way to the west pin. It is part of

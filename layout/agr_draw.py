@@ -1,11 +1,10 @@
 import os
 import pya
 
-gds = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+gds = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
        "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "Via1": (19, 0),
-       "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0), "NWell": (31, 0),
-       "ThickGateOx": (44, 0), "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
-       "Metal4.pin": (50, 2), "Metal5.pin": (67, 2), "TopMetal1.pin": (126, 2)}
+       "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+       "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2), "TopMetal1.pin": (126, 2)}
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -26,11 +25,8 @@ def pcell(name, **params):
     return pcells[key]
 
 
-# mirror turns the cell upside down, flip turns it left to right
-def place(cell, x, y, mirror=False, flip=False):
-    turn = {(False, False): pya.DTrans.R0, (True, False): pya.DTrans.M0,
-            (False, True): pya.DTrans.M90, (True, True): pya.DTrans.R180}[(mirror, flip)]
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(turn, x, y)))
+def place(cell, x, y, mirror=False):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, x, y)))
 
 
 def box(name, x1, y1, x2, y2):

@@ -168,7 +168,7 @@ def bin_amplitude(samples, ripple_bin):
 
 def measure_rejection(table, args):
     """Supply ripple over its image on the held samples, both read at CLK rising."""
-    falls, reads = clock_edges(table, args.first, args.count)
+    _, reads = clock_edges(table, args.first, args.count)
     pin = bin_amplitude(sample(table["time"], table[args.supply], reads), args.bin)
     if pin < 1e-3:
         raise MeasureError(f"no ripple on {args.supply} at bin {args.bin}")
@@ -255,6 +255,7 @@ BENCHES = {
     "power": (measure_power, ["clk", "dvdd", "vdd", "i_avdd", "i_dvdd"]),
     "supply": (measure_rejection, ["clk", "dvdd", "vdd", "out"]),
 }
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser()

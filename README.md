@@ -49,7 +49,8 @@ side the capacitance that OUT gives S3. In hold (CLK low after p2 rises) S2
 joins the bottom plate to OUT. OUT is valid from 80 ns after p2 rises until
 the rising edge of CLK at the pin, which is where the next stage should
 sample it. p2 falls at least 2.4 ns after that edge at every corner and
-crossing, so the next stage's sampling edge may lag CLK by up to that hold
+crossing (schematic clock generator, phases bench of the CI run of 29a8af1
+and `make crossings` on that commit), so the next stage's sampling edge may lag CLK by up to that hold
 time. The next stage must connect its capacitor no earlier than the start of
 hold.
 
@@ -209,7 +210,7 @@ length.
 | `make layout` | draws build/layout/agr_core.gds and agr_sampler.gds from layout/agr_core.py and layout/agr_sampler.py |
 | `make extracted` | extracts each drawn block with `signoff extract` and merges its fingers into build/extracted/CELL_merged.spice |
 | `make layout-plot` | plots the GDS into doc/agr_core_layout.png and doc/agr_sampler_layout.png |
-| `make compare-extraction` | runs transfer, settling, thd and the 30-sample offset at tt on Magic's netlists and on the merged ones, and prints them side by side |
+| `make compare-extraction` | runs transfer, settling, thd and the 30-sample offset at tt on Magic's netlists and on the merged ones, and prints each run's figures and time |
 | `make crossings` | runs each block's shortest bench at the range crossings (crossings/agrtrackhold_crossings.toml), outside CI |
 | `make mismatch` | runs 300 mismatch samples of the offset bench at tt and prints their mean, sigma and largest sample, outside CI |
 | `make flow` | takes agr_logic through the stock OpenROAD flow into build/flow and prints its slacks and routing violations |
