@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/agrtrackhold.sim.transfer/spec/transfer/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all deps rtl layout layout-plot extracted test signoff check main settling-plot crossings mismatch flow model-parameters \
+.PHONY: all deps rtl layout layout-plot extracted test signoff check main held-plot settling-plot crossings mismatch flow model-parameters \
 	spectrum static compare-extraction clean
 
 all: rtl
@@ -44,7 +44,7 @@ layout-plot: doc/agr_core_layout.png doc/agr_sampler_layout.png
 doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	$(KLAYOUT) layout/plot_layout.py -rd cell=$*
 
-test:
+test: rtl
 	cd measure && $(PYTHON) -m unittest -v test_agr_measure test_agr_stress test_agr_samples test_agr_noise \
 		test_agr_logic_bench test_agr_phases_cosim
 	cd tests && $(PYTHON) -m unittest -v test_loop_gain test_rule_figures test_merge_fingers
@@ -57,10 +57,14 @@ check: test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# make main plots into build/, held-plot redraws the committed curve
 main: deps rtl layout $(EXTRACTED)
 	$(SIGNOFF) sim signoff/agrtrackhold.toml transfer --corner tt
-	cd measure && $(PYTHON) plot_held.py ../$(MAIN_RUN)/transfer.txt ../doc/held_output.png \
-		"transfer bench, typical corner, extracted core and sampler"
+	cd measure && $(PYTHON) plot_held.py ../$(MAIN_RUN)/transfer.txt ../build/held_output.png \
+		"transfer bench, typical corner, drawn blocks extracted"
+
+held-plot: main
+	cp build/held_output.png doc/held_output.png
 
 SETTLING_RUN := build/signoff/agrtrackhold.sim.settling/spec/settling/tt
 

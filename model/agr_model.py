@@ -31,6 +31,8 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 # typed model parameters of the logic benches and phases_cosim
 TYPED_PARAMETERS = os.path.join(ROOT, "tests", "cases", "agr_model_tt.par")
 # the phase-timing parameters of agr_top_model.sv
+LOGIC_LINK = "agr_logic.vvp"
+COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator")
 PHASE_PARAMETERS = ("read_ns", "p1_after_p2_ns", "p1a_after_p2_ns", "p1a_fall_ns", "p1_fall_ns",
                     "hold_start_ns")
 
@@ -101,7 +103,9 @@ def deck_text(bench, header, netlist, folder):
     path = os.path.join(ROOT, "benches", bench + ".spice")
     with open(path) as handle:
         lines = handle.read().splitlines()
-    logic = os.path.join(folder, "agr_logic.vvp")
+    # ngspice lowercases sim_args, so the logic is named by a link in the run
+    # folder, where ngspice is started
+    logic = os.path.join(folder, LOGIC_LINK)
     if not os.path.lexists(logic):
         os.symlink(os.path.join(ROOT, "build", "rtl", "agr_logic.vvp"), logic)
     body = [lines[0], f".include {header}", f".include {netlist}", f".include {cells}"]
@@ -109,8 +113,30 @@ def deck_text(bench, header, netlist, folder):
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and words[1] in CELL_FILES:
             continue
-        body.append(line.replace("$ROOT/build/rtl/agr_logic.vvp", logic))
-    return "\n".join(body) + "\n"
+        body.append(line.replace("$ROOT/build/rtl/agr_logic.vvp", LOGIC_LINK))
+    text = "\n".join(body) + "\n"
+    check_sim_args(text, folder)
+    return text
+
+
+def check_sim_args(text, folder):
+    """Every file that d_cosim is given must exist under the name that
+    ngspice passes on, which is the name lowercased."""
+    for line in text.splitlines():
+        for argument in re.findall(r'sim_args\s*=\s*\[\s*"([^"]*)"', line, re.IGNORECASE):
+            seen = argument.lower()
+            if not os.path.exists(os.path.join(folder, seen)):
+                raise ModelError(f"sim_args '{argument}' reaches the co-simulator as '{seen}', "
+                                 f"which does not exist in {folder}")
+
+
+def cosim_failure(text):
+    """The line of an ngspice log that shows the co-simulator without its
+    logic, or None. ngspice then waits without end, so the run is stopped."""
+    for line in text.splitlines():
+        if any(sign in line for sign in COSIM_FAILURES):
+            return line.strip()
+    return None
 
 
 def run_deck(bench, header, netlist, base):
@@ -120,13 +146,27 @@ def run_deck(bench, header, netlist, base):
     with open(deck, "w") as handle:
         handle.write(deck_text(bench, header, netlist, folder))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, "run.log")) as log:
+    log_path = os.path.join(folder, "run.log")
+    failure = None
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        while process.poll() is None:
+            try:
+                process.wait(timeout=2)
+            except subprocess.TimeoutExpired:
+                with open(log_path) as handle:
+                    failure = cosim_failure(handle.read())
+                if failure:
+                    process.kill()
+                    process.wait()
+    with open(log_path) as log:
         text = log.read()
-    if result.returncode != 0:
-        raise ModelError(f"{bench}: ngspice exited with {result.returncode}, see {folder}/run.log")
+    failure = failure or cosim_failure(text)
+    if failure:
+        raise ModelError(f"{bench}: the co-simulator has no logic ({failure}), see {log_path}")
+    if process.returncode != 0:
+        raise ModelError(f"{bench}: ngspice exited with {process.returncode}, see {log_path}")
     for line in text.splitlines():
         if re.match(r"^\s*Error\b", line) or "simulation interrupted" in line.lower():
             raise ModelError(f"{bench}: {line.strip()}, see {folder}/run.log")

@@ -1,4 +1,5 @@
 import os
+import re
 import tempfile
 import unittest
 
@@ -139,6 +140,66 @@ class Waveforms(unittest.TestCase):
                                               "out": np.full_like(time, 2.0)})
             with self.assertRaises(agr_model.ModelError):
                 agr_model.droop_rate(folder)
+
+
+class Decks(unittest.TestCase):
+    """The co-simulator's file in a run folder whose path has capitals."""
+
+    def netlist(self, folder):
+        path = os.path.join(folder, "cells.spice")
+        with open(path, "w") as handle:
+            handle.write(".subckt agr_core avdd vss iref inp inn out\n.ends\n")
+        return path
+
+    def test_logic_named_by_a_link(self):
+        with tempfile.TemporaryDirectory(prefix="Run_Folder_") as base:
+            folder = os.path.join(base, "Offset")
+            os.makedirs(folder)
+            text = agr_model.deck_text("offset", "/dev/null", self.netlist(base), folder)
+            arguments = re.findall(r'sim_args=\["([^"]*)"\]', text)
+            self.assertEqual(arguments, [agr_model.LOGIC_LINK])
+            self.assertTrue(os.path.lexists(os.path.join(folder, agr_model.LOGIC_LINK)))
+            self.assertNotIn("$ROOT", text)
+
+    def test_capitals_in_sim_args_refused(self):
+        with tempfile.TemporaryDirectory(prefix="Run_Folder_") as folder:
+            logic = os.path.join(folder, "Logic.vvp")
+            open(logic, "w").close()
+            deck = f'a1 [a] [b] logic\n.model logic d_cosim simulation="ivlng" sim_args=["{logic}"]\n'
+            with self.assertRaises(agr_model.ModelError) as caught:
+                agr_model.check_sim_args(deck, folder)
+            self.assertIn(logic.lower(), str(caught.exception))
+            open(os.path.join(folder, "logic.vvp"), "w").close()
+            agr_model.check_sim_args(deck.replace(logic, "logic.vvp"), folder)
+            with self.assertRaises(agr_model.ModelError):
+                agr_model.check_sim_args(deck.replace(logic, "missing.vvp"), folder)
+
+    def test_cosim_failures_found(self):
+        good = "Circuit: offset\nDoing analysis at TEMP = 27.000000\nNo. of Data Rows : 12\n"
+        self.assertIsNone(agr_model.cosim_failure(good))
+        missing = good + "/tmp/x/agr_logic.vvp: Unable to open input file.\n"
+        self.assertIn("Unable to open", agr_model.cosim_failure(missing))
+        counts = good + "Error: mismatched XSPICE/co-simulator input counts: 2/0.\n"
+        self.assertIn("2/0", agr_model.cosim_failure(counts))
+
+    def test_hanging_run_stopped(self):
+        # a stand-in ngspice that reports the missing logic and then waits, as
+        # ngspice does
+        with tempfile.TemporaryDirectory(prefix="Run_Folder_") as base:
+            tools = os.path.join(base, "tools")
+            os.makedirs(tools)
+            fake = os.path.join(tools, "ngspice")
+            with open(fake, "w") as handle:
+                handle.write("#!/bin/sh\necho 'agr_logic.vvp: Unable to open input file.'\nexec sleep 60\n")
+            os.chmod(fake, 0o755)
+            path = os.environ["PATH"]
+            os.environ["PATH"] = tools + os.pathsep + path
+            try:
+                with self.assertRaises(agr_model.ModelError) as caught:
+                    agr_model.run_deck("offset", "/dev/null", self.netlist(base), base)
+            finally:
+                os.environ["PATH"] = path
+            self.assertIn("no logic", str(caught.exception))
 
 
 class Grid(unittest.TestCase):
