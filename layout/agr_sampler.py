@@ -262,6 +262,25 @@ box("Metal2", strap[0], 0.5, strap[1], top_y + 1.0)
 labels["vss"] = (sum(strap) / 2, 1.0, "Metal2.pin")
 box("ThickGateOx", 0, 0, east, cell_top)
 
+# vss shield on TopMetal2 over the plates and the x and xr straps. The sheet is
+# centred on the plates and kept under 30 um wide, beyond which the kit asks for
+# slits (Slt.c). It stops short of the vin and vss pin ends at the south edge.
+shield_half = 14.95
+shield_bottom = 2.0
+box("TopMetal2", cx - shield_half, shield_bottom, cx + shield_half, cell_top)
+
+# tabs carry the shield over the x and xr straps to the east edge, mirrored about the axis
+for net in ("x", "xr"):
+    y = labels[net][1]
+    box("TopMetal2", cx + shield_half - 1.0, y - 3.0, east, y + 3.0)
+
+# tied down to the vss strap at two points mirrored about the axis
+shield_via = pcell("via_stack", b_layer="Metal2", t_layer="TopMetal2")
+via_x = snap(cx - shield_half + 1.0)
+for y in (axis - 5.0, axis + 5.0):
+    place(shield_via, via_x, y)
+    box("Metal2", strap[0], y - 0.305, via_x + 0.35, y + 0.305)
+
 for net, (x, y, pin) in labels.items():
     label(net, x, y, pin)
 
