@@ -437,8 +437,8 @@ Curves
 .. figure:: agr_sampler_layout.png
 
    Drawn sampler, 32.0 by 118.0 um: S1 and S2 at the bottom, Cs, S3, the
-   phase band, the replica S4, Cr and Cv (``make layout-plot`` on commit
-   1a3e015).
+   phase band, the replica S4, Cr and Cv, under a VSS shield on TopMetal2
+   (``make layout-plot`` on commit f92c778).
 
 Unmet rows and runs not made
 ----------------------------

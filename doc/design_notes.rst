@@ -826,6 +826,19 @@ simulator's resolution rather than leakage: a 100 GOhm resistor from X to
 ground in a scratch copy of commit 3749f96 read 0.133 mV at ss_cold, as it
 should. The bench therefore lists droop_mv as printed.
 
+A VSS shield on TopMetal2 covers the three plates and the X and xr straps
+(DR-31). It is one sheet 29.9 um wide, under the 30 um above which the kit
+asks for slits (Slt.c), centred on the plates and running from 2 um above the
+south edge to the north edge, with tabs over the X and xr straps out to the
+east edge. The tabs and the two via stacks that tie the sheet to the vss strap
+are mirrored about the middle band. The shield adds 10.50 fF from X to VSS and
+10.35 fF from xr to VSS and leaves every other coupling of X and xr as it was.
+The 0.15 fF between the two comes from Cv's top plate beside Cr, which takes
+part of xr's fringe field, as a floating TopMetal1 piece below Cs in a scratch
+copy showed by cutting X's share by 0.68 fF. X and xr now carry 22.12 and
+22.17 fF of wiring, and the cell 145.1 fF against 110.4 fF before
+(agr_sampler.wiring_fF, Magic's extraction of commit f92c778).
+
 The layout left VCM with 4.2 fF to p1ab, where OUT has 2.1 fF, because the
 VCM bus runs beside the p1ab bus on its way to the west pin. It is part of
 what the supply figures above already contain.
