@@ -218,6 +218,20 @@ length.
 | `make spectrum` | 4096 coherent samples of the model with noise on, at tt (plotted into doc/model_spectrum.png) and ss_hot |
 | `make static` | static transfer of the model over 1024 levels with noise off, at tt (plotted into doc/model_static.png) and ss_hot |
 
+layout/write_lef.py writes a macro's LEF 5.8 view from its GDS, for example
+`python3 layout/write_lef.py build/layout/agr_top.gds --cell agr_top --out build/lef/agr_top.lef`.
+Each pin is the shape on its layer's pin purpose under the label, or the metal
+under the label where no pin shape is drawn. The directions and uses of
+agr_top's pins come from a table in the script, and `--pin NAME=DIRECTION[:USE]`
+gives or overrides them. Every routing layer from Metal1 to TopMetal2 is
+obstructed over the whole cell, so that no route or power grid of the chip
+crosses the plates (DR-31). Each pin is cut out of the obstruction on its own
+layer together with the wide-line space around it. The cell's lower-left
+corner must be at 0,0, or `--shift` moves it there and the GDS must then be
+placed moved alike. A pin whose cut-out reaches no edge of the cell is
+reported, because no route can reach it. In the sampler these are avdd and
+vss, whose straps lie 0.3 and 0.4 um inside its edges.
+
 ## Benches
 
 Every bench is a plain ngspice deck in benches/. The chain benches load the
