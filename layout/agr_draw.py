@@ -10,6 +10,8 @@ layout = pya.Layout()
 layout.technology_name = "sg13g2"
 top = None
 pcells = {}
+kit_cells = {}
+kit_library = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 
 
 def begin(name):
@@ -25,8 +27,19 @@ def pcell(name, **params):
     return pcells[key]
 
 
-def place(cell, x, y, mirror=False):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M0 if mirror else pya.DTrans.R0, x, y)))
+def kit_cell(name):
+    if name not in kit_cells:
+        library = pya.Layout()
+        library.read(kit_library)
+        kit_cells[name] = layout.create_cell(name)
+        kit_cells[name].copy_tree(library.cell(name))
+    return kit_cells[name]
+
+
+def place(cell, x, y, mirror=False, flip=False):
+    # mirror turns the cell upside down, flip turns it left to right
+    rotation = [[pya.DTrans.R0, pya.DTrans.M90], [pya.DTrans.M0, pya.DTrans.R180]][mirror][flip]
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, x, y)))
 
 
 def box(name, x1, y1, x2, y2):
