@@ -18,13 +18,13 @@ build/rtl/agr_logic.vvp: rtl/agr_logic.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s agr_logic -o $@ $<
 
-layout: build/layout/agr_core.gds build/layout/agr_sampler.gds
+layout: build/layout/agr_core.gds build/layout/agr_sampler.gds build/layout/agr_clockgen.gds
 
 build/layout/%.gds: layout/%.py layout/agr_draw.py
 	$(KLAYOUT) $<
 
 # drawn cells, each judged by signoff/agrtrackhold_NAME.toml for agr_NAME
-DRAWN := agr_core agr_sampler
+DRAWN := agr_core agr_sampler agr_clockgen
 EXTRACTED := $(DRAWN:%=build/extracted/%_merged.spice)
 
 extracted: $(EXTRACTED)
@@ -39,7 +39,7 @@ build/extracted/%_merged.spice: build/extracted/%.spice layout/merge_fingers.py
 
 .SECONDARY: $(DRAWN:%=build/extracted/%.spice)
 
-layout-plot: doc/agr_core_layout.png doc/agr_sampler_layout.png
+layout-plot: doc/agr_core_layout.png doc/agr_sampler_layout.png doc/agr_clockgen_layout.png
 
 doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	$(KLAYOUT) layout/plot_layout.py -rd cell=$*

@@ -227,7 +227,7 @@ def risers(name, x0, flipped):
     return [(net, round(x0 + width - u if flipped else x0 + u, 3)) for net, u in riser_offsets(name)]
 
 
-# nets in more than one band are joined by metal3 trunks west of the rows
+# risers of every band
 band_nets = []
 for number, (lower_slots, upper_slots) in placed.items():
     nets = {}
@@ -236,12 +236,6 @@ for number, (lower_slots, upper_slots) in placed.items():
             for net, x in risers(name, x0, flipped):
                 nets.setdefault(net, []).append(x)
     band_nets.append(nets)
-shared = [net for net in dict.fromkeys(n for nets in band_nets for n in nets)
-          if sum(net in nets for nets in band_nets) > 1]
-trunks = {net: -1.0 - pitch * i for i, net in enumerate(shared)}
-avdd_strap = (min(trunks.values()) - 2.2, min(trunks.values()) - 1.0)
-vss_strap = (avdd_strap[0] - 1.6, avdd_strap[0] - 0.4)
-west = vss_strap[0]
 
 # capacitors over the nmos row of their section, each centred on its resistor
 cap_section = 1
@@ -255,6 +249,34 @@ for cap in sorted(capacitors, key=lambda c: placed[cap_section][1][capacitors[c]
     cursor = x0 + devices[cap][1] + 1.2 + 1.0
     band_nets[cap_section].setdefault(devices[cap][4], []).append(round(x0 + devices[cap][1] / 2, 3))
 east = max(east, max(x0 + devices[c][1] + 1.5 for c, x0 in cap_x.items()))
+cap_ties = [round(x0 + u, 3) for c, x0 in cap_x.items() for u in (0.5, devices[c][1] / 2, devices[c][1] - 0.5)]
+
+# nets in more than one band are joined by metal3 trunks that cross the rows
+# between risers, each as near the middle of its risers as a free place
+# allows, or else west of the rows
+shared = [net for net in dict.fromkeys(n for nets in band_nets for n in nets)
+          if sum(net in nets for nets in band_nets) > 1]
+trunks = {}
+west_trunks = 0
+for net in shared:
+    crossed = [number for number, nets in enumerate(band_nets) if net in nets]
+    crossed = range(min(crossed), max(crossed) + 1)
+    taken = [x for number in crossed for xs in band_nets[number].values() for x in xs]
+    taken += cap_ties if cap_section in crossed and cap_section + 1 in crossed else []
+    xs = sorted(x for number in crossed for x in band_nets[number].get(net, []))
+    middle = xs[len(xs) // 2]
+    for step in range(1000):
+        x = round(middle + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1), 3)
+        if 0.5 < x < right - 0.5 and all(abs(x - t) > 0.65 for t in taken) \
+                and all(abs(x - t) > 0.85 for t in trunks.values()):
+            break
+    else:
+        x = -1.0 - pitch * west_trunks
+        west_trunks += 1
+    trunks[net] = x
+avdd_strap = (-2.2 - pitch * west_trunks, -1.0 - pitch * west_trunks)
+vss_strap = (avdd_strap[0] - 1.6, avdd_strap[0] - 0.4)
+west = vss_strap[0]
 
 
 def assign(spans):
@@ -295,7 +317,7 @@ def rail_strip(rail, y):
     place(pcell("ntap1" if rail == "avdd" else "ptap1", w=f"{end:g}u", l="1u"), 0, y + 0.1)
     strap = avdd_strap if rail == "avdd" else vss_strap
     box("Metal1", strap[0], y, end, y + strip)
-    via_array(1, strap[0], y, strap[1], y + strip)
+    via_array(1, strap[0], y + 0.1, strap[1], y + strip - 0.1)
 
 
 def draw_mos(name, x0, flipped, edge, facing):
@@ -391,11 +413,11 @@ for number, (lower_slots, upper_slots) in placed.items():
     lower_kind = "p" if kind(next(iter(lower_slots))) == "p" else "n"
     upper_kind = "n" if lower_kind == "p" else "p"
     edge = y + 2 * strip
-    band = edge + row_height(lower_slots) + 2.0
+    band = edge + row_height(lower_slots) + 1.4
     order, count = band_tracks[number]
     buses = {net: band + 0.6 + pitch * index for net, index in order.items()}
     top_bus = band + 0.6 + pitch * (count - 1)
-    upper_edge = top_bus + 0.6 + 2.0 + row_height(upper_slots)
+    upper_edge = top_bus + 0.6 + 1.4 + row_height(upper_slots)
 
     ends = {}
     for slots, edge_y, facing in ((lower_slots, edge, 1), (upper_slots, upper_edge, -1)):
@@ -437,7 +459,7 @@ for number, (lower_slots, upper_slots) in placed.items():
 avdd_top = y + strip
 nwells.append((well_low, avdd_top + 1.0))
 for low, high in nwells:
-    box("NWell", -1.0, low, east - 0.5, high)
+    box("NWell", -1.0, low, east - 0.3, high)
 for net in shared:
     ys = [buses[net] for buses in bus_y.values() if net in buses]
     box("Metal3", trunks[net] - 0.15, min(ys), trunks[net] + 0.15, max(ys))

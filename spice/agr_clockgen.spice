@@ -124,11 +124,4 @@ XMP2P p2 pre2 avdd avdd sg13_hv_pmos w=3u l=0.5u ng=2           ; as XMP2N
 XMP2BN p2b gate2 vss vss sg13_hv_nmos w=2u l=0.6u ng=2          ; s2 pmos gate (40u), edges under 1 ns
 XMP2BP p2b gate2 avdd avdd sg13_hv_pmos w=4u l=0.5u ng=2        ; as XMP2BN
 
-* estimated phase wiring
-Cw_p1 p1 vss 20f
-Cw_p1b p1b vss 20f
-Cw_p1a p1a vss 20f
-Cw_p1ab p1ab vss 20f
-Cw_p2 p2 vss 20f
-Cw_p2b p2b vss 20f
 .ends agr_clockgen
