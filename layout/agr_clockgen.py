@@ -1,6 +1,8 @@
 import os
 import sys
 
+import pya
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from agr_draw import begin, box, cut, gds, kit_cell, label, layout, pcell, place, shapes, stack, via_array, write
 
@@ -109,10 +111,10 @@ chain_track = 3.1
 # the shifter's east half is the west half flipped, about the feed of its
 # inputs from the standard cells.
 sections = [
-    (["XM1N1", "XM1N2", "XMP1AN", "XMP1N", "XMP1BN", "XM2N1", "XM2N2", "XMP2AN", "XMP2N", "XMP2BN"],
-     ["XM1P1", "XM1P2", "XMP1AP", "XMP1P", "XMP1BP", "XM2P1", "XM2P2", "XMP2AP", "XMP2P", "XMP2BP"]),
-    (["XMD1P", "XMD2P", "XMD3P", "XMEP1", "XMEP2", "XMF1AP", "XMF1BP", "XMF2AP", "XMF2BP"],
-     ["XMD1N", "XMD2N", "XRD", "XMD3N", "XMEN1", "XMEN2", "XMF1AN", "XRF1", "XMF1BN", "XMF2AN", "XRF2", "XMF2BN"]),
+    (["XMEN1", "XMEN2", "XM1N1", "XM1N2", "XMP1AN", "XMP1N", "XMP1BN", "XM2N1", "XM2N2", "XMP2AN", "XMP2N", "XMP2BN"],
+     ["XMEP1", "XMEP2", "XM1P1", "XM1P2", "XMP1AP", "XMP1P", "XMP1BP", "XM2P1", "XM2P2", "XMP2AP", "XMP2P", "XMP2BP"]),
+    (["XMD1P", "XMD2P", "XMD3P", "XMF1AP", "XMF1BP", "XMF2AP", "XMF2BP"],
+     ["XMD1N", "XMD2N", "XRD", "XMD3N", "XMF1AN", "XRF1", "XMF1BN", "XMF2AN", "XRF2", "XMF2BN"]),
     (["XMTN", "XMLD1", "XMLN1", "XRLN1", "XRLN2~", "XMLN2~", "XMLD2~", "XMHN~",
       "XMAN1", "XMAN2", "XMPAAN", "XMPAN", "XMPABN"],
      ["XMTP", "XMLP1", "feed", "XMLP2~", "XMHP~", "XMAP1", "XMAP2", "XMPAAP", "XMPAP", "XMPABP"]),
@@ -125,6 +127,7 @@ metals = {"n": 3, "r": 3, "p": 5}
 
 gap = 1.0
 pitch = 0.8
+wire = 0.1           # half width of risers, buses and trunks
 segment_pitch = 1.4  # rppd segments 0.9 apart
 well_gap = 2.0       # avdd NWell to the standard cells' row
 strip = 1.2
@@ -401,7 +404,7 @@ def row_height(slots):
     return max(body(name).height() for name in slots if name != "feed")
 
 
-begin("agr_clockgen")
+top = begin("agr_clockgen")
 labels = {}
 bus_y = {}
 nwells = []
@@ -433,11 +436,11 @@ for number, (lower_slots, upper_slots) in placed.items():
     # risers and buses
     for net, points in ends.items():
         for x, end, metal in points:
-            box(f"Metal{metal}", x - 0.15, end, x + 0.15, buses[net])
+            box(f"Metal{metal}", x - wire, end, x + wire, buses[net])
             stack(x, buses[net], min(metal, 4), max(metal, 4))
     for net, y_bus in buses.items():
         xs = band_nets[number][net] + ([trunks[net]] if net in trunks else []) + ([east] if net in outputs else [])
-        box("Metal4", min(xs) - 0.2, y_bus - 0.2, max(xs) + 0.2, y_bus + 0.2)
+        box("Metal4", min(xs) - 0.2, y_bus - wire, max(xs) + 0.2, y_bus + wire)
         if net in trunks:
             stack(trunks[net], y_bus, 3, 4)
         if net in outputs:
@@ -462,7 +465,7 @@ for low, high in nwells:
     box("NWell", -1.0, low, east - 0.3, high)
 for net in shared:
     ys = [buses[net] for buses in bus_y.values() if net in buses]
-    box("Metal3", trunks[net] - 0.15, min(ys), trunks[net] + 0.15, max(ys))
+    box("Metal3", trunks[net] - wire, min(ys), trunks[net] + wire, max(ys))
 box("ThickGateOx", -1.5, -1.0, east - 0.5, avdd_top + 1.0)
 
 # capacitors over the nmos row, bottom plates dropped to its vss strip and
@@ -526,6 +529,13 @@ box("Metal2", vss_strap[0], 0, vss_strap[1], row_y + 0.22)
 box("Metal2", avdd_strap[0], nwells[0][0], avdd_strap[1], avdd_top)
 labels["vss"] = (sum(vss_strap) / 2, 0.6, "Metal2.pin")
 labels["avdd"] = (sum(avdd_strap) / 2, avdd_top - 0.6, "Metal2.pin")
+
+# a closing fills the notches that thin wires leave beside their via pads
+for name in ("Metal3", "Metal4", "Metal5"):
+    shapes_on = top.shapes(layout.layer(*gds[name]))
+    closed = pya.Region(shapes_on).merged().sized(110).sized(-110)
+    shapes_on.clear()
+    shapes_on.insert(closed)
 
 for net, (x, y, pin) in labels.items():
     label(net, x, y, pin)
