@@ -297,11 +297,15 @@ def assign(spans):
     return tracks, len(ends)
 
 
+# each phase leaves on the east edge from the lowest band that has it
+pins_in = [{net: net in outputs and all(net not in nets for nets in band_nets[:number]) for net in nets}
+           for number, nets in enumerate(band_nets)]
+
 band_tracks = []
 for number, nets in enumerate(band_nets):
     spans = {}
     for net, xs in nets.items():
-        xs = xs + ([trunks[net]] if net in trunks else []) + ([east] if net in outputs else [])
+        xs = xs + ([trunks[net]] if net in trunks else []) + ([east] if pins_in[number].get(net) else [])
         spans[net] = (min(xs) - 0.2, max(xs) + 0.2)
 
     # the capacitors' nets take the tracks next to the nmos row, so that no
@@ -439,11 +443,11 @@ for number, (lower_slots, upper_slots) in placed.items():
             box(f"Metal{metal}", x - wire, end, x + wire, buses[net])
             stack(x, buses[net], min(metal, 4), max(metal, 4))
     for net, y_bus in buses.items():
-        xs = band_nets[number][net] + ([trunks[net]] if net in trunks else []) + ([east] if net in outputs else [])
+        xs = band_nets[number][net] + ([trunks[net]] if net in trunks else []) + ([east] if pins_in[number].get(net) else [])
         box("Metal4", min(xs) - 0.2, y_bus - wire, max(xs) + 0.2, y_bus + wire)
         if net in trunks:
             stack(trunks[net], y_bus, 3, 4)
-        if net in outputs:
+        if pins_in[number].get(net):
             stack(east - 0.2, y_bus, 3, 4)
             labels[net] = (east - 0.2, y_bus, "Metal3.pin")
     bus_y[number] = buses
