@@ -72,9 +72,10 @@ core_pins, core_box = block("agr_core", "build/layout/agr_core.gds", (0.0, 0.0))
 sampler_origin = (core_box.left - channel - 32.0, pair_axis - 51.51)
 sampler_pins, sampler_box = block("agr_sampler", "build/layout/agr_sampler.gds", sampler_origin)
 
-# x and xr: TopMetal1 from the sampler's edge, down to Metal5 in the
-# channel, and on Metal4 into the core's input buses between VSS shields.
-# xr comes down from above and x up from below, over equal lengths.
+# x and xr: TopMetal1 from the sampler's edge under the sampler's VSS shield,
+# which goes on over them, down to Metal5 in the channel, and on Metal4 into
+# the core's input buses between VSS shields. xr comes down from above and x
+# up from below, over equal lengths.
 east = sampler_box.right
 columns = {"xr": east + 5.0, "x": east + 7.0}
 core_bus_start = 15.3 + 0.4
@@ -82,6 +83,7 @@ for net in ("x", "xr"):
     x_pin, y_pin, _ = sampler_pins[net]
     column = columns[net]
     box("TopMetal1", east - 0.5, y_pin - 1.0, column + 1.0, y_pin + 1.0)
+    box("TopMetal2", east - 1.0, y_pin - 3.0, max(columns.values()) + 2.5, y_pin + 3.0)
     up(column, y_pin, "Metal5", "TopMetal1")
     vline(column, min(y_pin, pair[net]), max(y_pin, pair[net]), 5, 0.25)
     stack(column, pair[net], 4, 5)
@@ -211,10 +213,17 @@ def pin(net, layer, x1, y1, x2, y2):
 
 
 south, north = edge.bottom, edge.top
-pin("avdd", "TopMetal2", outer.left + 10.0, avdd_ring["south"] - ring_width / 2,
-    outer.left + 20.0, avdd_ring["south"] + ring_width / 2)
-pin("vss", "TopMetal2", outer.left + 10.0, vss_ring["south"] - ring_width / 2,
-    outer.left + 20.0, vss_ring["south"] + ring_width / 2)
+
+# supply pins: the AVDD ring reaches the south edge on TopMetal2, the VSS ring
+# on TopMetal1 under it
+avdd_pin = logic_left + 40.0
+box("TopMetal2", avdd_pin, south, avdd_pin + 10.0, avdd_ring["south"])
+pin("avdd", "TopMetal2", avdd_pin, south, avdd_pin + 10.0, south + 1.0)
+vss_pin = logic_left + 22.0
+box("TopMetal1", vss_pin, south, vss_pin + 10.0, vss_ring["south"] + 2.0)
+for x in (vss_pin + 2.0, vss_pin + 5.0, vss_pin + 8.0):
+    up(x, vss_ring["south"], "TopMetal1", "TopMetal2")
+pin("vss", "TopMetal1", vss_pin, south, vss_pin + 10.0, south + 1.0)
 pin("dvdd", "TopMetal1", logic_left + 1.26, south, logic_left + 6.26, south + 1.0)
 pin("vin", "Metal2", vin_x - 0.15, south, vin_x + 0.15, south + 1.0)
 pin("iref", "Metal5", iref_column - 0.2, south, iref_column + 0.2, south + 1.0)
@@ -224,4 +233,6 @@ pin("vcm", "Metal2", vcm_column - 0.2, north - 1.0, vcm_column + 0.2, north)
 pin("test_en", "Metal3", edge.left, test_y - 0.2, edge.left + 1.0, test_y + 0.2)
 pin("out", "TopMetal1", edge.right - 2.0, plate.center().y - 1.0, edge.right, plate.center().y + 1.0)
 
+# the macro's lower-left corner at the origin, as its LEF has it
+top.transform(pya.DTrans(-edge.left, -edge.bottom))
 write()
