@@ -71,7 +71,7 @@ devices = {
     #          type   w     l     ng  plus           minus
     "XRLN1":  ("r", 0.5, 20.0, 4, "request_p", "request_p_slow"),
     "XRLN2":  ("r", 0.5, 20.0, 4, "request_n", "request_n_slow"),
-    "XRD":    ("r", 0.5, 40.0, 8, "delay1", "delay_rc"),
+    "XRD":    ("r", 0.5, 34.0, 8, "delay1", "delay_rc"),
     "XRF1":   ("r", 0.5, 25.0, 4, "p1_drive", "p1_sense"),
     "XRF2":   ("r", 0.5, 25.0, 4, "p2_drive", "p2_sense"),
     #          type   w     l     ng  top            bottom
@@ -87,8 +87,7 @@ cells = [
     ("Xlatency1", "sg13g2_dlygate4sd3_1", {"X": "request_1", "A": "request"}),
     ("Xlatency2", "sg13g2_dlygate4sd3_1", {"X": "request_2", "A": "request_1"}),
     ("Xlatency3", "sg13g2_dlygate4sd3_1", {"X": "request_3", "A": "request_2"}),
-    ("Xlatency4", "sg13g2_dlygate4sd3_1", {"X": "request_4", "A": "request_3"}),
-    ("Xlatency5", "sg13g2_dlygate4sd3_1", {"X": "request_late", "A": "request_4"}),
+    ("Xlatency4", "sg13g2_dlygate4sd3_1", {"X": "request_late", "A": "request_3"}),
     ("Xrequest_n", "sg13g2_inv_2", {"Y": "request_n", "A": "request_late"}),
     ("Xrequest_p", "sg13g2_inv_2", {"Y": "request_p", "A": "request_n"}),
 ]

@@ -8,14 +8,13 @@ Xlatch held stretch clk dvdd dvdd vss sg13g2_dllrq_1
 Xrequest request held clk dvdd vss sg13g2_nor2b_1
 
 * latency so that p2 falls after the clk edge at the fast corner
-* Five cells and the shifter's gate resistors hold p2 for about 2.6 ns after
+* Four cells and the shifter's gate resistors hold p2 for about 2.6 ns after
 * clk rises at ff_hot, the next stage's read window, and still start hold
 * within 12 ns at ss_hot.
 Xlatency1 request_1 request dvdd vss sg13g2_dlygate4sd3_1
 Xlatency2 request_2 request_1 dvdd vss sg13g2_dlygate4sd3_1
 Xlatency3 request_3 request_2 dvdd vss sg13g2_dlygate4sd3_1
-Xlatency4 request_4 request_3 dvdd vss sg13g2_dlygate4sd3_1
-Xlatency5 request_late request_4 dvdd vss sg13g2_dlygate4sd3_1
+Xlatency4 request_late request_3 dvdd vss sg13g2_dlygate4sd3_1
 Xrequest_n request_n request_late dvdd vss sg13g2_inv_2            ; x2 for the 12u shifter gate
 Xrequest_p request_p request_n dvdd vss sg13g2_inv_2               ; as Xrequest_n
 
@@ -50,7 +49,7 @@ XMD1N track_copy hold vss vss sg13_hv_nmos w=2u l=0.6u          ; copy of track 
 XMD1P track_copy hold avdd avdd sg13_hv_pmos w=4u l=0.5u        ; drives XMD2 and the extend gate
 XMD2N delay1 track_copy vss vss sg13_hv_nmos w=4u l=0.6u ng=2   ; strong, so the resistor sets the delay
 XMD2P delay1 track_copy avdd avdd sg13_hv_pmos w=8u l=0.5u ng=2 ; as XMD2N
-XRD delay1 delay_rc vss rppd w=0.5u l=40u                       ; 21 kohm, centres the advance with the slow p1a edge
+XRD delay1 delay_rc vss rppd w=0.5u l=34u                       ; 18 kohm, centres the advance with the slow p1a edge
 XCD delay_rc vss cap_cmim w=8.2u l=8.2u                         ; 100 fF, about 1.5 ns with the resistor
 XMD3N track_delayed delay_rc vss vss sg13_hv_nmos w=2u l=0.6u   ; holds track_delayed against the kick of XMEP2
 XMD3P track_delayed delay_rc avdd avdd sg13_hv_pmos w=4u l=0.5u ; mid-rail trip, so the rc gives about 0.7 RC
