@@ -207,6 +207,38 @@ clk_x, clk_y, _ = logic_pins["clk"]
 vline(clk_x, clk_y - 0.5, edge.top, 2)
 
 
+# phase lines across the gap on Metal3, with a Metal2 jog where the two ends
+# differ in height. They stay west of the sampler, never over its plates.
+gap_west, gap_east = clock_box.right, sampler_box.left
+jogs = {"p1": gap_east - 3.0, "p1b": gap_east - 4.0, "p1a": gap_east - 4.0, "p1ab": gap_east - 3.0}
+for net in ("p2", "p2b", "p1b", "p1", "p1a", "p1ab"):
+    start = (clock_pins[net][0] - 0.2, clock_pins[net][1])
+    end = (sampler_pins[net][0] + 0.2, sampler_pins[net][1])
+    if abs(start[1] - end[1]) < 0.01:
+        hline(start[1], start[0], end[0], 3)
+    else:
+        dogleg(start, end, jogs[net])
+
+# clock generator supplies: vss and avdd straps down to their rings, dvdd
+# from the logic's VDD ring on TopMetal2
+clock_left = clock_box.left
+tap(clock_left + 0.6, clock_box.bottom + 1.5, vss_ring["south"], "Metal2", 0.6)
+tap(clock_left + 2.4, clock_box.bottom + 14.3, avdd_ring["south"], "Metal2", 0.6)
+# The via sits in the gap, above the clock generator's stretch pin, because
+# the standard-cell row carries its own Metal3 and Metal4 over the dvdd rail.
+dvdd_x, dvdd_y = clock_left - 1.5, clock_box.top + 0.6
+box("TopMetal2", logic_box.right - 6.0, dvdd_y - 1.2, dvdd_x + 1.2, dvdd_y + 1.2)
+up(dvdd_x, dvdd_y, "Metal2", "TopMetal2", 2, 2)
+box("Metal2", dvdd_x - 0.5, clock_box.top - 0.6, clock_left + 1.1, dvdd_y + 0.5)
+
+# stretch and clk from the logic to the clock generator's west pins
+stretch_x, stretch_y, _ = logic_pins["stretch"]
+dogleg((stretch_x - 0.5, stretch_y), (clock_pins["stretch"][0] - 0.2, clock_pins["stretch"][1]),
+       logic_box.right + 3.0)
+clock_branch = clk_y + 3.0
+dogleg((clk_x, clock_branch), (clock_pins["clk"][0] - 0.2, clock_pins["clk"][1]), logic_box.right + 5.0)
+stack(clk_x, clock_branch, 2, 3)
+
 def pin(net, layer, x1, y1, x2, y2):
     box(f"{layer}.pin", x1, y1, x2, y2)
     top.shapes(layout.layer(*gds[f"{layer}.pin"])).insert(pya.DText(net, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
