@@ -1,4 +1,5 @@
 agr_clockgen phase timing
+.include spice/agr_top.spice
 
 .options method=gear reltol=1e-4
 .csparam avdd_half={vdd/2}
@@ -28,6 +29,7 @@ Xclock avdd dvdd 0 clk stretch p1 p1b p1a p1ab p2 p2b agr_clockgen
 * switch gates as loads
 * The sampler's nodes all sit at VCM, where its switches spend their time.
 Xload avdd_load 0 vcm vcm vcm vcm vcm p1 p1b p1a p1ab p2 p2b agr_sampler
+Xlines 0 p1 p1b p1a p1ab p2 p2b agr_top_phase_lines
 
 .save clk p1 p1b p1a p1ab p2 p2b xclock.ls_hold xclock.ls_track
 + i(Vavdd) i(Vdvdd)

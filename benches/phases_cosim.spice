@@ -1,4 +1,5 @@
 agr_clockgen phase timing across one stretch from the test logic
+.include $ROOT/spice/agr_top.spice
 
 .options method=gear reltol=1e-4
 .csparam avdd_half={vdd/2}
@@ -29,6 +30,7 @@ Xclock avdd dvdd 0 clk stretch p1 p1b p1a p1ab p2 p2b agr_clockgen
 
 * switch gates as loads, the sampler's nodes at VCM
 Xload avdd_load 0 vcm vcm vcm vcm vcm p1 p1b p1a p1ab p2 p2b agr_sampler
+Xlines 0 p1 p1b p1a p1ab p2 p2b agr_top_phase_lines
 
 .save clk_source clk stretch flag p1 p1a p2
 
