@@ -4,8 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/agrtrackhold.sim.transfer/spec/transfer/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all deps rtl layout layout-plot extracted test signoff check main settling-plot crossings mismatch flow model-parameters \
-	spectrum static compare-extraction clean
+.PHONY: all deps rtl logic layout layout-plot extracted test signoff check main settling-plot crossings mismatch flow \
+	model-parameters spectrum static compare-extraction clean
 
 all: rtl
 
@@ -17,6 +17,24 @@ rtl: build/rtl/agr_logic.vvp
 build/rtl/agr_logic.vvp: rtl/agr_logic.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s agr_logic -o $@ $<
+
+# routed test logic and its netlist in kit standard cells, for the macro
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/agr_logic/base
+FLOW_SOURCES := rtl/agr_logic.sv flow/agr_logic_flow.sh flow/config.mk flow/agr_logic.sdc flow/make_tracks.tcl \
+	flow/fastroute.tcl
+LOGIC_CDL := build/logic/agr_logic.cdl
+STDCELL_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+
+logic: $(LOGIC_CDL)
+
+$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.odb &: $(FLOW_SOURCES)
+	bash flow/agr_logic_flow.sh build/flow
+
+# the port order of the instance Xlogic in agr_top
+$(LOGIC_CDL): $(FLOW_RESULTS)/6_final.odb flow/write_logic_cdl.tcl
+	mkdir -p $(@D)
+	CDL_ODB=$< CDL_MASTERS=$(STDCELL_CDL) CDL_OUT=$@ CDL_PORTS="VDD VSS clk test_en stretch flag" \
+		openroad -no_init -no_splash -exit flow/write_logic_cdl.tcl
 
 layout: build/layout/agr_core.gds build/layout/agr_sampler.gds
 
