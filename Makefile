@@ -57,6 +57,12 @@ build/extracted/%_merged.spice: build/extracted/%.spice layout/merge_fingers.py
 
 .SECONDARY: $(DRAWN:%=build/extracted/%.spice)
 
+# The macro is assembled from the drawn blocks and the routed logic, and its
+# extraction is matched against a schematic that includes the logic's CDL.
+build/layout/agr_top.gds: build/layout/agr_core.gds build/layout/agr_sampler.gds build/layout/agr_clockgen.gds \
+	$(FLOW_RESULTS)/6_final.gds
+build/extracted/agr_top.spice: $(LOGIC_CDL)
+
 layout-plot: doc/agr_core_layout.png doc/agr_sampler_layout.png
 
 doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
@@ -68,7 +74,7 @@ test:
 	cd tests && $(PYTHON) -m unittest -v test_loop_gain test_rule_figures test_merge_fingers
 	cd model && PYTHONPATH=../measure $(PYTHON) -m unittest -v test_agr_model test_agr_spectrum
 
-signoff: rtl layout $(EXTRACTED)
+signoff: rtl logic layout $(EXTRACTED)
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 check: test signoff

@@ -1,0 +1,22 @@
+agrtrackhold macro supply rejection, 50 mV on AVDD at 3/16 of the sample rate
+.include benches/agr_supplies_ripple.spice
+.include benches/agr_fixture.spice
+.param avdd_ripple = 50m
+.param dvdd_ripple = 0
+
+Vclk clk_src 0 PULSE(0 {dvdd} 0 0.5n 0.5n 99.5n 200n)
+Vten ten_src 0 0
+Vsrc vsrc 0 PWL(0 0 20n {vdd/2})
+
+* three warm-up periods, then 16 held samples over three ripple cycles
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save clk dvdd avdd out
+tran 0.2n 3810n 0 1n
+let vdd = v(avdd)
+set wr_singlescale
+set wr_vecnames
+wrdata supply.txt clk dvdd vdd out
+.endc
+.end
