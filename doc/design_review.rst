@@ -243,7 +243,7 @@ THD against input frequency and are not built yet.
        signoff/agrtrackhold_sampler.toml; the chain rows run on it. The clock
        generator and the macro come next and stand on the pending list.
      - sampler_droop at every corner; the chain rows on the drawn sampler;
-       pending keys clockgen-layout and top-macro.
+       pending keys clockgen-layout and agrtrackhold_top.
    * - DR-21
      - S3's NMOS charge follows AVDD at the sampling instant, and the rest of
        the ripple came through the amplifier.
