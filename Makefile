@@ -4,8 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/agrtrackhold.sim.transfer/spec/transfer/tt
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: all deps rtl layout layout-plot extracted test signoff check main held-plot settling-plot crossings mismatch flow model-parameters \
-	spectrum static compare-extraction clean
+.PHONY: all deps rtl logic layout macro layout-plot extracted test signoff check main held-plot settling-plot crossings \
+	mismatch flow model-parameters spectrum static compare-extraction clean
 
 all: rtl
 
@@ -17,6 +17,24 @@ rtl: build/rtl/agr_logic.vvp
 build/rtl/agr_logic.vvp: rtl/agr_logic.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s agr_logic -o $@ $<
+
+# routed test logic and its netlist in kit standard cells, for the macro
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/agr_logic/base
+FLOW_SOURCES := rtl/agr_logic.sv flow/agr_logic_flow.sh flow/config.mk flow/agr_logic.sdc flow/make_tracks.tcl \
+	flow/fastroute.tcl
+LOGIC_CDL := build/logic/agr_logic.cdl
+STDCELL_CDL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+
+logic: $(LOGIC_CDL)
+
+$(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.odb &: $(FLOW_SOURCES)
+	bash flow/agr_logic_flow.sh build/flow
+
+# the port order of the instance Xlogic in agr_top
+$(LOGIC_CDL): $(FLOW_RESULTS)/6_final.odb flow/write_logic_cdl.tcl
+	mkdir -p $(@D)
+	CDL_ODB=$< CDL_MASTERS=$(STDCELL_CDL) CDL_OUT=$@ CDL_PORTS="VDD VSS clk test_en stretch flag" \
+		openroad -no_init -no_splash -exit flow/write_logic_cdl.tcl
 
 layout: build/layout/agr_core.gds build/layout/agr_sampler.gds build/layout/agr_clockgen.gds
 
@@ -37,20 +55,31 @@ build/extracted/%.spice: build/layout/%.gds
 build/extracted/%_merged.spice: build/extracted/%.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< $@
 
-.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice) build/extracted/agr_top.spice
 
-layout-plot: doc/agr_core_layout.png doc/agr_sampler_layout.png doc/agr_clockgen_layout.png
+# The macro is assembled from the drawn blocks and the routed logic, and its
+# extraction is matched against a schematic that includes the logic's CDL.
+build/layout/agr_top.gds: build/layout/agr_core.gds build/layout/agr_sampler.gds build/layout/agr_clockgen.gds \
+	$(FLOW_RESULTS)/6_final.gds
+build/extracted/agr_top.spice: $(LOGIC_CDL)
+
+macro: build/layout/agr_top.gds build/lef/agr_top.lef build/extracted/agr_top_merged.spice
+
+build/lef/agr_top.lef: build/layout/agr_top.gds layout/write_lef.py
+	$(PYTHON) layout/write_lef.py $< --cell agr_top --out $@
+
+layout-plot: doc/agr_core_layout.png doc/agr_sampler_layout.png doc/agr_clockgen_layout.png doc/agr_top_layout.png
 
 doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	$(KLAYOUT) layout/plot_layout.py -rd cell=$*
 
 test: rtl
 	cd measure && $(PYTHON) -m unittest -v test_agr_measure test_agr_stress test_agr_samples test_agr_noise \
-		test_agr_logic_bench test_agr_phases_cosim
+		test_agr_logic_bench test_agr_phases_cosim test_agr_coupling
 	cd tests && $(PYTHON) -m unittest -v test_loop_gain test_rule_figures test_merge_fingers test_write_lef
 	cd model && PYTHONPATH=../measure $(PYTHON) -m unittest -v test_agr_model test_agr_spectrum
 
-signoff: rtl layout $(EXTRACTED)
+signoff: rtl logic layout $(EXTRACTED) macro
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 check: test signoff
