@@ -1,5 +1,4 @@
 agr_clockgen phase timing across one stretch from the test logic
-.include $ROOT/spice/agr_top.spice
 
 .options method=gear reltol=1e-4
 .csparam avdd_half={vdd/2}

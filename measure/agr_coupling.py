@@ -14,8 +14,10 @@ import re
 import sys
 from collections import defaultdict
 
-# nets that swing or hold at AVDD, whose coupling onto X must be matched on xr
-AVDD_NETS = ["p1", "p1b", "p1a", "p1ab", "p2", "p2b", "avdd", "out", "vin"]
+# nets that swing or hold at AVDD, whose coupling onto X must be matched on xr.
+# out and vin carry the signal, not AVDD: out to X has a figure of its own, and
+# vin reaches X through Cs.
+AVDD_NETS = ["p1", "p1b", "p1a", "p1ab", "p2", "p2b", "avdd"]
 
 # the clock generator's own nets on AVDD, flattened under its instance
 CLOCK_PREFIX = "xclock_"

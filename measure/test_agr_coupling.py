@@ -84,6 +84,14 @@ class Known(unittest.TestCase):
         self.assertEqual(status, 0)
         self.assertAlmostEqual(figures["xr_x_mismatch_ff"], 0.7, places=9)
 
+    def test_out_judged_on_its_own(self):
+        # 0.6 fF from x to out and none from xr is no AVDD mismatch
+        text = KNOWN.replace("C2 x out 1e-16", "C2 x out 2.1e-15")
+        status, figures, _ = run(write(self.folder.name, text))
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["x_out_ff"], 2.6, places=9)
+        self.assertAlmostEqual(figures["xr_x_mismatch_ff"], 0.7, places=9)
+
     def test_clock_generator_nets_compared(self):
         # x 0.9 fF to the advance delay's capacitor, xr none
         nets = " ".join(coupling.CLOCK_PREFIX + net for net in coupling.CLOCK_AVDD_NETS)
@@ -141,7 +149,7 @@ class Refused(unittest.TestCase):
         self.assertRefused(write(self.folder.name, text), "no capacitor on xr\n")
 
     def test_missing_avdd_net(self):
-        self.assertRefused(write(self.folder.name, KNOWN.replace(" vin ", " vinput ")), "no net vin")
+        self.assertRefused(write(self.folder.name, KNOWN.replace("p1b", "p1c")), "no net p1b")
 
     def test_clock_generator_net_renamed(self):
         nets = " ".join(coupling.CLOCK_PREFIX + net for net in coupling.CLOCK_AVDD_NETS)
