@@ -214,6 +214,7 @@ length.
 | `make crossings` | runs each block's shortest bench at the range crossings (crossings/agrtrackhold_crossings.toml), outside CI |
 | `make mismatch` | runs 300 mismatch samples of the offset bench at tt and prints their mean, sigma and largest sample, outside CI |
 | `make flow` | takes agr_logic through the stock OpenROAD flow into build/flow and prints its slacks and routing violations |
+| `make logic` | routes agr_logic through the same flow once and writes its netlist in kit standard cells, build/logic/agr_logic.cdl, with OpenROAD's write_cdl in the port order of agr_top |
 | `make model-parameters` | runs the model bench at tt and ss_hot and keeps each corner's parameter file in build/model/ |
 | `make spectrum` | 4096 coherent samples of the model with noise on, at tt (plotted into doc/model_spectrum.png) and ss_hot |
 | `make static` | static transfer of the model over 1024 levels with noise off, at tt (plotted into doc/model_static.png) and ss_hot |
