@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Merges the parallel MOS fingers of Magic's netlist of one drawn cell.
+"""Merges the parallel MOS fingers of Magic's netlist of one drawn cell, and
+drops the loose metal that Magic ties to ground through 1e15 ohm.
 
     python3 layout/merge_fingers.py build/extracted/agr_core.spice build/extracted/agr_core_merged.spice
 """
@@ -124,15 +125,48 @@ def statements(lines):
     return joined
 
 
-def merge(lines):
-    """Returns the merged lines and the counts of MOS lines read and written."""
-    entries, devices, read, written = [], {}, 0, 0
+def floating_nets(joined):
+    """Nets that Magic ties to ground only through its 1e15 ohm Rfloat, with no
+    device and no port on them: the loose metal of the standard cells' fill."""
+    tied, loose = {"0"}, set()
+    for number, text, parts in joined:
+        words = text.split("$")[0].split()
+        if not words or words[0][0] in "*$":
+            continue
+        head = words[0].lower()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if head == ".subckt":
+            tied.update(nodes[1:])
+        elif head.startswith("rfloat") and len(nodes) >= 2:
+            loose.update(nodes[:2])
+        elif head[0] == "x":
+            tied.update(nodes[:-1])
+        elif head[0] in "r" and len(nodes) >= 2:
+            tied.update(nodes[:2])
+    return loose - tied
 
-    for number, text, parts in statements(lines):
+
+def merge(lines):
+    """Returns the merged lines, the counts of MOS lines read and written, and
+    the count of floating nets dropped with the capacitance on them."""
+    entries, devices, read, written = [], {}, 0, 0
+    joined = statements(lines)
+    floating = floating_nets(joined)
+    dropped = Decimal(0)
+
+    for number, text, parts in joined:
         # fingers merge only inside one subcircuit
         if text.lower().startswith((".subckt", ".ends")):
             written += len(devices)
             devices = {}
+        words = text.split()
+        if floating and len(words) >= 3 and text[0].upper() in KEPT_LETTERS and set(words[1:3]) & floating:
+            if text[0].upper() == "C":
+                try:
+                    dropped += value(words[3])
+                except (IndexError, ValueError, InvalidOperation):
+                    raise NetlistError(number, text, "a capacitor needs a value") from None
+            continue
         if not text or text[0] in "*.$" or text[0].upper() in KEPT_LETTERS:
             entries.extend(parts)
             continue
@@ -158,7 +192,8 @@ def merge(lines):
             entries.append(devices[key])
 
     merged = [entry.text() if isinstance(entry, Device) else entry for entry in entries]
-    return [line if line.endswith("\n") else line + "\n" for line in merged], read, written + len(devices)
+    lines = [line if line.endswith("\n") else line + "\n" for line in merged]
+    return lines, read, written + len(devices), len(floating), dropped
 
 
 def write(path, lines):
@@ -185,7 +220,7 @@ def main(argv=None):
     try:
         with open(args.netlist) as handle:
             lines = handle.readlines()
-        merged, read, written = merge(lines)
+        merged, read, written, floating, dropped = merge(lines)
         write(args.merged, merged)
     except NetlistError as error:
         print(f"{args.netlist}: {error}", file=sys.stderr)
@@ -194,6 +229,8 @@ def main(argv=None):
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
     print(f"{args.merged}: {read} MOS devices merged into {written}")
+    if floating:
+        print(f"{args.merged}: {floating} floating nets dropped with {float(dropped) * 1e15:.1f} fF on them")
     return 0
 
 

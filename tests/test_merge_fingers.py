@@ -9,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "layout", "merge_fingers.py")
 CASE = os.path.join(ROOT, "tests", "cases", "merge_fingers.spice")
 GARBLED = os.path.join(ROOT, "tests", "cases", "merge_fingers_garbled.spice")
+FLOATING = os.path.join(ROOT, "tests", "cases", "merge_fingers_floating.spice")
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 
 import merge_fingers  # noqa: E402
@@ -81,11 +82,46 @@ class Merged(unittest.TestCase):
             self.assertIn(next(line for line in self.source if line.startswith(name + " ")), self.lines)
 
     def test_other_lines_kept_in_order(self):
-        kept = [line for line in self.source if not line.split()[0].startswith("X") or "sg13_" not in line]
+        # net_9_3 is loose metal, tied to ground only through its Rfloat
+        kept = [line for line in self.source if (not line.split()[0].startswith("X") or "sg13_" not in line)
+                and not line.startswith("Rfloat0 net_9_3")]
         self.assertEqual([line for line in self.lines if line in kept], kept)
+        self.assertNotIn("Rfloat0 net_9_3 0 1e15", self.lines)
         capacitors = [line for line in self.source if line.startswith("C")]
         self.assertEqual(len(capacitors), 4)
         self.assertEqual([line for line in self.lines if line.startswith("C")], capacitors)
+
+
+class Floating(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.target = os.path.join(self.folder.name, "loose_merged.spice")
+        self.result = run(FLOATING, self.target)
+        with open(self.target) as handle:
+            self.names = [line.split()[0] for line in handle if line.strip() and line[0] in "CRX"]
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_loose_metal_dropped(self):
+        self.assertEqual(self.result.returncode, 0, self.result.stderr)
+        self.assertEqual(self.names, ["X0", "Cw0", "Cw5", "Rfloat2", "X1"])
+        self.assertIn("2 floating nets dropped with 0.1 fF on them", self.result.stdout)
+
+    def test_net_with_a_device_kept(self):
+        # tail has an Rfloat too, but a device drain below it
+        self.assertIn("Rfloat2", self.names)
+        self.assertIn("Cw5", self.names)
+
+    def test_capacitor_without_value_refused(self):
+        with open(FLOATING) as handle:
+            text = handle.read().replace("Cw2 avdd net_1_2 5e-17", "Cw2 avdd net_1_2")
+        path = os.path.join(self.folder.name, "edited.spice")
+        with open(path, "w") as handle:
+            handle.write(text)
+        result = run(path, os.path.join(self.folder.name, "edited_merged.spice"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("line 6:", result.stderr)
 
 
 class Refused(unittest.TestCase):
