@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Merges the parallel MOS fingers of Magic's netlist of one drawn cell, and
-drops the loose metal that Magic ties to ground through 1e15 ohm.
+takes out the loose metal that Magic ties to ground through 1e15 ohm.
 
     python3 layout/merge_fingers.py build/extracted/agr_core.spice build/extracted/agr_core_merged.spice
 """
@@ -146,13 +146,40 @@ def floating_nets(joined):
     return loose - tied
 
 
+def eliminate(capacitors, floating):
+    """The capacitors between the other nets that leave the same charges as the
+    given ones, each floating net taken out in turn by series combination."""
+    linked = {}
+    for first, second, farads in capacitors:
+        if first != second:
+            linked.setdefault(first, {}).setdefault(second, Decimal(0))
+            linked.setdefault(second, {}).setdefault(first, Decimal(0))
+            linked[first][second] += farads
+            linked[second][first] += farads
+    for net in sorted(floating & set(linked), key=lambda name: (len(linked[name]), name)):
+        neighbours = linked.pop(net)
+        total = sum(neighbours.values())
+        names = sorted(neighbours)
+        for other in names:
+            del linked[other][net]
+        for i, first in enumerate(names):
+            for second in names[i + 1:]:
+                if total > 0:
+                    share = neighbours[first] * neighbours[second] / total
+                    linked[first][second] = linked[first].get(second, Decimal(0)) + share
+                    linked[second][first] = linked[second].get(first, Decimal(0)) + share
+    return sorted((first, second, farads) for first, others in linked.items()
+                  for second, farads in others.items() if first < second and farads > 0)
+
+
 def merge(lines):
     """Returns the merged lines, the counts of MOS lines read and written, and
-    the count of floating nets dropped with the capacitance on them."""
+    the count of floating nets taken out with the capacitance that was on them."""
     entries, devices, read, written = [], {}, 0, 0
     joined = statements(lines)
     floating = floating_nets(joined)
     dropped = Decimal(0)
+    loose = []
 
     for number, text, parts in joined:
         # fingers merge only inside one subcircuit
@@ -163,9 +190,10 @@ def merge(lines):
         if floating and len(words) >= 3 and text[0].upper() in KEPT_LETTERS and set(words[1:3]) & floating:
             if text[0].upper() == "C":
                 try:
-                    dropped += value(words[3])
+                    loose.append((words[1], words[2], value(words[3])))
                 except (IndexError, ValueError, InvalidOperation):
                     raise NetlistError(number, text, "a capacitor needs a value") from None
+                dropped += loose[-1][2]
             continue
         if not text or text[0] in "*.$" or text[0].upper() in KEPT_LETTERS:
             entries.extend(parts)
@@ -193,6 +221,15 @@ def merge(lines):
 
     merged = [entry.text() if isinstance(entry, Device) else entry for entry in entries]
     lines = [line if line.endswith("\n") else line + "\n" for line in merged]
+
+    # what the loose metal coupled between the other nets goes back in before
+    # the last .ends
+    if loose:
+        ends = max(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+        series = eliminate(loose, floating)
+        lines[ends:ends] = [f"Cfloat{index} {first} {second} {float(farads):.6g}\n"
+                            for index, (first, second, farads) in enumerate(series)]
+        dropped -= sum(farads for _, _, farads in series)
     return lines, read, written + len(devices), len(floating), dropped
 
 
@@ -230,7 +267,7 @@ def main(argv=None):
         return 1
     print(f"{args.merged}: {read} MOS devices merged into {written}")
     if floating:
-        print(f"{args.merged}: {floating} floating nets dropped with {float(dropped) * 1e15:.1f} fF on them")
+        print(f"{args.merged}: {floating} floating nets taken out in series, {float(dropped) * 1e15:.1f} fF less")
     return 0
 
 

@@ -103,10 +103,24 @@ class Floating(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def test_loose_metal_dropped(self):
+    def test_loose_metal_taken_out(self):
         self.assertEqual(self.result.returncode, 0, self.result.stderr)
-        self.assertEqual(self.names, ["X0", "Cw0", "Cw5", "Rfloat2", "X1"])
-        self.assertIn("2 floating nets dropped with 0.1 fF on them", self.result.stdout)
+        self.assertEqual(self.names, ["X0", "Cw0", "Cw5", "Rfloat2", "X1", "Cfloat0", "Cfloat1", "Cfloat2"])
+        self.assertIn("2 floating nets taken out in series, 0.1 fF less", self.result.stdout)
+
+    def test_series_capacitance(self):
+        # net_3_4 between net_1_2 (3 aF) and out (20 aF) leaves 2.6087 aF from
+        # net_1_2 to out, and net_1_2 then splits its 70, 50 and 2.6087 aF
+        with open(self.target) as handle:
+            found = {tuple(line.split()[1:3]): float(line.split()[3]) for line in handle
+                     if line.startswith("Cfloat")}
+        total = 7e-17 + 5e-17 + 3e-18 * 2e-17 / 2.3e-17
+        expected = {("avdd", "vss"): 7e-17 * 5e-17 / total,
+                    ("out", "vss"): 7e-17 * 2.6087e-18 / total,
+                    ("avdd", "out"): 5e-17 * 2.6087e-18 / total}
+        self.assertEqual(set(found), set(expected))
+        for pair, farads in expected.items():
+            self.assertAlmostEqual(found[pair] / farads, 1.0, places=4)
 
     def test_net_with_a_device_kept(self):
         # tail has an Rfloat too, but a device drain below it
