@@ -971,3 +971,116 @@ with mismatch that scales with area both netlists carry the same sigma. The two 
 more than their 13 % standard error would suggest, and the merged netlist
 gives the larger one, so CI judges the offset on the more pessimistic
 figure. Why they differ was not looked into further.
+
+Model decks and the case of their paths
+---------------------------------------
+
+ngspice lowercases d_cosim's sim_args, so the model bench's absolute path to
+the logic's vvp named no file in a checkout whose path holds a capital
+letter, and ngspice then waited without end (DR-29). The model's decks now
+name the logic as agr_logic.vvp, a link in each deck's run folder, where
+ngspice is started. Before ngspice starts, model/agr_model.py refuses any
+sim_args path that would not exist once lowercased, and while it runs the
+log is read every two seconds, so a run whose log shows "Unable to open
+input file" or the co-simulator's mismatched port counts is stopped and
+fails with that line. The model bench at tt then ran from a clone of commit
+252ff0c under /work/scratch/CapCheck/Agr_Clone in 7.7 minutes (11.3
+CPU-minutes) and printed a model THD of -78.374 dBc against -78.376 dBc on
+the transistors (``signoff sim signoff/agrtrackhold.toml model --corner tt``,
+core and sampler extracted, clock generator schematic).
+
+Drawn clock generator
+---------------------
+
+layout/agr_clockgen.py places the kit's nine standard cells from the kit's
+GDS on one DVDD row at the north edge and draws the AVDD part on the kit's
+PCells in three sections of NMOS and PMOS rows: the drivers and the p1 and p2
+gates at the south, by the sampler's p1 and p2 inputs, then the advance delay
+and the gap feedback with their rppd and cap_cmim pairs beside the gates they
+time, and the level shifter, the p1a gate and its drivers at the north. The
+shifter's east half is the west half mirrored about the feed from the
+standard cells, and its two nodes extract at 15.5 and 15.4 fF. The phases
+leave on Metal3 at the east edge, p1b, p1, p2 and p2b low and p1a and p1ab
+41 um higher. The cell is 53.6 by 73.0 um and signs off alone in
+signoff/agrtrackhold_clockgen.toml (clockgen_phases bench, the drawn block
+with the sampler's switch gates as load).
+
+The drawn block's own wiring, 10 to 17 fF on the weakly driven inner nodes
+(hold, track, extend_n, gate1, the feedback outputs and the shifter nodes),
+slowed the advance path and the hold start. With the schematic's sizes the
+main configuration's phases bench gave a p1a advance of 3.08 ns and 12.39 ns
+from CLK falling to p2 rising at ss_hot, against 3 ns and 12 ns (first cut of
+the layout, phases bench at ss_hot, ff_hot and tt). The advance resistor XRD
+went from 40 to 34 um (21 to 18 kOhm) and one of the five latency cells came
+out. The phases bench then gave an advance of 1.85 to 2.73 ns, 11.48 ns to
+the hold start at ss_hot and a read window of 2.98 ns at ff_hot, with the
+drawn phase lines of the macro on the bench (commit 1050e78, ss_hot and
+ff_hot).
+
+The macro
+---------
+
+layout/agr_top.py places the four blocks west to east in the order of the
+signal: the routed logic, the clock generator, the sampler and the core, with
+a 10 um gap for the phase lines and a 16 um channel for X, xr and OUT. The
+core sits so that its input pair is level with the sampler's middle band, and
+X comes up and xr down to it over equal runs: TopMetal1 from the sampler's
+edge under the sampler's VSS sheet, which goes on over them, Metal5 in the
+channel between VSS Metal5 lines, and Metal4 into the core between the
+core's own VSS lines, which run on through the channel. OUT leaves the
+sampler at its south end and crosses the core on TopMetal2 to the load
+capacitor's top plate, well away from the pair. The phase lines cross the gap
+on Metal3 and never enter the sampler's area. VSS and AVDD are two TopMetal2
+rings, 4.8 um wide, around every block. The logic's VDD ring is DVDD and
+reaches the clock generator's row on TopMetal2.
+
+Every pin is on metal at the macro's edge: VIN, IREF, FLAG, DVDD, AVDD and
+VSS on the south edge, CLK and VCM on the north edge, TEST_EN on the west
+edge and OUT on the east edge. layout/write_lef.py writes the LEF from the
+GDS, with every routing layer from Metal1 to TopMetal2 obstructed over the
+whole macro except each pin and its spacing.
+
+The wiring between the blocks is the subcircuit agr_top_wiring
+(spice/agr_top_wiring.spice) in the main configuration, each net's load being
+its capacitance in the macro's extraction less that of the blocks' own
+extractions (commit 6104fa5): 2.1, 2.1, 2.4, 2.7, 2.1 and 1.8 fF on p1, p1b,
+p1a, p1ab, p2 and p2b, 9.0 fF on X, 8.9 fF on xr, 17.1 fF on OUT, 8.0 fF on
+VCM, 7.0 fF on IREF, 5.4 fF on VIN, 20 fF on CLK and 7.0 fF on STRETCH. The
+schematic that the macro's layout is matched against takes
+spice/agr_top_wiring_drawn.spice, an empty agr_top_wiring, because its
+extraction carries the drawn wiring.
+
+Loose metal in the extractions
+------------------------------
+
+The first transients on the extracted macro did not finish: top_phases had
+run 7 CPU-minutes of its 1 us at every corner when it was stopped. Magic ties
+every piece of metal with no device on it to ground through 1e15 Ohm
+(Rfloat), and the logic's fill cells carry 1739 of them with 7632
+capacitors. The same deck over 200 ns took 34 s with those nets taken out of
+the netlist, and had not finished after 25 CPU-minutes with them (scratch
+copies of the top_phases deck at tt). layout/merge_fingers.py now takes each
+such net out by series combination: a net that joins the others only through
+capacitors leaves, between each pair of its neighbours, the product of its
+two capacitors over its total, which keeps the charges that the others see.
+The macro's merged netlist drops 473 fF that way, the core's 136 fF (38
+poly pieces beside its resistors) and the clock generator's 15 fF.
+
+Coupling of X to OUT
+--------------------
+
+The coupling print of the macro gives 2.39 fF from X to OUT, against the
+1 fF of the own row top_coupling_x_out, which is open. The sampler's own
+extraction carries 2.37 fF of it and the macro's wiring 0.015 fF
+(build/extracted/agr_sampler.spice and agr_top.spice, commit 6104fa5). S3
+joins OUT to X, and its source and drain fingers face each other across
+every gate: about 37 um of Metal1 at the kit's contacted pitch for 7 um of
+NMOS and 30 um of PMOS, whatever the number of fingers, which accounts for the
+figure. In hold that capacitance charges to OUT minus VCM from Cs, a gain
+error of 0.24 % that the transfer row already contains (3.48 mV at ff_hot,
+``signoff sim`` on commit 1050e78). It can be halved only with a narrower S3,
+which the track pole does not allow, or cancelled by drawing the same
+capacitance from OUT to xr beside the replica, which would leave this row's
+figure as it is. Neither was tried. The coupling of X and xr to the phase
+lines, the clock generator's AVDD nets and AVDD matches within 0.21 fF, the
+largest difference being on AVDD.

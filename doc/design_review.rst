@@ -243,7 +243,8 @@ THD against input frequency and are not built yet.
        signoff/agrtrackhold_sampler.toml; the chain rows run on it. The clock
        generator and the macro come next and stand on the pending list.
      - sampler_droop at every corner; the chain rows on the drawn sampler;
-       pending keys clockgen-layout and agrtrackhold_top.
+       the clock generator and the macro drawn and judged in their own
+       configurations (DR-30).
    * - DR-21
      - S3's NMOS charge follows AVDD at the sampling instant, and the rest of
        the ripple came through the amplifier.
@@ -254,3 +255,73 @@ THD against input frequency and are not built yet.
        drains in the drawn core, now drawn alike.
      - supply rows; the split by block and by phase driver in the design
        notes.
+
+
+Fifth review
+------------
+
+The fifth review read the landed sampler and the plan of the macro against
+each other. DR-26 to DR-28 and DR-33 and DR-34 concern the THD near half the
+sample rate, the supply rejection at 7/16 of the rate and the fully
+differential follow-on, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-29
+     - In a checkout whose path holds a capital letter the model bench gave
+       d_cosim an absolute path, which ngspice lowercases. Icarus found no
+       file and ngspice waited with no CPU time until the bench's time-out.
+     - high
+     - The model's decks name the logic by a link in their run folder, where
+       ngspice starts. The deck writer refuses a sim_args path that would not
+       exist once lowercased, and a run whose log shows the file missing or
+       the co-simulator's port counts mismatched is stopped and fails.
+     - unit tests of the deck writer and the log check (model/test_agr_model.py,
+       Decks); one model run at tt from a clone under a folder with capital
+       letters (design notes, Model decks and the case of their paths).
+   * - DR-30
+     - Once the clock generator is drawn, the lines from it to the sampler,
+       and X and xr from the sampler to the core, belong to agr_top, which
+       only the staircase judged. Some 40 fF above the estimate would take
+       the 0.12 ns of p1a advance left at ff, 0 C, 3.6 V.
+     - high
+     - The wiring between the blocks is a subcircuit of its own,
+       agr_top_wiring, sized from the macro's extraction, under every chain
+       and phases bench of the main configuration. The macro's configuration
+       reads the phases on its own extraction at every corner, runs the AVDD
+       ripple bench at ff_hot and prints the coupling of X and xr to every
+       other net.
+     - top_phase_advance, top_phase_gap, top_phase_read_window at every
+       corner, top_supply_rejection_avdd at ff_hot and
+       top_coupling_mismatch (signoff/agrtrackhold_top.toml).
+   * - DR-31
+     - Phase lines routed over the sampler could only cross Cr or Cv, about
+       3 fF each, and a LEF written from the drawn shapes left the plates
+       open to the chip's routes and power grid.
+     - high
+     - A VSS sheet on TopMetal2 covers the three plates and the X and xr
+       straps alike, and the macro carries it on over the straps to the
+       channel. The phase lines stay west of the sampler. The LEF obstructs
+       every routing layer over the whole macro, pins aside.
+     - sampler configuration (signoff PASS with the shield); the lef check
+       of the macro configuration; the coupling print (p1 to p2b on X and
+       xr alike within 0.02 fF).
+   * - DR-32
+     - S3 shorts X to OUT in track, so capacitance between them is a gain
+       error of 0.8 mV per fF at the ends of the range, and converging routes
+       could reach 9 fF.
+     - medium
+     - X and xr run from the sampler to the core as a pair between VSS
+       shields, OUT leaves the sampler at its far end and crosses to the
+       core on TopMetal2. The top level adds 0.015 fF from X to OUT. The
+       2.37 fF that S3's own source and drain fingers carry stays, and the
+       row is open.
+     - top_coupling_x_out, on the pending list (design notes, Coupling of X
+       to OUT).
