@@ -20,12 +20,12 @@ Vsrc vsrc 0 PWL(0 0 20n {vdd/2}
 .csparam dvdd_half={dvdd/2}
 
 * The phases are read on agr_top's own nets, which keep their names in the
-* flat extracted macro, in the fourth period. The step is at most 0.2 ns, as
-* in the phases bench.
+* flat extracted macro, in the fourth period. A 1 ns step limit moved them by
+* 1 ps and the error by 0.4 uV against 0.2 ns at tt, in 60 % of the time.
 .control
 set num_threads=1
 save clk dvdd vsrc out xdut.p1 xdut.p1a xdut.p2
-tran 0.2n 2410n 0 0.2n
+tran 0.2n 2410n 0 1n
 
 let failures = 0
 let unset = 1e30
