@@ -28,7 +28,8 @@ Xclock avdd dvdd 0 clk stretch p1 p1b p1a p1ab p2 p2b agr_clockgen
 * switch gates as loads
 * The sampler's nodes all sit at VCM, where its switches spend their time.
 Xload avdd_load 0 vcm vcm vcm vcm vcm p1 p1b p1a p1ab p2 p2b agr_sampler
-Xlines 0 p1 p1b p1a p1ab p2 p2b agr_top_phase_lines
+* drawn wiring of the macro, x, out and the other signal lines on vcm
+Xwiring 0 p1 p1b p1a p1ab p2 p2b vcm vcm vcm vcm vcm vcm clk stretch agr_top_wiring
 
 .save clk p1 p1b p1a p1ab p2 p2b xclock.ls_hold xclock.ls_track
 + i(Vavdd) i(Vdvdd)

@@ -29,7 +29,8 @@ Xclock avdd dvdd 0 clk stretch p1 p1b p1a p1ab p2 p2b agr_clockgen
 
 * switch gates as loads, the sampler's nodes at VCM
 Xload avdd_load 0 vcm vcm vcm vcm vcm p1 p1b p1a p1ab p2 p2b agr_sampler
-Xlines 0 p1 p1b p1a p1ab p2 p2b agr_top_phase_lines
+* drawn wiring of the macro, x, out and the other signal lines on vcm
+Xwiring 0 p1 p1b p1a p1ab p2 p2b vcm vcm vcm vcm vcm vcm clk stretch agr_top_wiring
 
 .save clk_source clk stretch flag p1 p1a p2
 
