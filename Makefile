@@ -79,8 +79,25 @@ test: rtl
 	cd tests && $(PYTHON) -m unittest -v test_loop_gain test_rule_figures test_merge_fingers test_write_lef
 	cd model && PYTHONPATH=../measure $(PYTHON) -m unittest -v test_agr_model test_agr_spectrum
 
+# The configurations run side by side, each into its own log, which is
+# printed whole once all have ended, so the macro's long runs overlap the main
+# configuration's.
 signoff: rtl logic layout $(EXTRACTED) macro
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@mkdir -p build/signoff
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		rm -f build/signoff/$$name.log build/signoff/$$name.status; \
+		( $(SIGNOFF) run $$config > build/signoff/$$name.log 2>&1; \
+		  echo $$? > build/signoff/$$name.status ) & \
+	done; wait
+	@status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config:"; \
+		cat build/signoff/$$name.log; \
+		[ "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; \
+	exit $$status
 
 check: test signoff
 	@echo "signoff/pending:"
