@@ -1074,13 +1074,15 @@ The coupling print of the macro gives 2.39 fF from X to OUT, against the
 extraction carries 2.37 fF of it and the macro's wiring 0.015 fF
 (build/extracted/agr_sampler.spice and agr_top.spice, commit 6104fa5). S3
 joins OUT to X, and its source and drain fingers face each other across
-every gate: about 37 um of Metal1 at the kit's contacted pitch for 7 um of
-NMOS and 30 um of PMOS, whatever the number of fingers, which accounts for the
-figure. In hold that capacitance charges to OUT minus VCM from Cs, a gain
+every gate: 37 um of Metal1 at the kit's contacted pitch for 7 um of NMOS and
+30 um of PMOS, whatever the number of fingers. A scratch copy of the
+sampler's flattened GDS with S3's Metal1 and contacts cut out, extracted by
+Magic with signoff's own script, left 0.17 fF from X to OUT, so S3's fingers
+carry 2.20 fF. In hold that capacitance charges to OUT minus VCM from Cs, a gain
 error of 0.24 % that the transfer row already contains (3.48 mV at ff_hot,
-``signoff sim`` on commit 1050e78). It can be halved only with a narrower S3,
-which the track pole does not allow, or cancelled by drawing the same
-capacitance from OUT to xr beside the replica, which would leave this row's
-figure as it is. Neither was tried. The coupling of X and xr to the phase
+``signoff sim`` on commit 1050e78). Halving both halves of S3 would still leave about 1.3 fF, and the track pole
+needs their conductance. Drawing the same capacitance from OUT to xr beside
+the replica would cancel the gain error but leave this row's figure as it
+is. Neither was tried. The coupling of X and xr to the phase
 lines, the clock generator's AVDD nets and AVDD matches within 0.21 fF, the
 largest difference being on AVDD.
