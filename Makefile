@@ -117,7 +117,7 @@ SETTLING_RUN := build/signoff/agrtrackhold.sim.settling/spec/settling/tt
 settling-plot: deps rtl layout $(EXTRACTED)
 	$(SIGNOFF) sim signoff/agrtrackhold.toml settling --corner tt
 	cd measure && $(PYTHON) plot_settling.py ../$(SETTLING_RUN)/settling.txt ../doc/settling.png \
-		"settling bench, typical corner, extracted core and sampler"
+		"settling bench, typical corner, drawn blocks extracted"
 
 crossings: rtl layout $(EXTRACTED)
 	$(SIGNOFF) run crossings/agrtrackhold_crossings.toml -v

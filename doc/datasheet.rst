@@ -46,8 +46,8 @@ settles to the sampled VIN. The offset stored on X is subtracted. S4, a copy
 of S3 on the same phases, opens at the same instant and leaves the same charge
 on the amplifier's non-inverting input xr, which sits on its own 1 pF (Cr),
 so the pedestal of S3 cancels to the two switches' difference. The mean
-offset with the pedestal is 0.50 mV at the typical corner (offset bench, 30
-samples, core and sampler extracted, CI run of 29a8af1). A 1 pF capacitor on VCM beside S4 gives S4's far side the
+offset with the pedestal is 0.92 mV at the typical corner (offset bench, 30
+samples, drawn blocks extracted, CI run of cf64014). A 1 pF capacitor on VCM beside S4 gives S4's far side the
 capacitance that OUT gives S3, so both split their charge alike.
 
 The clock phases come from CLK through a latch on DVDD, one level shifter to
@@ -69,21 +69,25 @@ onto OUT while S3 is still closed.
 ======================================= =========== ======= ======= ======= =======
 Interval (ns)                           Limit       tt      ss_cold ss_hot  ff_hot
 ======================================= =========== ======= ======= ======= =======
-CLK falling to p2 rising                at most 12  7.52    9.48    10.52   6.55
-read window, CLK rising to p2 falling   at least 1  3.23    4.33    4.77    2.78
-p2 high time                            at least 92 95.7    94.8    94.2    96.2
-p1a high time                           at least 93 97.8    97.5    97.1    98.1
-p1a advance on p1                       1.5 to 3    2.00    2.37    2.54    1.73
-smallest non-overlap gap                at least 1  2.00    2.40    2.74    1.78
+CLK falling to p2 rising                at most 12  8.15    10.43   11.53   7.03
+read window, CLK rising to p2 falling   at least 1  3.58    4.95    5.37    2.99
+p2 high time                            at least 92 95.4    94.5    93.9    96.0
+p1a high time                           at least 93 97.4    96.9    96.3    97.5
+p1a advance on p1                       1.5 to 3    2.13    2.52    2.73    1.85
+smallest non-overlap gap                at least 1  2.31    2.77    3.17    2.05
 ======================================= =========== ======= ======= ======= =======
 
-These are schematic transistors of the clock generator with the drawn
-sampler's switch gates as load (phases bench, CI run of 29a8af1). At the
-range crossings the least margins are at ff, 0 C and 3.6 V, where the read
-window falls to 2.41 ns, the advance to 1.62 ns and the smallest gap to
-1.56 ns (``make crossings`` on commit 29a8af1). Over 30 mismatch samples at the typical corner the smallest gap
-stays at or above 1.99 ns, the advance within 1.98 to 2.04 ns and the read
-window at or above 3.21 ns.
+These are the drawn clock generator extracted, with the drawn sampler's
+switch gates and the macro's phase lines as load (phases bench, CI run of
+cf64014). On the whole extracted macro the advance is 1.88 to 2.77 ns, the
+smallest gap 2.06 ns and the read window 3.03 ns at least (staircase bench
+of the macro configuration, same run). At the range crossings the least
+margins are at ff, 0 C and 3.6 V, where the read window falls to 2.62 ns,
+the advance to 1.72 ns and the smallest gap to 1.79 ns, and the hold starts
+10.29 ns after CLK falls at ss, 85 C with the passives at their best case
+(``make crossings`` on commit 9574dcc). Over 30 mismatch samples at the
+typical corner the smallest gap stays at or above 2.29 ns, the advance
+within 2.12 to 2.16 ns and the read window at or above 3.55 ns.
 
 Stretched hold
 ~~~~~~~~~~~~~~
@@ -100,11 +104,11 @@ second stretch. A new stretch needs TEST_EN low and high again.
 Supplies and power
 ------------------
 
-The IP draws 1.22 mW from both supplies at the typical corner with CLK
-running (power bench, CI run of 29a8af1), against the specification's
+The IP draws 1.23 mW from both supplies at the typical corner with CLK
+running (power bench, CI run of cf64014), against the specification's
 2.1 mW. The device-voltage rows at the top of the supply range are listed
 under Unmet rows below. No hv device shorter than the kit's rated lengths
-sees more than 3.00 V (stress bench, CI run of 29a8af1). The level shifter,
+sees more than 3.10 V (stress bench, CI run of cf64014). The level shifter,
 non-overlap gates and drivers see the full AVDD between gate and source,
 which is above the kit's 3.3 V rating for AVDD above 3.3 V.
 
@@ -115,27 +119,76 @@ Ripple on a supply reaches every column at the same instant, so it shows as
 row banding. The rejection below is 50 mV of ripple at 3/16 of the sample
 rate (937.5 kHz) on one supply over its image on 16 held samples read at the
 rising edge of CLK, with VIN at VCM and VCM clean (supply_avdd and
-supply_dvdd benches, drawn core and sampler extracted, CI run of 29a8af1).
+supply_dvdd benches, drawn blocks extracted, CI run of cf64014). On the
+whole extracted macro the AVDD rejection at ff_hot is 58.6 dB (same run).
 
 =============================== =========== ======= ======= ======= =======
 Rejection (dB)                  Own row     tt      ss_cold ss_hot  ff_hot
 =============================== =========== ======= ======= ======= =======
-AVDD to the held samples        at least 50 58.6    60.2    58.6    56.0
-DVDD to the held samples        at least 60 98.4    89.4    94.2    102.1
+AVDD to the held samples        at least 50 60.6    60.0    59.4    58.5
+DVDD to the held samples        at least 60 88.0    88.1    87.7    92.0
 =============================== =========== ======= ======= ======= =======
 
 VCM is an input, and ripple on it reaches OUT at unity. It must be as quiet
 as the signal it is compared with. IREF's source impedance matters too: the
 benches drive IREF from AVDD through 10 MOhm and 0.5 pF.
 
+Macro
+-----
+
+agr_top is delivered as one macro of 435.3 by 220.0 um (95 751 um2) whose
+blocks are drawn on the kit's PCells and standard cells: the routed test
+logic, the clock generator, the sampler under its VSS shield and the core,
+west to east, inside a VSS ring and an AVDD ring on TopMetal2 (4.8 um each).
+Every pin is on metal at the macro's edge. Coordinates are from the macro's
+lower-left corner, which is its origin.
+
+======== ====== ========== ==================== =====================================
+Pin      Edge   Layer      Position (um)        Note
+======== ====== ========== ==================== =====================================
+AVDD     south  TopMetal2  x 58.6 to 68.6       the AVDD ring, 10 um wide at the edge
+VSS      south  TopMetal1  x 40.6 to 50.6       tied to the VSS ring by TopVia2
+DVDD     south  TopMetal1  x 19.86 to 24.86     the test logic's VDD ring
+VIN      south  Metal2     x 216.52             0.3 um
+FLAG     south  Metal2     x 140.1              0.4 um
+IREF     south  Metal5     x 253.24             0.4 um
+CLK      north  Metal2     x 73.8               0.4 um
+VCM      north  Metal2     x 208.74             0.4 um
+TEST_EN  west   Metal3     y 91.26              0.4 um
+OUT      east   TopMetal1  y 110.17             2 um, from the load capacitor's plate
+======== ====== ========== ==================== =====================================
+
+The LEF view obstructs every routing layer from Metal1 to TopMetal2 over the
+whole macro, each pin aside with its spacing, so no route or power grid of
+the chip may cross the sampling capacitors. The chip's own metal fill must
+keep out of the macro too.
+
+The wiring between the blocks is judged on the macro's extraction. The
+sampler's top plate X and the replica's xr run to the core as a pair between
+VSS shields. X couples 2.39 fF to OUT, of which 2.37 fF are the reset
+switch S3's own source and drain fingers and 0.015 fF the macro's wiring,
+which is a gain error of about 0.24 % that the transfer figures contain.
+X's and xr's couplings to the phase lines, the clock generator's AVDD nets
+and AVDD agree within 0.21 fF (coupling bench, layout/merge_fingers.py's
+netlist of the macro).
+
+The views delivered are the SPICE netlist of each block (spice/), the GDS
+of each block and of the macro as drawn by the scripts in layout/ from
+source, the macro's LEF written from its GDS by layout/write_lef.py, the
+routed test logic's netlist in kit standard cells (``make logic``) and the
+SystemVerilog model (model/agr_top_model.sv). No GDS or LEF is kept in the
+repository: ``make macro`` builds them.
+
 Performance
 -----------
 
 Each figure is the worst over the corners that its row names. The source is
-"extracted" where the drawn core (agr_bias and agr_ota) and the drawn sampler
-are simulated as their extracted netlists with wiring capacitance (parallel
-fingers merged, every capacitor kept), and the clock generator as schematic
-transistors with estimated wire loads. "Schematic" is schematic transistors
+"extracted" where the drawn core (agr_bias and agr_ota), the drawn sampler
+and the drawn clock generator are simulated as their extracted netlists with
+wiring capacitance (parallel fingers merged, every capacitor kept, loose
+metal taken out in series), with the wiring between them as loads sized from
+the macro's extraction. "Macro" is the whole macro extracted, its test logic
+as kit standard cells. "Schematic" is schematic transistors
 throughout, "model" the real-number model, "layout" a measure on the drawn
 GDS, and "flow" the routed test logic. The corners are tt (3.3 V, 27 C),
 ss_cold (3.0 V, 0 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with the
@@ -153,206 +206,233 @@ passives at their matching extremes.
      - Run
    * - transfer error, typical corner
      - ≤ 10 mV
-     - 2.60 mV at tt
+     - 3.01 mV at tt
      -
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - transfer error
      - ≤ 10 mV
-     - 3.15 mV at ff_hot
-     - tt 2.60, ss_cold 2.23, ss_hot 2.29
+     - 3.48 mV at ff_hot
+     - tt 3.01, ss_cold 2.57, ss_hot 2.62
      - extracted
-     - CI 29a8af1
+     - CI cf64014
+   * - transfer error of the whole macro
+     - ≤ 10 mV
+     - 3.49 mV at ff_hot
+     - tt 3.03, ss_cold 2.59, ss_hot 2.65
+     - macro
+     - CI cf64014
    * - hold settling error 80 ns after a 1.6 V step
      - ≤ 0.5 mV
-     - 0.0078 mV at ss_hot
-     - tt 0.0031, ss_cold 0.0052, ff_hot 0.0025
+     - 0.0081 mV at ss_hot
+     - tt 0.0032, ss_cold 0.0054, ff_hot 0.0025
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - settling error at 60 ns (stretch row)
      - ≤ 0.5 mV
-     - 0.131 mV at ss_hot
-     - tt 0.022, ss_cold 0.054, ff_hot 0.015
+     - 0.170 mV at ss_hot
+     - tt 0.023, ss_cold 0.059, ff_hot 0.015
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - THD, 1.6 Vpp at 7/64 of 5 MS/s, 64 samples
      - ≤ -60 dBc (stretch -66)
-     - -71.3 dBc at ss_hot
-     - tt -78.4, ss_cold -72.4, ff_hot -80.3
+     - -71.0 dBc at ss_hot
+     - tt -77.9, ss_cold -72.0, ff_hot -80.1
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - hold-loop phase margin, three output levels
      - ≥ 60 deg
-     - 73.6 deg at tt
-     - ss_cold 73.9, ss_hot 76.1, ff_hot 74.0
+     - 73.8 deg at tt
+     - ss_cold 74.1, ss_hot 76.2, ff_hot 74.1
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - hold-loop phase margin, core alone
      - ≥ 60 deg
      - 81.7 deg at ss_cold
      - tt 81.9, ss_hot 84.7, ff_hot 83.2
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - track-loop phase margin
      - ≥ 45 deg
-     - 64.8 deg at tt
-     - ss_cold 64.9, ss_hot 68.5, ff_hot 65.4
+     - 64.9 deg at tt
+     - ss_cold 65.0, ss_hot 68.5, ff_hot 65.5
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - bias start-up to 1 %
      - ≤ 200 ns
      - 111.6 ns at ss_hot
-     - tt 102.0, ss_cold 101.4, ff_hot 106.5
+     - tt 101.6, ss_cold 101.2, ff_hot 106.1
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - offset incl. pedestal, sigma of 30 samples
      - ≤ 4 mV
-     - 0.105 mV at tt
-     - mean 0.50 mV
+     - 0.076 mV at tt
+     - mean 0.92 mV
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - droop over a 10 us stretched hold
      - ≤ 1 mV
-     - 0.0010 mV at ff_hot
+     - 0.0009 mV at ff_hot
      -
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - droop of the drawn sampler alone over 10 us
      - ≤ 1 mV
-     - 0.00034 mV at ff_hot
-     - tt 0.00006, ss_cold 0.00008, ss_hot 0.00005
+     - 0.00037 mV at ff_hot
+     - tt 0.00006, ss_cold 0.00004, ss_hot 0.00002
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - output noise, a .noise estimate
      - ≤ 250 uV
-     - 165.4 uV at ff_hot
-     - tt 140.3, ss_cold 126.5, ss_hot 147.5
+     - 166.1 uV at ff_hot
+     - tt 140.8, ss_cold 127.0, ss_hot 148.0
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - amplifier noise factor (own row)
      - ≤ 3
      - 2.87 at ff_hot
      - ss_hot 2.74
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - power from both supplies
      - ≤ 2.1 mW
-     - 1.22 mW at tt
+     - 1.23 mW at tt
      -
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - AVDD ripple rejection (own row)
      - ≥ 50 dB
-     - 56.0 dB at ff_hot
-     - tt 58.6, ss_cold 60.2, ss_hot 58.6
+     - 58.5 dB at ff_hot
+     - tt 60.6, ss_cold 60.0, ss_hot 59.4
      - extracted
-     - CI 29a8af1
+     - CI cf64014
+   * - AVDD ripple rejection of the whole macro (own row)
+     - ≥ 50 dB
+     - 58.6 dB at ff_hot
+     -
+     - macro
+     - CI cf64014
    * - DVDD ripple rejection (own row)
      - ≥ 60 dB
-     - 89.4 dB at ss_cold
-     - tt 98.4, ss_hot 94.2, ff_hot 102.1
+     - 87.7 dB at ss_hot
+     - tt 88.0, ss_cold 88.1, ff_hot 92.0
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - largest \|VGS\| of any device
      - ≤ 3.6 V
-     - 3.70 V at ff_hot (unmet)
+     - 3.73 V at ff_hot (unmet)
      -
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - largest \|VGD\| of any device
      - ≤ 3.6 V
-     - 3.71 V at ff_hot (unmet)
+     - 3.73 V at ff_hot (unmet)
      -
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - largest \|VDS\| of any device
      - ≤ 3.6 V
-     - 3.74 V at ff_hot (unmet)
+     - 3.79 V at ff_hot (unmet)
      -
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - node above AVDD
      - ≤ 0.3 V
-     - 0.09 V at ff_hot
+     - 0.11 V at ff_hot
      -
      - extracted
-     - CI 29a8af1
+     - CI cf64014
    * - node below VSS, junction forward bias
      - ≤ 0.3 V
      - 0.19 V at ff_hot
      -
      - extracted
-     - CI 29a8af1
+     - CI cf64014
+   * - capacitance from X to OUT in the macro (own row)
+     - ≤ 1 fF
+     - 2.39 fF (unmet)
+     -
+     - macro
+     - CI cf64014
+   * - X against xr on the phase lines and AVDD (own row)
+     - ≤ 0.5 fF
+     - 0.21 fF, on AVDD
+     -
+     - macro
+     - CI cf64014
    * - model THD against the transistors'
      - ≤ 3 dB
-     - 0.002 dB at tt
-     - model -78.375, transistors -78.372 dBc
+     - 0.05 dB at tt
+     - model -77.92, transistors -77.87 dBc
      - model and extracted
-     - CI 29a8af1
+     - CI cf64014
    * - stretch p2 time, transistors minus model
      - ±0.5 ns (own row)
-     - 0.0005 ns at tt
+     - -0.0006 ns at tt
      -
-     - schematic and model
-     - CI 29a8af1
+     - extracted and model
+     - CI cf64014
    * - FLAG delay, transistors minus model
      - ±0.5 ns (own row)
-     - -0.011 ns at tt
+     - -0.032 ns at tt
      -
-     - schematic and model
-     - CI 29a8af1
+     - extracted and model
+     - CI cf64014
    * - test logic bench, failed checks
      - 0
      - 0
      -
      - model
-     - CI 29a8af1
+     - CI cf64014
    * - outputs unknown after reset, Icarus
      - 0
      - 0
      -
      - RTL
-     - CI 29a8af1
+     - CI cf64014
    * - setup slack, slow and fast Liberty, 5 % derate
      - ≥ 0 ns
      - 59.05 ns
      -
      - flow
-     - CI 29a8af1
+     - CI cf64014
    * - hold slack, slow and fast Liberty, 5 % derate
      - ≥ 0 ns
-     - 0.127 ns (fast)
-     - slow 0.370
+     - 0.127 ns
+     -
      - flow
-     - CI 29a8af1
+     - CI cf64014
    * - routing violations
      - 0
      - 0
      -
      - flow
-     - CI 29a8af1
+     - CI cf64014
    * - LU.b tie distance (own script)
      - ≤ 20 um
-     - 13.6 um (core)
-     - sampler 10.5
+     - 13.6 um (core, macro)
+     - sampler 10.5, clock generator 4.3
      - layout
-     - CI 29a8af1
+     - CI cf64014
    * - spaces beside wide lines below the rule (own script)
      - 0
-     - 0 (core)
-     - sampler 0
+     - 0 in every drawn block
+     - macro 0
      - layout
-     - CI 29a8af1
+     - CI cf64014
 
-The runs are the CI run of commit 29a8af1 (``bash .ci/run`` on a fresh clone
+The runs are the CI run of commit cf64014 (``bash .ci/run`` on a fresh clone
 with an empty HOME) and the long runs of the make targets named below. The
 phase timing is in the table under Timing. Rows from the model are the
 model's figures with its parameters from the block benches at the same
 corner, never a transistor figure. Over 300 mismatch samples at tt on
-schematic transistors (``make mismatch`` on commit d381c74) the offset with
-the pedestal had a mean of 0.59 mV, a sigma of 0.095 mV and a largest sample
-of 0.80 mV. The sampler's schematic carries no wire loads now that its
-layout is extracted, so that run has none on the sampler.
+schematic transistors (``make mismatch`` on commit d381c74, before the clock
+generator was drawn and the sampler shielded) the offset with the pedestal
+had a mean of 0.59 mV, a sigma of 0.095 mV and a largest sample of 0.80 mV.
+The mean offset at tt rose from 0.50 mV to 0.92 mV over 30 samples between
+the CI runs of 29a8af1 and cf64014, which drew the clock generator and
+shielded the sampler; the model bench's mean pedestal moved alike, from 0.49
+to 0.94 mV. Which of the two moved it was not split.
 
 Model
 -----
@@ -369,24 +449,27 @@ switched on by the plusargs +agr_droop=1 and +agr_noise=1. Its parameters
 are taken by the model bench from block benches at one corner and written to
 a file that the plusarg +agr_parameters names.
 
-=================================== ================ ================
-Model parameter or figure           tt               ss_hot
-=================================== ================ ================
-hold-loop crossover                 42.5 MHz         33.8 MHz
-least loop gain over the range      72.7 dB          66.0 dB
-slew rate, rising and falling       26.9, 26.2 V/us  24.3, 23.8 V/us
-largest S1 resistance               327 ohm          547 ohm
-mean pedestal                       0.50 mV          0.38 mV
-hold noise (.noise estimate)        140.3 uV         147.5 uV
-droop over 10 us                    -0.0005 mV       -0.0010 mV
-model THD, 64 samples               -78.375 dBc      -71.143 dBc
-transistor THD, same bench          -78.372 dBc      -71.303 dBc
-THD difference (limit 3 dB at tt)   0.002 dB         0.160 dB
-=================================== ================ ================
+=================================== ================ ================ ================
+Model parameter or figure           tt, cf64014      tt, 29a8af1      ss_hot, 29a8af1
+=================================== ================ ================ ================
+hold-loop crossover                 42.1 MHz         42.5 MHz         33.8 MHz
+least loop gain over the range      72.6 dB          72.7 dB          66.0 dB
+slew rate, rising and falling       26.8, 26.2 V/us  26.9, 26.2 V/us  24.3, 23.8 V/us
+largest S1 resistance               327 ohm          327 ohm          547 ohm
+mean pedestal                       0.94 mV          0.50 mV          0.38 mV
+hold noise (.noise estimate)        140.8 uV         140.3 uV         147.5 uV
+droop over 10 us                    -0.0007 mV       -0.0005 mV       -0.0010 mV
+model THD, 64 samples               -77.918 dBc      -78.375 dBc      -71.143 dBc
+transistor THD, same bench          -77.868 dBc      -78.372 dBc      -71.303 dBc
+THD difference (limit 3 dB at tt)   0.050 dB         0.002 dB         0.160 dB
+=================================== ================ ================ ================
 
-The parameters come from ``make model-parameters`` on commit 29a8af1, with
-the core and sampler extracted. The THD comparison runs with noise and droop
-off. The long records below were run on those parameter files.
+The first column is the model bench of the CI run of cf64014, with every
+block drawn and extracted. The other two come from ``make model-parameters``
+on commit 29a8af1, with the core and sampler extracted and the clock
+generator schematic, and were not run again on the drawn clock generator.
+The THD comparison runs with noise and droop off. The long records below
+were run on the parameter files of 29a8af1.
 
 =================================== ================ ================
 Model record                        tt               ss_hot
@@ -401,9 +484,11 @@ departure from the best line        0.035 mV         0.055 mV
 
 The held output carries a gain error of about -0.27 %: the pedestal runs
 from +2.6 mV at VCM - 0.8 V to -1.6 mV at VCM + 0.8 V at the typical
-corner. The charge of S3's PMOS half divides between X and OUT through S1,
-whose resistance follows the input, while the replica's divides against a
-fixed VCM. The column ADC's gain calibration takes it up, and it is alike in
+corner (29a8af1). The 2.39 fF from X to OUT, which S3's own fingers carry,
+gives Cs/(Cs + 2.39 fF), or -0.24 %, by itself (Macro, above). The charge of
+S3's PMOS half divides between X and OUT through S1, whose resistance follows
+the input, while the replica's divides against a fixed VCM, which may give
+the rest. The column ADC's gain calibration takes it up, and it is alike in
 every column.
 
 Curves
@@ -412,13 +497,14 @@ Curves
 .. figure:: held_output.png
 
    Held output over a nine-level staircase at the typical corner (transfer
-   bench, extracted core and sampler, ``make main`` on commit 29a8af1).
+   bench, drawn blocks extracted, ``make held-plot`` on the circuit of
+   commit cf64014).
 
 .. figure:: settling.png
 
    Hold settling after a 1.6 V step in both directions at the typical corner
-   (settling bench, extracted core and sampler, ``make settling-plot`` on
-   commit 29a8af1).
+   (settling bench, drawn blocks extracted, ``make settling-plot`` on the
+   circuit of commit cf64014: 0.0032 mV at 80 ns, 0.023 mV at 60 ns).
 
 .. figure:: model_spectrum.png
 
@@ -440,23 +526,44 @@ Curves
    phase band, the replica S4, Cr and Cv, under a VSS shield on TopMetal2
    (``make layout-plot`` on commit f92c778).
 
+.. figure:: agr_clockgen_layout.png
+
+   Drawn clock generator, 53.6 by 73.0 um: the standard cells on their DVDD
+   row at the top, the level shifter and p1a drivers, the advance delay and
+   gap feedback with their RC pairs, and the p1 and p2 drivers at the bottom,
+   by the phase pins on the east edge (``make layout-plot`` on commit
+   4fa0be0).
+
+.. figure:: agr_top_layout.png
+
+   The macro, 435.3 by 220.0 um: the routed test logic, the clock generator,
+   the sampler and the core, west to east, inside the VSS and AVDD rings
+   (``make layout-plot`` on commit 4fa0be0).
+
 Unmet rows and runs not made
 ----------------------------
 
 The three device-voltage rows are unmet: the largest gate-source,
-gate-drain and drain-source voltages at ff_hot (3.6 V) are 3.70, 3.71 and
-3.74 V against 3.6 V. The excess is the overshoot of the CMOS stages of the
+gate-drain and drain-source voltages at ff_hot (3.6 V) are 3.73, 3.73 and
+3.79 V against 3.6 V (CI run of cf64014). The excess is the overshoot of the CMOS stages of the
 clock generator, and three recorded attempts showed it out of reach. The
 level shifter, non-overlap gates and drivers therefore run above the kit's
 3.3 V rating whenever AVDD is above 3.3 V.
 
-The following were not run or not built. The clock generator is not drawn,
-so its figures are schematic with estimated wire loads, and there is no
-assembled macro, GDS of agr_top or LEF yet. The noise is a .noise estimate,
+The capacitance from X to OUT in the macro is 2.39 fF against the 1 fF of
+its own row, 2.37 fF of it S3's own source and drain fingers. The row is open
+and no attempt to meet it was made yet.
+
+The following were not run or not built. The noise is a .noise estimate,
 because ngspice has no periodic noise analysis. The supply rejection was
 simulated with VIN at VCM only, and with ripple at 3/16 of the sample rate
-only. The model's parameters were taken at tt and ss_hot only, and its
-spectra and static sweep were run there only. The flow's slacks use its one
+only. The model's parameters were taken at tt in CI and at tt and ss_hot by
+``make model-parameters`` before the clock generator was drawn, and its
+spectra and static sweep were run on the latter only. The 300-sample offset
+run predates the drawn clock generator. The flow's slacks use its one
 typical extraction at both Liberty corners, and its LVS step was not run.
-The phases run through the d_cosim logic and the logic's benches were run
-at tt only. ``signoff run --release`` was not run on this circuit.
+The phases run through the d_cosim logic and the logic's benches were run at
+tt only. The macro's own rows run on its extraction with the test logic as
+transistors, while the main configuration's rows run on the drawn blocks
+with the wiring between them as sized loads. ``signoff run --release`` was
+not run on this circuit.

@@ -1050,6 +1050,18 @@ schematic that the macro's layout is matched against takes
 spice/agr_top_wiring_drawn.spice, an empty agr_top_wiring, because its
 extraction carries the drawn wiring.
 
+Range crossings on the drawn clock generator
+--------------------------------------------
+
+``make crossings`` on commit 9574dcc, with the clock generator drawn and the
+macro's wiring loads in place, ended SIGNOFF PASS. The least margins are at
+ff, 0 C, 3.6 V: read window 2.62 ns, p1a advance 1.72 ns, smallest gap
+1.79 ns, transfer error 3.37 mV, hold margin 71.7 deg and track margin
+61.4 deg. The hold starts at most 10.29 ns after CLK falls (ss, 85 C, the
+passives at their best case). Its first run on commit 628618a could not
+simulate the phases bench, whose deck placed a phase-line subcircuit that
+the configuration's netlist left out, and the wiring became one subcircuit.
+
 Loose metal in the extractions
 ------------------------------
 
@@ -1086,3 +1098,44 @@ the replica would cancel the gain error but leave this row's figure as it
 is. Neither was tried. The coupling of X and xr to the phase
 lines, the clock generator's AVDD nets and AVDD matches within 0.21 fF, the
 largest difference being on AVDD.
+
+CI time with the macro
+----------------------
+
+The macro's configuration runs the staircase at four corners and the AVDD
+ripple at ff_hot on the whole extraction with the test logic as
+transistors, about three times the cost of the same decks on the main
+configuration's netlists. The staircase reads the phase figures in its own
+run, so no separate phases run of the macro is made, and it steps at most
+1 ns, which moved its figures by 1 ps and 0.4 uV at tt against 0.2 ns and
+took 356 s against about 600 s (scratch runs of the tt deck). make signoff
+now starts the five configurations side by side, so the macro's long runs
+overlap the main configuration's instead of following it.
+
+The CI run of commit cf64014 took 22 minutes on eight cores and 152
+CPU-minutes (bash's times of .ci/run's children). The table gives each
+bench's run-minutes from its run folders, which exceed its CPU-minutes
+because up to 13 runs shared the eight cores in the first 17 minutes.
+
+=====================  ====  ============  ==============================
+Bench                  Runs  Run-minutes   Started (min into the run)
+=====================  ====  ============  ==============================
+top_transfer (macro)   4     45.8          1.8
+thd                    4     44.9          3.6
+offset                 30    27.0          5.1
+model                  1     22.5          12.3
+top_supply_avdd        1     15.2          1.8
+phases                 34    13.6          16.7
+transfer               4     12.7          1.7
+supply_avdd            4     9.7           13.9
+supply_dvdd            4     8.5           15.1
+settling               4     7.9           1.7
+clockgen_phases        4     2.6           1.5
+the rest               31    15.0
+=====================  ====  ============  ==============================
+
+The thd run at tt, the reference for other machines, took 11.3 minutes of
+wall time in that run and 8.2 minutes with cores to spare (``signoff sim``
+of thd at tt on commit 628618a, beside at most six other runs on the eight
+cores). On two cores the 152 CPU-minutes are
+about 76 minutes of simulation, inside CI's 120-minute limit.

@@ -48,23 +48,24 @@ AVDD, lands on xr too and cancels. Cv, 1 pF on VCM beside S4, gives S4's far
 side the capacitance that OUT gives S3. In hold (CLK low after p2 rises) S2
 joins the bottom plate to OUT. OUT is valid from 80 ns after p2 rises until
 the rising edge of CLK at the pin, which is where the next stage should
-sample it. p2 falls at least 2.4 ns after that edge at every corner and
-crossing (schematic clock generator, phases bench of the CI run of 29a8af1
-and `make crossings` on that commit), so the next stage's sampling edge may lag CLK by up to that hold
-time. The next stage must connect its capacitor no earlier than the start of
+sample it. p2 falls at least 2.6 ns after that edge at every corner and
+crossing (drawn clock generator, phases bench of the CI run of cf64014 and
+`make crossings` on commit 9574dcc), so the next stage's sampling edge may
+lag CLK by up to that hold time. The next stage must connect its capacitor no earlier than the start of
 hold.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| agr_top | spice/agr_top.spice | top level with the pins below |
+| agr_top | spice/agr_top.spice, layout/agr_top.py | top level with the pins below, assembled from the drawn blocks and the routed test logic into one macro with its LEF (layout/write_lef.py) |
+| agr_top_wiring | spice/agr_top_wiring.spice | the wiring between the blocks as loads sized from the macro's extraction, for the main configuration (empty in spice/agr_top_wiring_drawn.spice, for the macro's own) |
 | agr_core | spice/agr_core.spice, layout/agr_core.py | agr_bias and agr_ota, drawn by a klayout.db script on the kit's PCells |
 | agr_bias | spice/agr_bias.spice | wide-swing cascode current mirror from IREF |
 | agr_ota | spice/agr_ota.spice | single-ended folded cascode, cascoded NMOS input pair, rppd-degenerated folding sources and mirror, compensated by its load |
 | agr_sampler | spice/agr_sampler.spice, layout/agr_sampler.py | S1, S2, S3 and the replica S4 as transmission gates, Cs, Cr and Cv on cap_cmim, drawn by a klayout.db script on the kit's PCells |
-| agr_clockgen | spice/agr_clockgen.spice | latch gate on DVDD, cross-coupled level shifter, non-overlap, p1a advance, drivers |
-| agr_logic | rtl/agr_logic.sv | test logic: armed TEST_EN edge, 50-clock stretch, FLAG |
+| agr_clockgen | spice/agr_clockgen.spice, layout/agr_clockgen.py | latch gate on DVDD, cross-coupled level shifter, non-overlap, p1a advance, drivers, drawn on the kit's standard cells and PCells |
+| agr_logic | rtl/agr_logic.sv, flow/ | test logic: armed TEST_EN edge, 50-clock stretch, FLAG, routed by the stock OpenROAD flow |
 | agr_top_model | model/agr_top_model.sv | real-number model of agr_top for chip-level simulation, with agr_logic inside |
 
 ## Pins
@@ -82,93 +83,111 @@ hold.
 ## Results
 
 The table follows the datasheet, with the same sources and runs.
-"Extracted" is the chain with the drawn core (agr_bias and agr_ota) and the
-drawn sampler as their extracted netlists with wiring capacitance, and the
-clock generator as schematic transistors with estimated wire loads. "CI
-29a8af1" is the CI run of that commit (`bash .ci/run` on a fresh clone with
-an empty HOME, 20 min and 132 CPU-minutes on eight cores), which ended
-SIGNOFF OPEN for signoff/agrtrackhold.toml, with only the three
-device-voltage rows open, and SIGNOFF PASS for signoff/agrtrackhold_core.toml
-and signoff/agrtrackhold_sampler.toml. The worst corner is named, and the
-other corners follow.
+"Extracted" is the chain with the drawn core (agr_bias and agr_ota), the
+drawn sampler and the drawn clock generator as their extracted netlists with
+wiring capacitance, and the wiring between them as loads sized from the
+macro's extraction. "Macro" is the whole drawn macro extracted, test logic
+included as kit standard cells. "CI cf64014" is the CI run of that commit
+(`bash .ci/run` on a fresh clone with an empty HOME, 22 min and 152
+CPU-minutes on eight cores), which ended SIGNOFF OPEN for
+signoff/agrtrackhold.toml with only the three device-voltage rows open,
+SIGNOFF OPEN for signoff/agrtrackhold_top.toml with only the coupling of X
+to OUT open, and SIGNOFF PASS for the core, sampler and clock generator
+configurations. The worst corner is named, and the other corners follow.
 
 | Row | Limit | Worst | Other corners | Source | Run |
 |---|---|---|---|---|---|
-| transfer error, typical | at most 10 mV | 2.60 mV at tt |  | extracted | CI 29a8af1 |
-| transfer error | at most 10 mV | 3.15 mV at ff_hot | tt 2.60, ss_cold 2.23, ss_hot 2.29 | extracted | CI 29a8af1 |
-| settling error at 80 ns | at most 0.5 mV | 0.0078 mV at ss_hot | tt 0.0031, ss_cold 0.0052, ff_hot 0.0025 | extracted | CI 29a8af1 |
-| settling error at 60 ns (stretch) | at most 0.5 mV | 0.131 mV at ss_hot | tt 0.022, ss_cold 0.054, ff_hot 0.015 | extracted | CI 29a8af1 |
-| THD, 1.6 Vpp | at most -60 dBc (stretch -66) | -71.3 dBc at ss_hot | tt -78.4, ss_cold -72.4, ff_hot -80.3 | extracted | CI 29a8af1 |
-| hold phase margin, three output levels | at least 60 deg | 73.6 deg at tt | ss_cold 73.9, ss_hot 76.1, ff_hot 74.0 | extracted | CI 29a8af1 |
-| hold phase margin, core alone | at least 60 deg | 81.7 deg at ss_cold | tt 81.9, ss_hot 84.7, ff_hot 83.2 | extracted | CI 29a8af1 |
-| track phase margin | at least 45 deg | 64.8 deg at tt | ss_cold 64.9, ss_hot 68.5, ff_hot 65.4 | extracted | CI 29a8af1 |
-| bias start-up | at most 200 ns | 111.6 ns at ss_hot | tt 102.0, ss_cold 101.4, ff_hot 106.5 | extracted | CI 29a8af1 |
-| offset, sigma of 30 samples | at most 4 mV | 0.105 mV at tt | mean 0.50 mV | extracted | CI 29a8af1 |
-| offset, sigma of 300 samples | at most 4 mV | 0.095 mV at tt | mean 0.59, largest 0.80 mV | schematic | make mismatch d381c74 |
-| droop over a 10 us stretched hold | at most 1 mV | 0.0010 mV at ff_hot |  | extracted | CI 29a8af1 |
-| droop of the drawn sampler alone | at most 1 mV | 0.00034 mV at ff_hot | tt 0.00006, ss_cold 0.00008, ss_hot 0.00005 | extracted | CI 29a8af1 |
-| output noise (.noise estimate) | at most 250 uV | 165.4 uV at ff_hot | tt 140.3, ss_cold 126.5, ss_hot 147.5 | extracted | CI 29a8af1 |
-| amplifier noise factor (own row) | at most 3 | 2.87 at ff_hot | ss_hot 2.74 | extracted | CI 29a8af1 |
-| power | at most 2.1 mW | 1.22 mW at tt |  | extracted | CI 29a8af1 |
-| AVDD ripple rejection (own row) | at least 50 dB | 56.0 dB at ff_hot | tt 58.6, ss_cold 60.2, ss_hot 58.6 | extracted | CI 29a8af1 |
-| DVDD ripple rejection (own row) | at least 60 dB | 89.4 dB at ss_cold | tt 98.4, ss_hot 94.2, ff_hot 102.1 | extracted | CI 29a8af1 |
-| CLK falling to p2 rising | at most 12 ns | 10.52 ns at ss_hot | tt 7.52, ss_cold 9.48, ff_hot 6.55 | schematic | CI 29a8af1 |
-| read window, CLK rising to p2 falling | at least 1 ns | 2.78 ns at ff_hot | tt 3.23, ss_cold 4.33, ss_hot 4.77 | schematic | CI 29a8af1 |
-| p2 high time | at least 92 ns | 94.2 ns at ss_hot | tt 95.7, ss_cold 94.8, ff_hot 96.2 | schematic | CI 29a8af1 |
-| p1a high time | at least 93 ns | 97.1 ns at ss_hot | tt 97.8, ss_cold 97.5, ff_hot 98.1 | schematic | CI 29a8af1 |
-| p1a advance on p1 | 1.5 to 3 ns | 1.73 ns at ff_hot | tt 2.00, ss_cold 2.37, ss_hot 2.54 | schematic | CI 29a8af1 |
-| smallest non-overlap gap | at least 1 ns | 1.78 ns at ff_hot | tt 2.00, ss_cold 2.40, ss_hot 2.74 | schematic | CI 29a8af1 |
-| phases, 30 mismatch samples at tt | as above | gap 1.99, advance 1.98 to 2.04, read window 3.21 ns |  | schematic | CI 29a8af1 |
-| largest \|VGS\|, unmet | at most 3.6 V | 3.70 V at ff_hot |  | extracted | CI 29a8af1 |
-| largest \|VGD\|, unmet | at most 3.6 V | 3.71 V at ff_hot |  | extracted | CI 29a8af1 |
-| largest \|VDS\|, unmet | at most 3.6 V | 3.74 V at ff_hot |  | extracted | CI 29a8af1 |
-| node above AVDD | at most 0.3 V | 0.09 V at ff_hot |  | extracted | CI 29a8af1 |
-| node below VSS, junction forward bias | at most 0.3 V | 0.19 V at ff_hot |  | extracted | CI 29a8af1 |
-| model THD against the transistors' | at most 3 dB | 0.002 dB at tt | model -78.375, transistors -78.372 dBc | model and extracted | CI 29a8af1 |
-| stretch p2 time, transistors minus model (own row) | within 0.5 ns | 0.0005 ns at tt |  | schematic and model | CI 29a8af1 |
-| FLAG delay, transistors minus model (own row) | within 0.5 ns | -0.011 ns at tt |  | schematic and model | CI 29a8af1 |
-| test logic bench, failed checks | 0 | 0 |  | model | CI 29a8af1 |
-| outputs unknown after reset in Icarus | 0 | 0 |  | RTL | CI 29a8af1 |
-| setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 59.05 ns |  | flow | CI 29a8af1 |
-| hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.127 ns at fast | slow 0.370 | flow | CI 29a8af1 |
-| routing violations | 0 | 0 |  | flow | CI 29a8af1 |
-| LU.b tie distance (own script) | at most 20 um | 13.6 um (core) | sampler 10.5 | layout | CI 29a8af1 |
-| spaces beside wide lines (own script) | 0 violations | 0 (core) | sampler 0 | layout | CI 29a8af1 |
+| transfer error, typical | at most 10 mV | 3.01 mV at tt |  | extracted | CI cf64014 |
+| transfer error | at most 10 mV | 3.48 mV at ff_hot | tt 3.01, ss_cold 2.57, ss_hot 2.62 | extracted | CI cf64014 |
+| transfer error of the macro | at most 10 mV | 3.49 mV at ff_hot | tt 3.03, ss_cold 2.59, ss_hot 2.65 | macro | CI cf64014 |
+| settling error at 80 ns | at most 0.5 mV | 0.0081 mV at ss_hot | tt 0.0032, ss_cold 0.0054, ff_hot 0.0025 | extracted | CI cf64014 |
+| settling error at 60 ns (stretch) | at most 0.5 mV | 0.170 mV at ss_hot | tt 0.023, ss_cold 0.059, ff_hot 0.015 | extracted | CI cf64014 |
+| THD, 1.6 Vpp | at most -60 dBc (stretch -66) | -71.0 dBc at ss_hot | tt -77.9, ss_cold -72.0, ff_hot -80.1 | extracted | CI cf64014 |
+| hold phase margin, three output levels | at least 60 deg | 73.8 deg at tt | ss_cold 74.1, ss_hot 76.2, ff_hot 74.1 | extracted | CI cf64014 |
+| hold phase margin, core alone | at least 60 deg | 81.7 deg at ss_cold | tt 81.9, ss_hot 84.7, ff_hot 83.2 | extracted | CI cf64014 |
+| track phase margin | at least 45 deg | 64.9 deg at tt | ss_cold 65.0, ss_hot 68.5, ff_hot 65.5 | extracted | CI cf64014 |
+| bias start-up | at most 200 ns | 111.6 ns at ss_hot | tt 101.6, ss_cold 101.2, ff_hot 106.1 | extracted | CI cf64014 |
+| offset, sigma of 30 samples | at most 4 mV | 0.076 mV at tt | mean 0.92 mV | extracted | CI cf64014 |
+| offset, sigma of 300 samples | at most 4 mV | 0.095 mV at tt | mean 0.59, largest 0.80 mV, before the clock generator was drawn | schematic | make mismatch d381c74 |
+| droop over a 10 us stretched hold | at most 1 mV | 0.0009 mV at ff_hot |  | extracted | CI cf64014 |
+| droop of the drawn sampler alone | at most 1 mV | 0.00037 mV at ff_hot | tt 0.00006, ss_cold 0.00004, ss_hot 0.00002 | extracted | CI cf64014 |
+| output noise (.noise estimate) | at most 250 uV | 166.1 uV at ff_hot | tt 140.8, ss_cold 127.0, ss_hot 148.0 | extracted | CI cf64014 |
+| amplifier noise factor (own row) | at most 3 | 2.87 at ff_hot | ss_hot 2.74 | extracted | CI cf64014 |
+| power | at most 2.1 mW | 1.23 mW at tt |  | extracted | CI cf64014 |
+| AVDD ripple rejection (own row) | at least 50 dB | 58.5 dB at ff_hot | tt 60.6, ss_cold 60.0, ss_hot 59.4 | extracted | CI cf64014 |
+| AVDD ripple rejection of the macro (own row) | at least 50 dB | 58.6 dB at ff_hot |  | macro | CI cf64014 |
+| DVDD ripple rejection (own row) | at least 60 dB | 87.7 dB at ss_hot | tt 88.0, ss_cold 88.1, ff_hot 92.0 | extracted | CI cf64014 |
+| CLK falling to p2 rising | at most 12 ns | 11.53 ns at ss_hot | tt 8.15, ss_cold 10.43, ff_hot 7.03 | extracted | CI cf64014 |
+| read window, CLK rising to p2 falling | at least 1 ns | 2.99 ns at ff_hot | tt 3.58, ss_cold 4.95, ss_hot 5.37 | extracted | CI cf64014 |
+| read window of the macro (own row) | at least 1 ns | 3.03 ns at ff_hot | tt 3.63, ss_cold 5.02, ss_hot 5.44 | macro | CI cf64014 |
+| p2 high time | at least 92 ns | 93.85 ns at ss_hot | tt 95.44, ss_cold 94.53, ff_hot 95.96 | extracted | CI cf64014 |
+| p1a high time | at least 93 ns | 96.32 ns at ss_hot | tt 97.36, ss_cold 96.88, ff_hot 97.54 | extracted | CI cf64014 |
+| p1a advance on p1 | 1.5 to 3 ns | 1.85 ns at ff_hot, 2.73 ns at ss_hot | tt 2.13, ss_cold 2.52 | extracted | CI cf64014 |
+| p1a advance of the macro (own row) | 1.5 to 3 ns | 1.88 ns at ff_hot, 2.77 ns at ss_hot | tt 2.15, ss_cold 2.54 | macro | CI cf64014 |
+| smallest non-overlap gap | at least 1 ns | 2.05 ns at ff_hot | tt 2.31, ss_cold 2.77, ss_hot 3.17 | extracted | CI cf64014 |
+| smallest gap of the macro (own row) | at least 1 ns | 2.06 ns at ff_hot | tt 2.32, ss_cold 2.77, ss_hot 3.18 | macro | CI cf64014 |
+| smallest gap of the drawn clock generator alone | at least 1 ns | 2.03 ns at ff_hot | tt 2.28, ss_cold 2.73, ss_hot 3.13 | extracted | CI cf64014 |
+| phases, 30 mismatch samples at tt | as above | gap 2.29, advance 2.12 to 2.16, read window 3.55 ns |  | extracted | CI cf64014 |
+| largest \|VGS\|, unmet | at most 3.6 V | 3.73 V at ff_hot |  | extracted | CI cf64014 |
+| largest \|VGD\|, unmet | at most 3.6 V | 3.73 V at ff_hot |  | extracted | CI cf64014 |
+| largest \|VDS\|, unmet | at most 3.6 V | 3.79 V at ff_hot |  | extracted | CI cf64014 |
+| node above AVDD | at most 0.3 V | 0.11 V at ff_hot |  | extracted | CI cf64014 |
+| node below VSS, junction forward bias | at most 0.3 V | 0.19 V at ff_hot |  | extracted | CI cf64014 |
+| X to OUT in the macro (own row), unmet | at most 1 fF | 2.39 fF |  | macro | CI cf64014 |
+| X against xr on the AVDD lines (own row) | at most 0.5 fF | 0.21 fF, on AVDD |  | macro | CI cf64014 |
+| model THD against the transistors' | at most 3 dB | 0.05 dB at tt | model -77.92, transistors -77.87 dBc | model and extracted | CI cf64014 |
+| stretch p2 time, transistors minus model (own row) | within 0.5 ns | -0.0006 ns at tt |  | extracted and model | CI cf64014 |
+| FLAG delay, transistors minus model (own row) | within 0.5 ns | -0.032 ns at tt |  | extracted and model | CI cf64014 |
+| test logic bench, failed checks | 0 | 0 |  | model | CI cf64014 |
+| outputs unknown after reset in Icarus | 0 | 0 |  | RTL | CI cf64014 |
+| setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 59.05 ns |  | flow | CI cf64014 |
+| hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.127 ns |  | flow | CI cf64014 |
+| routing violations | 0 | 0 |  | flow | CI cf64014 |
+| LU.b tie distance (own script) | at most 20 um | 13.6 um (core, macro) | sampler 10.5, clock generator 4.3 | layout | CI cf64014 |
+| spaces beside wide lines (own script) | 0 violations | 0 in every drawn block and the macro |  | layout | CI cf64014 |
 
 The model's long records were run by `make spectrum` and `make static` on
-the parameter files of `make model-parameters` (commit 29a8af1, core and
-sampler extracted). At tt, 4096 coherent samples with noise on gave
--78.24 dBc of THD, 79.9 dB of SFDR and 71.21 dB of SNDR, and 1024 static
-levels with noise off a worst error of 2.60 mV, a gain error of -0.27 % and
-0.035 mV of departure from the best straight line. At ss_hot, the worst THD
-corner, they gave -71.02 dBc of THD, 72.6 dB of SFDR, 68.34 dB of SNDR, and a
-worst static error of 2.29 mV with 0.055 mV of departure. The model bench at
-ss_hot gave a THD difference of 0.16 dB (model -71.14, transistors
--71.30 dBc).
+the parameter files of `make model-parameters` of commit 29a8af1, before the
+clock generator was drawn, and were not run again. At tt, 4096 coherent
+samples with noise on gave -78.24 dBc of THD, 79.9 dB of SFDR and 71.21 dB
+of SNDR, and 1024 static levels with noise off a worst error of 2.60 mV, a
+gain error of -0.27 % and 0.035 mV of departure from the best straight
+line. At ss_hot, the worst THD corner, they gave -71.02 dBc of THD, 72.6 dB
+of SFDR, 68.34 dB of SNDR, and a worst static error of 2.29 mV with
+0.055 mV of departure.
 
-The drawn core measures 158.5 by 182.8 um (28961 um2) and the drawn sampler
-32.0 by 118.0 um (3777 um2). Each is clean in the kit's DRC deck, matches
-its schematic in Magic and netgen LVS, and has 1306 fF and 110 fF of
-extracted wiring capacitance. The three device-voltage rows miss the 3.6 V
-at the top of the supply range by 0.10 to 0.14 V. What is left is the
-overshoot of ordinary CMOS stages in the clock generator, and three recorded
-attempts show it out of reach (design notes, Device voltages in the clock
-generator). No hv device shorter than the kit's rated lengths sees more than
-3.00 V, under its 3.3 V rating. These three rows stay on the pending list,
-with the clock generator's layout and the assembled macro, which are not
-built yet.
+The drawn core measures 158.5 by 182.8 um (28961 um2), the sampler 32.0 by
+118.0 um (3777 um2), the clock generator 53.6 by 73.0 um (3914 um2) and the
+macro 435.3 by 220.0 um (95751 um2). Each is clean in the kit's DRC deck and
+matches its schematic in Magic and netgen LVS, with 1170, 145, 267 and
+2418 fF of extracted wiring capacitance in the netlists that are simulated.
+The three device-voltage rows miss the 3.6 V at the top of the supply range
+by 0.13 to 0.19 V. What is left is the overshoot of ordinary CMOS stages in
+the clock generator, and three recorded attempts show it out of reach
+(design notes, Device voltages in the clock generator). No hv device shorter
+than the kit's rated lengths sees more than 3.10 V, under its 3.3 V rating.
+X couples 2.39 fF to OUT in the macro against the 1 fF of its own row, of
+which 2.37 fF are S3's own fingers (design notes, Coupling of X to OUT).
+These four rows stay on the pending list.
 
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off command installed on the
 design machine, which the project needs and does not contain. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. Three configurations are
+the verdict, and only SIGNOFF PASS is signed off. Five configurations are
 judged. signoff/agrtrackhold.toml (kind models) runs every chain and block
-bench at every corner that its row names, with the drawn core and sampler
-extracted. signoff/agrtrackhold_core.toml and signoff/agrtrackhold_sampler.toml
+bench at every corner that its row names, with the drawn core, sampler and
+clock generator extracted and the wiring between them as loads sized from the
+macro's extraction. signoff/agrtrackhold_core.toml,
+signoff/agrtrackhold_sampler.toml and signoff/agrtrackhold_clockgen.toml
 (kind analog) hold each drawn block to the kit's DRC deck, to Magic and netgen
 LVS, to its own bench on the extraction (the core's hold loop, the sampler's
-droop), and to the project's own measure of two layout rules. Each drawn block
+droop, the clock generator's gaps), and to the project's own measure of two
+layout rules. signoff/agrtrackhold_top.toml (kind analog) holds the whole
+macro, test logic included as kit standard cells, to the same checks and to
+its LEF, runs the staircase with the phase timing at every corner and the
+AVDD ripple at ff_hot on its extraction, and prints the coupling of X and xr
+to every other net. Each drawn block
 is simulated on a netlist in which layout/merge_fingers.py has merged Magic's
 parallel fingers into one device each, every capacitor kept, and signoff
 matches that netlist to the schematic and checks its capacitance. SIGNOFF
@@ -187,29 +206,33 @@ make, python3, the `signoff` command and the IHP SG13G2 kit under
 with its slang front end, and OpenROAD-flow-scripts in `$FLOW_HOME`. The Python packages in requirements.txt (numpy,
 matplotlib, klayout) are installed by both commands below.
 
-The main job builds the test logic, runs the whole chain at the typical
-corner on the transfer bench and plots the held output into
-doc/held_output.png.
+The main job builds the test logic, draws and extracts the blocks, runs the
+whole chain at the typical corner on the transfer bench and plots the held
+output into build/held_output.png. `make held-plot` copies that plot over
+the committed doc/held_output.png.
 
     make main
 
-The tests run the measurement code's own tests, draw the core and the
-sampler, run the three configurations with every bench at every corner of its row and the planted
-faults, and print the pending list.
+The tests run the measurement code's own tests, route the test logic, draw
+the blocks and the macro, write its LEF, and run the five configurations side
+by side, each with every bench at every corner of its rows and its planted
+faults, then print each configuration's log and the pending list.
 
     bash .ci/run
 
 `make check` runs the same tests without installing anything. A whole run
-took 20 minutes and 132 CPU-minutes on eight cores in the CI run of 29a8af1,
-which .ci/run prints at its end. The four THD runs (about 10 minutes each,
-side by side) and the model bench, which starts 7 minutes in, set the
+took 22 minutes and 152 CPU-minutes on eight cores in the CI run of cf64014,
+which .ci/run prints at its end. The main configuration's THD runs and model
+bench and the macro's staircase and ripple runs, side by side, set the
 length.
 
 | Target | Does |
 |---|---|
-| `make layout` | draws build/layout/agr_core.gds and agr_sampler.gds from layout/agr_core.py and layout/agr_sampler.py |
+| `make layout` | draws build/layout/agr_core.gds, agr_sampler.gds and agr_clockgen.gds from their scripts in layout/ |
+| `make macro` | routes the test logic, draws build/layout/agr_top.gds from layout/agr_top.py, writes build/lef/agr_top.lef and extracts the macro |
 | `make extracted` | extracts each drawn block with `signoff extract` and merges its fingers into build/extracted/CELL_merged.spice |
-| `make layout-plot` | plots the GDS into doc/agr_core_layout.png and doc/agr_sampler_layout.png |
+| `make layout-plot` | plots each GDS into doc/CELL_layout.png |
+| `make held-plot` | runs `make main` and copies its plot over doc/held_output.png |
 | `make compare-extraction` | runs transfer, settling, thd and the 30-sample offset at tt on Magic's netlists and on the merged ones, and prints each run's figures and time |
 | `make crossings` | runs each block's shortest bench at the range crossings (crossings/agrtrackhold_crossings.toml), outside CI |
 | `make mismatch` | runs 300 mismatch samples of the offset bench at tt and prints their mean, sigma and largest sample, outside CI |
@@ -261,7 +284,11 @@ settling error of both step directions, start-up, power).
 | stress | largest device voltages and node excursions of the IP at ff_hot, from power-up with full-scale steps |
 | core_loop | hold_pm_deg of the drawn core alone (core configuration) |
 | sampler_hold | droop_mv, the drift of X against xr over a 10 us hold from the drawn sampler's leakage, OUT at VCM and VCM ± 0.8 V (sampler configuration) |
-| rules | LU.b tie distance and spaces beside wide lines, measured on the GDS (core and sampler configurations) |
+| clockgen_phases | the drawn clock generator alone with the sampler's switch gates as load: min_gap_ns and the other phase figures (clock generator configuration) |
+| top_transfer | the nine-level staircase on the whole extracted macro, test logic as transistors: max_error_mv, and the phase figures on the drawn lines (macro configuration) |
+| top_supply_avdd | the AVDD ripple bench on the whole extracted macro (macro configuration) |
+| coupling | command (measure/agr_coupling.py): capacitance of X and xr to every other net of the macro's extraction, x_out_ff and xr_x_mismatch_ff over the phase lines, the clock generator's AVDD nets and AVDD (macro configuration) |
+| rules | LU.b tie distance and spaces beside wide lines, measured on the GDS (every drawn configuration) |
 | model | command (model/agr_model.py): runs model_switch, model_loop, model_slew, phases, transfer, noise and droop for the model's parameters, then the model and the thd deck, and prints thd_error_db beside both THDs |
 | model_switch | S1's conductance and channel capacitances against input level (two ac runs a level), for the model |
 | model_loop | hold-loop gain and crossover against output level, for the model |
