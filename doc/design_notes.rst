@@ -1092,10 +1092,18 @@ sampler's flattened GDS with S3's Metal1 and contacts cut out, extracted by
 Magic with signoff's own script, left 0.17 fF from X to OUT, so S3's fingers
 carry 2.20 fF. In hold that capacitance charges to OUT minus VCM from Cs, a gain
 error of 0.24 % that the transfer row already contains (3.48 mV at ff_hot,
-``signoff sim`` on commit 1050e78). Halving both halves of S3 would still leave about 1.3 fF, and the track pole
-needs their conductance. Drawing the same capacitance from OUT to xr beside
-the replica would cancel the gain error but leave this row's figure as it
-is. Neither was tried. The coupling of X and xr to the phase
+``signoff sim`` on commit 1050e78). The fingers' share scales with S3's total width, so the row asks for about
+13 um in place of 37 um. With S3 and its replica at 3 um (NMOS) and 10 um
+(PMOS) on the schematic, the track margin is 59.2 deg at its worst corner
+(ss_cold) against 45 deg, and the hold margin 73.5 deg (loop bench at the
+four corners, schematic, scratch copy of commit 34adc08), so the track pole
+does not forbid it. That would bring X to OUT to about 0.96 fF. The smaller
+load on p1a and p1ab speeds their edges, so the p1a advance, now 2.73 ns of
+its 3 ns at ss_hot, and the pedestal's bend would have to be set again, the
+sampler redrawn and every configuration run again. This was not done in this
+round, and the row stays open. Drawing the same capacitance from OUT to xr
+beside the replica would cancel the gain error but leave the row's figure as
+it is. The coupling of X and xr to the phase
 lines, the clock generator's AVDD nets and AVDD matches within 0.21 fF, the
 largest difference being on AVDD.
 

@@ -322,6 +322,7 @@ differential follow-on, and are not built yet.
        shields, OUT leaves the sampler at its far end and crosses to the
        core on TopMetal2. The top level adds 0.015 fF from X to OUT. The
        2.37 fF that S3's own source and drain fingers carry stays, and the
-       row is open.
+       row is open. A narrower S3 and replica (3 um and 10 um) would keep
+       the track margin and bring it to about 0.96 fF.
      - top_coupling_x_out, on the pending list (design notes, Coupling of X
        to OUT).
