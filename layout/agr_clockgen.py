@@ -71,7 +71,7 @@ devices = {
     #          type   w     l     ng  plus           minus
     "XRLN1":  ("r", 0.5, 20.0, 4, "request_p", "request_p_slow"),
     "XRLN2":  ("r", 0.5, 20.0, 4, "request_n", "request_n_slow"),
-    "XRD":    ("r", 0.5, 34.0, 8, "delay1", "delay_rc"),
+    "XRD":    ("r", 0.5, 32.0, 8, "delay1", "delay_rc"),
     "XRF1":   ("r", 0.5, 25.0, 4, "p1_drive", "p1_sense"),
     "XRF2":   ("r", 0.5, 25.0, 4, "p2_drive", "p2_sense"),
     #          type   w     l     ng  top            bottom

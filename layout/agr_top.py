@@ -34,8 +34,16 @@ def block(name, path, origin, cell_name=None):
     return found, bbox
 
 
-def metal_number(name):
-    return {"Metal2": 2, "Metal3": 3, "Metal4": 4, "Metal5": 5}[name]
+def outline(path):
+    """A block's bounding box and port label heights, before it is placed."""
+    source = pya.Layout()
+    source.read(path)
+    heights = {}
+    for index in source.layer_indexes():
+        for shape in source.top_cell().shapes(index).each():
+            if shape.is_text():
+                heights[shape.text.string] = shape.dtext.y
+    return source.top_cell().dbbox(), heights
 
 
 def hline(y, x1, x2, metal, half=0.2):
@@ -69,7 +77,9 @@ pair = {"xr": 104.965, "x": 106.565}
 core_shields = (103.365, 108.165)
 pair_axis = sum(pair.values()) / 2
 core_pins, core_box = block("agr_core", "build/layout/agr_core.gds", (0.0, 0.0))
-sampler_origin = (core_box.left - channel - 32.0, pair_axis - 51.51)
+sampler_size, sampler_heights = outline("build/layout/agr_sampler.gds")
+sampler_axis = (sampler_heights["x"] + sampler_heights["xr"]) / 2
+sampler_origin = (core_box.left - channel - sampler_size.right, pair_axis - sampler_axis)
 sampler_pins, sampler_box = block("agr_sampler", "build/layout/agr_sampler.gds", sampler_origin)
 
 # x and xr: TopMetal1 from the sampler's edge under the sampler's VSS shield,
@@ -126,16 +136,8 @@ stack(iref_column, iref_y, 4, 5)
 # routed logic west of it
 phase_gap = 10.0
 logic_gap = 8.0
-probe = pya.Layout()
-probe.read("build/layout/agr_clockgen.gds")
-clock_size = probe.top_cell().dbbox()
-clock_pins_local, _ = {}, None
-for index in probe.layer_indexes():
-    for shape in probe.top_cell().shapes(index).each():
-        if shape.is_text():
-            clock_pins_local[shape.text.string] = shape.dtext.y
-clock_origin = (sampler_box.left - phase_gap - clock_size.right,
-                sampler_pins["p2"][1] - clock_pins_local["p2"])
+clock_size, clock_heights = outline("build/layout/agr_clockgen.gds")
+clock_origin = (sampler_box.left - phase_gap - clock_size.right, sampler_pins["p2"][1] - clock_heights["p2"])
 clock_pins, clock_box = block("agr_clockgen", "build/layout/agr_clockgen.gds", clock_origin)
 logic_origin = (clock_box.left - logic_gap - 120.0, core_box.bottom)
 logic_pins, logic_box = block("agr_logic", LOGIC_GDS, logic_origin)

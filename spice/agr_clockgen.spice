@@ -49,7 +49,7 @@ XMD1N track_copy hold vss vss sg13_hv_nmos w=2u l=0.6u          ; copy of track 
 XMD1P track_copy hold avdd avdd sg13_hv_pmos w=4u l=0.5u        ; drives XMD2 and the extend gate
 XMD2N delay1 track_copy vss vss sg13_hv_nmos w=4u l=0.6u ng=2   ; strong, so the resistor sets the delay
 XMD2P delay1 track_copy avdd avdd sg13_hv_pmos w=8u l=0.5u ng=2 ; as XMD2N
-XRD delay1 delay_rc vss rppd w=0.5u l=34u                       ; 18 kohm, centres the advance with the slow p1a edge
+XRD delay1 delay_rc vss rppd w=0.5u l=32u                       ; 17 kohm, centres the advance with the slow p1a edge
 XCD delay_rc vss cap_cmim w=8.2u l=8.2u                         ; 100 fF, about 1.5 ns with the resistor
 XMD3N track_delayed delay_rc vss vss sg13_hv_nmos w=2u l=0.6u   ; holds track_delayed against the kick of XMEP2
 XMD3P track_delayed delay_rc avdd avdd sg13_hv_pmos w=4u l=0.5u ; mid-rail trip, so the rc gives about 0.7 RC
@@ -110,10 +110,10 @@ XMP1BP p1b gate1 avdd avdd sg13_hv_pmos w=4u l=0.5u ng=2        ; as XMP1BN
 * through s1, whose resistance follows the input, and the pedestal bends.
 XMPAAN pre1a gate1a vss vss sg13_hv_nmos w=1u l=0.6u           ; unit inverter into the p1a driver
 XMPAAP pre1a gate1a avdd avdd sg13_hv_pmos w=2u l=0.5u         ; as XMPAAN
-XMPAN p1a pre1a vss vss sg13_hv_nmos w=1u l=1.2u                ; s3 and replica nmos gates (2 x 7u), falls in 0.55 to 0.8 ns
+XMPAN p1a pre1a vss vss sg13_hv_nmos w=1u l=1.2u                ; s3 and replica nmos gates (2 x 2u), falls in 0.28 to 0.41 ns
 XMPAP p1a pre1a avdd avdd sg13_hv_pmos w=2u l=0.5u              ; as XMPAN, edges under 1 ns
-XMPABN p1ab gate1a vss vss sg13_hv_nmos w=1u l=0.6u             ; s3 and replica pmos gates (2 x 30u)
-XMPABP p1ab gate1a avdd avdd sg13_hv_pmos w=2u l=1u             ; rises in 1.3 to 1.8 ns
+XMPABN p1ab gate1a vss vss sg13_hv_nmos w=1u l=0.6u             ; s3 and replica pmos gates (2 x 9u)
+XMPABP p1ab gate1a avdd avdd sg13_hv_pmos w=2u l=1u             ; rises in 0.55 to 0.77 ns
 
 * p2 drivers
 XMP2AN pre2 gate2 vss vss sg13_hv_nmos w=1u l=0.6u             ; unit inverter into the p2 driver

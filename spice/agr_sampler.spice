@@ -15,10 +15,11 @@ XM2P b p2b out avdd sg13_hv_pmos w=40u l=0.4u ng=8
 
 * s3 reset switch, out to top plate
 * Only sees VCM. The nmos channel charge follows AVDD as p1a falls, so the
-* nmos is the smaller half and the pmos carries the conductance, 7u and 30u
-* keeping the track pole above 300 MHz.
-XM3N out p1a x vss sg13_hv_nmos w=7u l=0.45u ng=2
-XM3P out p1ab x avdd sg13_hv_pmos w=30u l=0.4u ng=6
+* nmos is the smaller half and the pmos carries the conductance. Their source
+* and drain fingers couple out to x, a gain error, so 2u and 9u are as narrow
+* as the track loop's margin allows (56 deg at ss_cold on the schematic).
+XM3N out p1a x vss sg13_hv_nmos w=2u l=0.45u ng=2
+XM3P out p1ab x avdd sg13_hv_pmos w=9u l=0.4u ng=2
 
 * sampling capacitor, 25.8 um square for 1 pF
 * top plate (PLUS) on x because its parasitic lowers the feedback factor
@@ -28,8 +29,8 @@ XCS x b cap_cmim w=25.8u l=25.8u
 * The nmos charge of s3 follows AVDD at the sampling instant, and the pmos
 * well and overlap tie x to AVDD through the hold. The same devices on an equal
 * capacitor put the same step on xr, so it cancels at the amplifier's input.
-XM4N vcm p1a xr vss sg13_hv_nmos w=7u l=0.45u ng=2
-XM4P vcm p1ab xr avdd sg13_hv_pmos w=30u l=0.4u ng=6
+XM4N vcm p1a xr vss sg13_hv_nmos w=2u l=0.45u ng=2
+XM4P vcm p1ab xr avdd sg13_hv_pmos w=9u l=0.4u ng=2
 XCR xr vss cap_cmim w=25.8u l=25.8u
 
 * vcm decoupling at the replica
