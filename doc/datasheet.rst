@@ -46,8 +46,8 @@ settles to the sampled VIN. The offset stored on X is subtracted. S4, a copy
 of S3 on the same phases, opens at the same instant and leaves the same charge
 on the amplifier's non-inverting input xr, which sits on its own 1 pF (Cr),
 so the pedestal of S3 cancels to the two switches' difference. The mean
-offset with the pedestal is 0.92 mV at the typical corner (offset bench, 30
-samples, drawn blocks extracted, CI run of cf64014). A 1 pF capacitor on VCM beside S4 gives S4's far side the
+offset with the pedestal is 0.17 mV at the typical corner (offset bench, 30
+samples, drawn blocks extracted, CI run of 8a5df76). A 1 pF capacitor on VCM beside S4 gives S4's far side the
 capacitance that OUT gives S3, so both split their charge alike.
 
 The clock phases come from CLK through a latch on DVDD, one level shifter to
@@ -69,25 +69,25 @@ onto OUT while S3 is still closed.
 ======================================= =========== ======= ======= ======= =======
 Interval (ns)                           Limit       tt      ss_cold ss_hot  ff_hot
 ======================================= =========== ======= ======= ======= =======
-CLK falling to p2 rising                at most 12  8.15    10.43   11.53   7.03
+CLK falling to p2 rising                at most 12  8.07    10.33   11.41   6.95
 read window, CLK rising to p2 falling   at least 1  3.58    4.95    5.37    2.99
-p2 high time                            at least 92 95.4    94.5    93.9    96.0
-p1a high time                           at least 93 97.4    96.9    96.3    97.5
-p1a advance on p1                       1.5 to 3    2.13    2.52    2.73    1.85
+p2 high time                            at least 92 95.5    94.6    94.0    96.0
+p1a high time                           at least 93 97.3    96.8    96.3    97.5
+p1a advance on p1                       1.5 to 3    2.13    2.50    2.74    1.88
 smallest non-overlap gap                at least 1  2.31    2.77    3.17    2.05
 ======================================= =========== ======= ======= ======= =======
 
 These are the drawn clock generator extracted, with the drawn sampler's
 switch gates and the macro's phase lines as load (phases bench, CI run of
-cf64014). On the whole extracted macro the advance is 1.88 to 2.77 ns, the
+8a5df76). On the whole extracted macro the advance is 1.90 to 2.77 ns, the
 smallest gap 2.06 ns and the read window 3.03 ns at least (staircase bench
 of the macro configuration, same run). At the range crossings the least
 margins are at ff, 0 C and 3.6 V, where the read window falls to 2.62 ns,
 the advance to 1.72 ns and the smallest gap to 1.79 ns, and the hold starts
-10.29 ns after CLK falls at ss, 85 C with the passives at their best case
-(``make crossings`` on commit 9574dcc). Over 30 mismatch samples at the
+10.21 ns after CLK falls at ss, 85 C with the passives at their best case
+(``make crossings`` on commit 8a5df76). Over 30 mismatch samples at the
 typical corner the smallest gap stays at or above 2.29 ns, the advance
-within 2.12 to 2.16 ns and the read window at or above 3.55 ns.
+within 2.11 to 2.15 ns and the read window at or above 3.55 ns.
 
 Stretched hold
 ~~~~~~~~~~~~~~
@@ -105,10 +105,10 @@ Supplies and power
 ------------------
 
 The IP draws 1.23 mW from both supplies at the typical corner with CLK
-running (power bench, CI run of cf64014), against the specification's
+running (power bench, CI run of 8a5df76), against the specification's
 2.1 mW. The device-voltage rows at the top of the supply range are listed
 under Unmet rows below. No hv device shorter than the kit's rated lengths
-sees more than 3.10 V (stress bench, CI run of cf64014). The level shifter,
+sees more than 3.20 V (stress bench, CI run of 8a5df76). The level shifter,
 non-overlap gates and drivers see the full AVDD between gate and source,
 which is above the kit's 3.3 V rating for AVDD above 3.3 V.
 
@@ -119,14 +119,14 @@ Ripple on a supply reaches every column at the same instant, so it shows as
 row banding. The rejection below is 50 mV of ripple at 3/16 of the sample
 rate (937.5 kHz) on one supply over its image on 16 held samples read at the
 rising edge of CLK, with VIN at VCM and VCM clean (supply_avdd and
-supply_dvdd benches, drawn blocks extracted, CI run of cf64014). On the
-whole extracted macro the AVDD rejection at ff_hot is 58.6 dB (same run).
+supply_dvdd benches, drawn blocks extracted, CI run of 8a5df76). On the
+whole extracted macro the AVDD rejection at ff_hot is 58.0 dB (same run).
 
 =============================== =========== ======= ======= ======= =======
 Rejection (dB)                  Own row     tt      ss_cold ss_hot  ff_hot
 =============================== =========== ======= ======= ======= =======
-AVDD to the held samples        at least 50 60.6    60.0    59.4    58.5
-DVDD to the held samples        at least 60 88.0    88.1    87.7    92.0
+AVDD to the held samples        at least 50 58.8    59.3    58.1    58.0
+DVDD to the held samples        at least 60 93.0    95.4    94.8    96.7
 =============================== =========== ======= ======= ======= =======
 
 VCM is an input, and ripple on it reaches OUT at unity. It must be as quiet
@@ -165,12 +165,12 @@ keep out of the macro too.
 
 The wiring between the blocks is judged on the macro's extraction. The
 sampler's top plate X and the replica's xr run to the core as a pair between
-VSS shields. X couples 2.39 fF to OUT, of which 2.37 fF are the reset
-switch S3's own source and drain fingers and 0.015 fF the macro's wiring,
-which is a gain error of about 0.24 % that the transfer figures contain.
-X's and xr's couplings to the phase lines, the clock generator's AVDD nets
-and AVDD agree within 0.21 fF (coupling bench, layout/merge_fingers.py's
-netlist of the macro).
+VSS shields. X couples 0.88 fF to OUT, nearly all of it the reset switch
+S3's own source and drain fingers, and the macro's wiring 0.015 fF. In hold
+that capacitance is a gain error of about 0.09 %. X's and xr's couplings to
+the phase lines, the clock generator's AVDD nets and AVDD agree within
+0.20 fF (coupling bench, layout/merge_fingers.py's netlist of the macro,
+CI run of 8a5df76).
 
 The views delivered are the SPICE netlist of each block (spice/), the GDS
 of each block and of the macro as drawn by the scripts in layout/ from
@@ -206,233 +206,233 @@ passives at their matching extremes.
      - Run
    * - transfer error, typical corner
      - ≤ 10 mV
-     - 3.01 mV at tt
+     - 1.13 mV at tt
      -
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - transfer error
      - ≤ 10 mV
-     - 3.48 mV at ff_hot
-     - tt 3.01, ss_cold 2.57, ss_hot 2.62
+     - 1.39 mV at ff_hot
+     - tt 1.13, ss_cold 0.94, ss_hot 0.95
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - transfer error of the whole macro
      - ≤ 10 mV
-     - 3.49 mV at ff_hot
-     - tt 3.03, ss_cold 2.59, ss_hot 2.65
+     - 1.43 mV at ff_hot
+     - tt 1.16, ss_cold 0.96, ss_hot 0.97
      - macro
-     - CI cf64014
+     - CI 8a5df76
    * - hold settling error 80 ns after a 1.6 V step
      - ≤ 0.5 mV
      - 0.0081 mV at ss_hot
      - tt 0.0032, ss_cold 0.0054, ff_hot 0.0025
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - settling error at 60 ns (stretch row)
      - ≤ 0.5 mV
-     - 0.170 mV at ss_hot
-     - tt 0.023, ss_cold 0.059, ff_hot 0.015
+     - 0.159 mV at ss_hot
+     - tt 0.022, ss_cold 0.058, ff_hot 0.015
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - THD, 1.6 Vpp at 7/64 of 5 MS/s, 64 samples
      - ≤ -60 dBc (stretch -66)
-     - -71.0 dBc at ss_hot
-     - tt -77.9, ss_cold -72.0, ff_hot -80.1
+     - -71.2 dBc at ss_hot
+     - tt -78.1, ss_cold -72.4, ff_hot -78.4
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - hold-loop phase margin, three output levels
      - ≥ 60 deg
-     - 73.8 deg at tt
-     - ss_cold 74.1, ss_hot 76.2, ff_hot 74.1
+     - 73.6 deg at tt
+     - ss_cold 73.9, ss_hot 76.1, ff_hot 74.0
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - hold-loop phase margin, core alone
      - ≥ 60 deg
      - 81.7 deg at ss_cold
      - tt 81.9, ss_hot 84.7, ff_hot 83.2
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - track-loop phase margin
      - ≥ 45 deg
-     - 64.9 deg at tt
-     - ss_cold 65.0, ss_hot 68.5, ff_hot 65.5
+     - 55.6 deg at ss_cold
+     - tt 57.3, ss_hot 59.0, ff_hot 59.1
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - bias start-up to 1 %
      - ≤ 200 ns
      - 111.6 ns at ss_hot
-     - tt 101.6, ss_cold 101.2, ff_hot 106.1
+     - tt 101.9, ss_cold 101.5, ff_hot 106.4
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - offset incl. pedestal, sigma of 30 samples
      - ≤ 4 mV
-     - 0.076 mV at tt
-     - mean 0.92 mV
+     - 0.033 mV at tt
+     - mean 0.17 mV
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - droop over a 10 us stretched hold
      - ≤ 1 mV
      - 0.0009 mV at ff_hot
      -
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - droop of the drawn sampler alone over 10 us
      - ≤ 1 mV
-     - 0.00037 mV at ff_hot
-     - tt 0.00006, ss_cold 0.00004, ss_hot 0.00002
+     - 0.00007 mV at ff_hot
+     - tt 0.00007, ss_cold 0.00004, ss_hot 0.00006
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - output noise, a .noise estimate
      - ≤ 250 uV
-     - 166.1 uV at ff_hot
-     - tt 140.8, ss_cold 127.0, ss_hot 148.0
+     - 170.5 uV at ff_hot
+     - tt 144.3, ss_cold 129.8, ss_hot 151.1
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - amplifier noise factor (own row)
      - ≤ 3
      - 2.87 at ff_hot
      - ss_hot 2.74
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - power from both supplies
      - ≤ 2.1 mW
      - 1.23 mW at tt
      -
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - AVDD ripple rejection (own row)
      - ≥ 50 dB
-     - 58.5 dB at ff_hot
-     - tt 60.6, ss_cold 60.0, ss_hot 59.4
+     - 58.0 dB at ff_hot
+     - tt 58.8, ss_cold 59.3, ss_hot 58.1
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - AVDD ripple rejection of the whole macro (own row)
      - ≥ 50 dB
-     - 58.6 dB at ff_hot
+     - 58.0 dB at ff_hot
      -
      - macro
-     - CI cf64014
+     - CI 8a5df76
    * - DVDD ripple rejection (own row)
      - ≥ 60 dB
-     - 87.7 dB at ss_hot
-     - tt 88.0, ss_cold 88.1, ff_hot 92.0
+     - 93.0 dB at tt
+     - ss_cold 95.4, ss_hot 94.8, ff_hot 96.7
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - largest \|VGS\| of any device
      - ≤ 3.6 V
      - 3.73 V at ff_hot (unmet)
      -
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - largest \|VGD\| of any device
      - ≤ 3.6 V
      - 3.73 V at ff_hot (unmet)
      -
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - largest \|VDS\| of any device
      - ≤ 3.6 V
-     - 3.79 V at ff_hot (unmet)
+     - 3.85 V at ff_hot (unmet)
      -
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - node above AVDD
      - ≤ 0.3 V
-     - 0.11 V at ff_hot
+     - 0.16 V at ff_hot
      -
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - node below VSS, junction forward bias
      - ≤ 0.3 V
-     - 0.19 V at ff_hot
+     - 0.25 V at ff_hot
      -
      - extracted
-     - CI cf64014
+     - CI 8a5df76
    * - capacitance from X to OUT in the macro (own row)
      - ≤ 1 fF
-     - 2.39 fF (unmet)
+     - 0.88 fF
      -
      - macro
-     - CI cf64014
+     - CI 8a5df76
    * - X against xr on the phase lines and AVDD (own row)
      - ≤ 0.5 fF
-     - 0.21 fF, on AVDD
+     - 0.20 fF, on AVDD
      -
      - macro
-     - CI cf64014
+     - CI 8a5df76
    * - model THD against the transistors'
      - ≤ 3 dB
-     - 0.05 dB at tt
-     - model -77.92, transistors -77.87 dBc
+     - 0.15 dB at tt
+     - model -78.29, transistors -78.14 dBc
      - model and extracted
-     - CI cf64014
+     - CI 8a5df76
    * - stretch p2 time, transistors minus model
      - ±0.5 ns (own row)
-     - -0.0006 ns at tt
+     - -0.0004 ns at tt
      -
      - extracted and model
-     - CI cf64014
+     - CI 8a5df76
    * - FLAG delay, transistors minus model
      - ±0.5 ns (own row)
      - -0.032 ns at tt
      -
      - extracted and model
-     - CI cf64014
+     - CI 8a5df76
    * - test logic bench, failed checks
      - 0
      - 0
      -
      - model
-     - CI cf64014
+     - CI 8a5df76
    * - outputs unknown after reset, Icarus
      - 0
      - 0
      -
      - RTL
-     - CI cf64014
+     - CI 8a5df76
    * - setup slack, slow and fast Liberty, 5 % derate
      - ≥ 0 ns
      - 59.05 ns
      -
      - flow
-     - CI cf64014
+     - CI 8a5df76
    * - hold slack, slow and fast Liberty, 5 % derate
      - ≥ 0 ns
      - 0.127 ns
      -
      - flow
-     - CI cf64014
+     - CI 8a5df76
    * - routing violations
      - 0
      - 0
      -
      - flow
-     - CI cf64014
+     - CI 8a5df76
    * - LU.b tie distance (own script)
      - ≤ 20 um
      - 13.6 um (core, macro)
      - sampler 10.5, clock generator 4.3
      - layout
-     - CI cf64014
+     - CI 8a5df76
    * - spaces beside wide lines below the rule (own script)
      - 0
      - 0 in every drawn block
      - macro 0
      - layout
-     - CI cf64014
+     - CI 8a5df76
 
-The runs are the CI run of commit cf64014 (``bash .ci/run`` on a fresh clone
+The runs are the CI run of commit 8a5df76 (``bash .ci/run`` on a fresh clone
 with an empty HOME) and the long runs of the make targets named below. The
 phase timing is in the table under Timing. Rows from the model are the
 model's figures with its parameters from the block benches at the same
 corner, never a transistor figure. Over 300 mismatch samples at tt on
-schematic transistors (``make mismatch`` on commit d381c74, before the clock
-generator was drawn and the sampler shielded) the offset with the pedestal
-had a mean of 0.59 mV, a sigma of 0.095 mV and a largest sample of 0.80 mV.
-The mean offset at tt rose from 0.50 mV to 0.92 mV over 30 samples between
-the CI runs of 29a8af1 and cf64014, which drew the clock generator and
-shielded the sampler; the model bench's mean pedestal moved alike, from 0.49
-to 0.94 mV. Which of the two moved it was not split.
+schematic transistors (``make mismatch`` on commit d381c74, with S3 at 7u
+and 30u, before the clock generator was drawn and the sampler shielded) the
+offset with the pedestal had a mean of 0.59 mV, a sigma of 0.095 mV and a
+largest sample of 0.80 mV. Over 30 samples the mean offset at tt was 0.50 mV
+in the CI run of 29a8af1, 0.92 mV once the clock generator was drawn and the
+sampler shielded (CI run of cf64014), and is 0.17 mV with the narrower S3
+and replica (CI run of 8a5df76).
 
 Model
 -----
@@ -450,24 +450,24 @@ are taken by the model bench from block benches at one corner and written to
 a file that the plusarg +agr_parameters names.
 
 =================================== ================ ================ ================
-Model parameter or figure           tt, cf64014      tt, 29a8af1      ss_hot, 29a8af1
+Model parameter or figure           tt, 8a5df76      tt, 29a8af1      ss_hot, 29a8af1
 =================================== ================ ================ ================
-hold-loop crossover                 42.1 MHz         42.5 MHz         33.8 MHz
-least loop gain over the range      72.6 dB          72.7 dB          66.0 dB
-slew rate, rising and falling       26.8, 26.2 V/us  26.9, 26.2 V/us  24.3, 23.8 V/us
+hold-loop crossover                 42.5 MHz         42.5 MHz         33.8 MHz
+least loop gain over the range      72.7 dB          72.7 dB          66.0 dB
+slew rate, rising and falling       26.9, 26.3 V/us  26.9, 26.2 V/us  24.3, 23.8 V/us
 largest S1 resistance               327 ohm          327 ohm          547 ohm
-mean pedestal                       0.94 mV          0.50 mV          0.38 mV
-hold noise (.noise estimate)        140.8 uV         140.3 uV         147.5 uV
-droop over 10 us                    -0.0007 mV       -0.0005 mV       -0.0010 mV
-model THD, 64 samples               -77.918 dBc      -78.375 dBc      -71.143 dBc
-transistor THD, same bench          -77.868 dBc      -78.372 dBc      -71.303 dBc
-THD difference (limit 3 dB at tt)   0.050 dB         0.002 dB         0.160 dB
+mean pedestal                       0.20 mV          0.50 mV          0.38 mV
+hold noise (.noise estimate)        144.3 uV         140.3 uV         147.5 uV
+droop over 10 us                    -0.0006 mV       -0.0005 mV       -0.0010 mV
+model THD, 64 samples               -78.292 dBc      -78.375 dBc      -71.143 dBc
+transistor THD, same bench          -78.144 dBc      -78.372 dBc      -71.303 dBc
+THD difference (limit 3 dB at tt)   0.148 dB         0.002 dB         0.160 dB
 =================================== ================ ================ ================
 
-The first column is the model bench of the CI run of cf64014, with every
+The first column is the model bench of the CI run of 8a5df76, with every
 block drawn and extracted. The other two come from ``make model-parameters``
-on commit 29a8af1, with the core and sampler extracted and the clock
-generator schematic, and were not run again on the drawn clock generator.
+on commit 29a8af1, with the core and sampler extracted, the clock generator
+schematic and S3 at 7u and 30u, and were not run again.
 The THD comparison runs with noise and droop off. The long records below
 were run on the parameter files of 29a8af1.
 
@@ -482,14 +482,13 @@ gain error                          -0.27 %          -0.24 %
 departure from the best line        0.035 mV         0.055 mV
 =================================== ================ ================
 
-The held output carries a gain error of about -0.27 %: the pedestal runs
-from +2.6 mV at VCM - 0.8 V to -1.6 mV at VCM + 0.8 V at the typical
-corner (29a8af1). The 2.39 fF from X to OUT, which S3's own fingers carry,
-gives Cs/(Cs + 2.39 fF), or -0.24 %, by itself (Macro, above). The charge of
-S3's PMOS half divides between X and OUT through S1, whose resistance follows
-the input, while the replica's divides against a fixed VCM, which may give
-the rest. The column ADC's gain calibration takes it up, and it is alike in
-every column.
+With S3 at 7u and 30u the held output carried a gain error of about
+-0.27 %: the pedestal ran from +2.6 mV at VCM - 0.8 V to -1.6 mV at
+VCM + 0.8 V at the typical corner (29a8af1). Its fingers coupled X to OUT by
+2.37 fF, which by Cs/(Cs + Cxo) gives -0.24 % alone. With S3 and its replica
+at 2u and 9u that coupling is 0.87 fF, and the worst transfer error fell
+from 3.48 to 1.39 mV (CI runs of cf64014 and 8a5df76). What remains is
+alike in every column, and the column ADC's gain calibration takes it up.
 
 Curves
 ------
@@ -497,14 +496,13 @@ Curves
 .. figure:: held_output.png
 
    Held output over a nine-level staircase at the typical corner (transfer
-   bench, drawn blocks extracted, ``make held-plot`` on the circuit of
-   commit cf64014).
+   bench, drawn blocks extracted, ``make held-plot`` on commit 8a5df76).
 
 .. figure:: settling.png
 
    Hold settling after a 1.6 V step in both directions at the typical corner
-   (settling bench, drawn blocks extracted, ``make settling-plot`` on the
-   circuit of commit cf64014: 0.0032 mV at 80 ns, 0.023 mV at 60 ns).
+   (settling bench, drawn blocks extracted, ``make settling-plot`` on commit
+   8a5df76: 0.0032 mV at 80 ns, 0.022 mV at 60 ns).
 
 .. figure:: model_spectrum.png
 
@@ -522,9 +520,9 @@ Curves
 
 .. figure:: agr_sampler_layout.png
 
-   Drawn sampler, 32.0 by 118.0 um: S1 and S2 at the bottom, Cs, S3, the
+   Drawn sampler, 32.0 by 117.0 um: S1 and S2 at the bottom, Cs, S3, the
    phase band, the replica S4, Cr and Cv, under a VSS shield on TopMetal2
-   (``make layout-plot`` on commit f92c778).
+   (``make layout-plot`` on commit 8a5df76).
 
 .. figure:: agr_clockgen_layout.png
 
@@ -532,27 +530,23 @@ Curves
    row at the top, the level shifter and p1a drivers, the advance delay and
    gap feedback with their RC pairs, and the p1 and p2 drivers at the bottom,
    by the phase pins on the east edge (``make layout-plot`` on commit
-   4fa0be0).
+   8a5df76).
 
 .. figure:: agr_top_layout.png
 
    The macro, 435.3 by 220.0 um: the routed test logic, the clock generator,
    the sampler and the core, west to east, inside the VSS and AVDD rings
-   (``make layout-plot`` on commit 4fa0be0).
+   (``make layout-plot`` on commit 8a5df76).
 
 Unmet rows and runs not made
 ----------------------------
 
 The three device-voltage rows are unmet: the largest gate-source,
 gate-drain and drain-source voltages at ff_hot (3.6 V) are 3.73, 3.73 and
-3.79 V against 3.6 V (CI run of cf64014). The excess is the overshoot of the CMOS stages of the
+3.85 V against 3.6 V (CI run of 8a5df76). The excess is the overshoot of the CMOS stages of the
 clock generator, and three recorded attempts showed it out of reach. The
 level shifter, non-overlap gates and drivers therefore run above the kit's
 3.3 V rating whenever AVDD is above 3.3 V.
-
-The capacitance from X to OUT in the macro is 2.39 fF against the 1 fF of
-its own row, 2.37 fF of it S3's own source and drain fingers. The row is open
-and no attempt to meet it was made yet.
 
 The following were not run or not built. The noise is a .noise estimate,
 because ngspice has no periodic noise analysis. The supply rejection was

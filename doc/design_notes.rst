@@ -1054,11 +1054,14 @@ Range crossings on the drawn clock generator
 --------------------------------------------
 
 ``make crossings`` on commit 9574dcc, with the clock generator drawn and the
-macro's wiring loads in place, ended SIGNOFF PASS. The least margins are at
+macro's wiring loads in place, ended SIGNOFF PASS. The least margins were at
 ff, 0 C, 3.6 V: read window 2.62 ns, p1a advance 1.72 ns, smallest gap
 1.79 ns, transfer error 3.37 mV, hold margin 71.7 deg and track margin
-61.4 deg. The hold starts at most 10.29 ns after CLK falls (ss, 85 C, the
-passives at their best case). Its first run on commit 628618a could not
+61.4 deg, and the hold started at most 10.29 ns after CLK falls (ss, 85 C,
+the passives at their best case). On commit 8a5df76, with S3 narrowed, it
+ended SIGNOFF PASS again: read window 2.62 ns, advance 1.72 ns, gap 1.79 ns,
+transfer error 1.39 mV, hold margin 71.6 deg and track margin 55.0 deg at
+ff, 0 C, 3.6 V, and the hold start at most 10.21 ns. Its first run on commit 628618a could not
 simulate the phases bench, whose deck placed a phase-line subcircuit that
 the configuration's netlist left out, and the wiring became one subcircuit.
 
@@ -1081,31 +1084,37 @@ poly pieces beside its resistors) and the clock generator's 15 fF.
 Coupling of X to OUT
 --------------------
 
-The coupling print of the macro gives 2.39 fF from X to OUT, against the
-1 fF of the own row top_coupling_x_out, which is open. The sampler's own
-extraction carries 2.37 fF of it and the macro's wiring 0.015 fF
+The first coupling print of the macro gave 2.39 fF from X to OUT, against
+the 1 fF of the own row top_coupling_x_out. The sampler's own extraction
+carried 2.37 fF of it and the macro's wiring 0.015 fF
 (build/extracted/agr_sampler.spice and agr_top.spice, commit 6104fa5). S3
 joins OUT to X, and its source and drain fingers face each other across
-every gate: 37 um of Metal1 at the kit's contacted pitch for 7 um of NMOS and
+every gate, 37 um of Metal1 at the kit's contacted pitch for 7 um of NMOS and
 30 um of PMOS, whatever the number of fingers. A scratch copy of the
 sampler's flattened GDS with S3's Metal1 and contacts cut out, extracted by
-Magic with signoff's own script, left 0.17 fF from X to OUT, so S3's fingers
-carry 2.20 fF. In hold that capacitance charges to OUT minus VCM from Cs, a gain
-error of 0.24 % that the transfer row already contains (3.48 mV at ff_hot,
-``signoff sim`` on commit 1050e78). The fingers' share scales with S3's total width, so the row asks for about
-13 um in place of 37 um. With S3 and its replica at 3 um (NMOS) and 10 um
-(PMOS) on the schematic, the track margin is 59.2 deg at its worst corner
-(ss_cold) against 45 deg, and the hold margin 73.5 deg (loop bench at the
-four corners, schematic, scratch copy of commit 34adc08), so the track pole
-does not forbid it. That would bring X to OUT to about 0.96 fF. The smaller
-load on p1a and p1ab speeds their edges, so the p1a advance, now 2.73 ns of
-its 3 ns at ss_hot, and the pedestal's bend would have to be set again, the
-sampler redrawn and every configuration run again. This was not done in this
-round, and the row stays open. Drawing the same capacitance from OUT to xr
-beside the replica would cancel the gain error but leave the row's figure as
-it is. The coupling of X and xr to the phase
-lines, the clock generator's AVDD nets and AVDD matches within 0.21 fF, the
-largest difference being on AVDD.
+Magic with signoff's own script, left 0.17 fF, so S3's fingers carried
+2.20 fF. In hold that capacitance charges to OUT minus VCM from Cs, a gain
+error of 0.24 %, most of the -0.27 % that the held output showed.
+
+The fingers' share scales with S3's total width. With S3 and its replica at
+3u and 10u on the schematic the track margin was 59.2 deg at its worst
+corner (ss_cold), at 2u and 9u 56.0 deg, against 45 deg (loop bench at the
+four corners, scratch copies of commit 34adc08), so the 300 MHz track pole
+that had set 7u and 30u was far more than the loop needed. S3 and S4 are now
+2u and 9u, each with two fingers. The sampler then couples X to OUT by
+0.87 fF and the macro by 0.88 fF. The lighter p1a and p1ab lines switch in
+0.28 to 0.41 ns and 0.55 to 0.77 ns in place of 0.55 to 0.8 ns and 1.3 to
+1.8 ns, which moved the advance up to 2.85 ns at ss_hot, so the advance
+resistor XRD went from 34 to 32 um (phases bench at the four corners on the
+commit before 8a5df76). In the CI run of 8a5df76 the worst transfer error
+fell from 3.48 to 1.39 mV, the offset's mean from 0.92 to 0.17 mV and its
+sigma from 0.076 to 0.033 mV, THD at ss_hot moved from -71.0 to -71.2 dBc,
+the track margin is 55.6 deg at ss_cold and the noise 170.5 uV at ff_hot
+against 166.1 uV. The faster edges raised the junction forward bias at
+ff_hot from 0.19 to 0.25 V against 0.3 V, and the largest drain-source
+voltage of the pending row from 3.79 to 3.85 V. The coupling of X and xr to
+the phase lines, the clock generator's AVDD nets and AVDD matches within
+0.20 fF, the largest difference being on AVDD.
 
 CI time with the macro
 ----------------------
@@ -1121,7 +1130,10 @@ now starts the five configurations side by side, so the macro's long runs
 overlap the main configuration's instead of following it.
 
 The CI run of commit cf64014 took 22 minutes on eight cores and 152
-CPU-minutes (bash's times of .ci/run's children). The table gives each
+CPU-minutes (bash's times of .ci/run's children), and that of 943d08e, with
+the same figures, 24 minutes and 167 CPU-minutes. The CI run of 8a5df76,
+with S3 narrowed, took 24 minutes and 164 CPU-minutes, and its thd run at tt
+8.5 CPU-minutes, read from the process while it ran. The table gives each
 bench's run-minutes from its run folders, which exceed its CPU-minutes
 because up to 13 runs shared the eight cores in the first 17 minutes.
 

@@ -319,10 +319,9 @@ differential follow-on, and are not built yet.
        could reach 9 fF.
      - medium
      - X and xr run from the sampler to the core as a pair between VSS
-       shields, OUT leaves the sampler at its far end and crosses to the
-       core on TopMetal2. The top level adds 0.015 fF from X to OUT. The
-       2.37 fF that S3's own source and drain fingers carry stays, and the
-       row is open. A narrower S3 and replica (3 um and 10 um) would keep
-       the track margin and bring it to about 0.96 fF.
-     - top_coupling_x_out, on the pending list (design notes, Coupling of X
-       to OUT).
+       shields, and OUT leaves the sampler at its far end and crosses to the
+       core on TopMetal2, so the top level adds 0.015 fF. S3's own source and
+       drain fingers carried 2.37 fF, so S3 and its replica were narrowed
+       from 7u and 30u to 2u and 9u, which the track loop's margin allows.
+     - top_coupling_x_out (0.88 fF), the transfer rows and
+       track_phase_margin (design notes, Coupling of X to OUT).

@@ -49,8 +49,8 @@ side the capacitance that OUT gives S3. In hold (CLK low after p2 rises) S2
 joins the bottom plate to OUT. OUT is valid from 80 ns after p2 rises until
 the rising edge of CLK at the pin, which is where the next stage should
 sample it. p2 falls at least 2.6 ns after that edge at every corner and
-crossing (drawn clock generator, phases bench of the CI run of cf64014 and
-`make crossings` on commit 9574dcc), so the next stage's sampling edge may
+crossing (drawn clock generator, phases bench of the CI run of 8a5df76 and
+`make crossings` on that commit), so the next stage's sampling edge may
 lag CLK by up to that hold time. The next stage must connect its capacitor no earlier than the start of
 hold.
 
@@ -87,88 +87,85 @@ The table follows the datasheet, with the same sources and runs.
 drawn sampler and the drawn clock generator as their extracted netlists with
 wiring capacitance, and the wiring between them as loads sized from the
 macro's extraction. "Macro" is the whole drawn macro extracted, test logic
-included as kit standard cells. "CI cf64014" is the CI run of that commit
-(`bash .ci/run` on a fresh clone with an empty HOME, 22 min and 152
+included as kit standard cells. "CI 8a5df76" is the CI run of that commit
+(`bash .ci/run` on a fresh clone with an empty HOME, 24 min and 164
 CPU-minutes on eight cores), which ended SIGNOFF OPEN for
-signoff/agrtrackhold.toml with only the three device-voltage rows open,
-SIGNOFF OPEN for signoff/agrtrackhold_top.toml with only the coupling of X
-to OUT open, and SIGNOFF PASS for the core, sampler and clock generator
+signoff/agrtrackhold.toml with only the three device-voltage rows open, and
+SIGNOFF PASS for the core, sampler, clock generator and macro
 configurations. The worst corner is named, and the other corners follow.
 
 | Row | Limit | Worst | Other corners | Source | Run |
 |---|---|---|---|---|---|
-| transfer error, typical | at most 10 mV | 3.01 mV at tt |  | extracted | CI cf64014 |
-| transfer error | at most 10 mV | 3.48 mV at ff_hot | tt 3.01, ss_cold 2.57, ss_hot 2.62 | extracted | CI cf64014 |
-| transfer error of the macro | at most 10 mV | 3.49 mV at ff_hot | tt 3.03, ss_cold 2.59, ss_hot 2.65 | macro | CI cf64014 |
-| settling error at 80 ns | at most 0.5 mV | 0.0081 mV at ss_hot | tt 0.0032, ss_cold 0.0054, ff_hot 0.0025 | extracted | CI cf64014 |
-| settling error at 60 ns (stretch) | at most 0.5 mV | 0.170 mV at ss_hot | tt 0.023, ss_cold 0.059, ff_hot 0.015 | extracted | CI cf64014 |
-| THD, 1.6 Vpp | at most -60 dBc (stretch -66) | -71.0 dBc at ss_hot | tt -77.9, ss_cold -72.0, ff_hot -80.1 | extracted | CI cf64014 |
-| hold phase margin, three output levels | at least 60 deg | 73.8 deg at tt | ss_cold 74.1, ss_hot 76.2, ff_hot 74.1 | extracted | CI cf64014 |
-| hold phase margin, core alone | at least 60 deg | 81.7 deg at ss_cold | tt 81.9, ss_hot 84.7, ff_hot 83.2 | extracted | CI cf64014 |
-| track phase margin | at least 45 deg | 64.9 deg at tt | ss_cold 65.0, ss_hot 68.5, ff_hot 65.5 | extracted | CI cf64014 |
-| bias start-up | at most 200 ns | 111.6 ns at ss_hot | tt 101.6, ss_cold 101.2, ff_hot 106.1 | extracted | CI cf64014 |
-| offset, sigma of 30 samples | at most 4 mV | 0.076 mV at tt | mean 0.92 mV | extracted | CI cf64014 |
-| offset, sigma of 300 samples | at most 4 mV | 0.095 mV at tt | mean 0.59, largest 0.80 mV, before the clock generator was drawn | schematic | make mismatch d381c74 |
-| droop over a 10 us stretched hold | at most 1 mV | 0.0009 mV at ff_hot |  | extracted | CI cf64014 |
-| droop of the drawn sampler alone | at most 1 mV | 0.00037 mV at ff_hot | tt 0.00006, ss_cold 0.00004, ss_hot 0.00002 | extracted | CI cf64014 |
-| output noise (.noise estimate) | at most 250 uV | 166.1 uV at ff_hot | tt 140.8, ss_cold 127.0, ss_hot 148.0 | extracted | CI cf64014 |
-| amplifier noise factor (own row) | at most 3 | 2.87 at ff_hot | ss_hot 2.74 | extracted | CI cf64014 |
-| power | at most 2.1 mW | 1.23 mW at tt |  | extracted | CI cf64014 |
-| AVDD ripple rejection (own row) | at least 50 dB | 58.5 dB at ff_hot | tt 60.6, ss_cold 60.0, ss_hot 59.4 | extracted | CI cf64014 |
-| AVDD ripple rejection of the macro (own row) | at least 50 dB | 58.6 dB at ff_hot |  | macro | CI cf64014 |
-| DVDD ripple rejection (own row) | at least 60 dB | 87.7 dB at ss_hot | tt 88.0, ss_cold 88.1, ff_hot 92.0 | extracted | CI cf64014 |
-| CLK falling to p2 rising | at most 12 ns | 11.53 ns at ss_hot | tt 8.15, ss_cold 10.43, ff_hot 7.03 | extracted | CI cf64014 |
-| read window, CLK rising to p2 falling | at least 1 ns | 2.99 ns at ff_hot | tt 3.58, ss_cold 4.95, ss_hot 5.37 | extracted | CI cf64014 |
-| read window of the macro (own row) | at least 1 ns | 3.03 ns at ff_hot | tt 3.63, ss_cold 5.02, ss_hot 5.44 | macro | CI cf64014 |
-| p2 high time | at least 92 ns | 93.85 ns at ss_hot | tt 95.44, ss_cold 94.53, ff_hot 95.96 | extracted | CI cf64014 |
-| p1a high time | at least 93 ns | 96.32 ns at ss_hot | tt 97.36, ss_cold 96.88, ff_hot 97.54 | extracted | CI cf64014 |
-| p1a advance on p1 | 1.5 to 3 ns | 1.85 ns at ff_hot, 2.73 ns at ss_hot | tt 2.13, ss_cold 2.52 | extracted | CI cf64014 |
-| p1a advance of the macro (own row) | 1.5 to 3 ns | 1.88 ns at ff_hot, 2.77 ns at ss_hot | tt 2.15, ss_cold 2.54 | macro | CI cf64014 |
-| smallest non-overlap gap | at least 1 ns | 2.05 ns at ff_hot | tt 2.31, ss_cold 2.77, ss_hot 3.17 | extracted | CI cf64014 |
-| smallest gap of the macro (own row) | at least 1 ns | 2.06 ns at ff_hot | tt 2.32, ss_cold 2.77, ss_hot 3.18 | macro | CI cf64014 |
-| smallest gap of the drawn clock generator alone | at least 1 ns | 2.03 ns at ff_hot | tt 2.28, ss_cold 2.73, ss_hot 3.13 | extracted | CI cf64014 |
-| phases, 30 mismatch samples at tt | as above | gap 2.29, advance 2.12 to 2.16, read window 3.55 ns |  | extracted | CI cf64014 |
-| largest \|VGS\|, unmet | at most 3.6 V | 3.73 V at ff_hot |  | extracted | CI cf64014 |
-| largest \|VGD\|, unmet | at most 3.6 V | 3.73 V at ff_hot |  | extracted | CI cf64014 |
-| largest \|VDS\|, unmet | at most 3.6 V | 3.79 V at ff_hot |  | extracted | CI cf64014 |
-| node above AVDD | at most 0.3 V | 0.11 V at ff_hot |  | extracted | CI cf64014 |
-| node below VSS, junction forward bias | at most 0.3 V | 0.19 V at ff_hot |  | extracted | CI cf64014 |
-| X to OUT in the macro (own row), unmet | at most 1 fF | 2.39 fF |  | macro | CI cf64014 |
-| X against xr on the AVDD lines (own row) | at most 0.5 fF | 0.21 fF, on AVDD |  | macro | CI cf64014 |
-| model THD against the transistors' | at most 3 dB | 0.05 dB at tt | model -77.92, transistors -77.87 dBc | model and extracted | CI cf64014 |
-| stretch p2 time, transistors minus model (own row) | within 0.5 ns | -0.0006 ns at tt |  | extracted and model | CI cf64014 |
-| FLAG delay, transistors minus model (own row) | within 0.5 ns | -0.032 ns at tt |  | extracted and model | CI cf64014 |
-| test logic bench, failed checks | 0 | 0 |  | model | CI cf64014 |
-| outputs unknown after reset in Icarus | 0 | 0 |  | RTL | CI cf64014 |
-| setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 59.05 ns |  | flow | CI cf64014 |
-| hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.127 ns |  | flow | CI cf64014 |
-| routing violations | 0 | 0 |  | flow | CI cf64014 |
-| LU.b tie distance (own script) | at most 20 um | 13.6 um (core, macro) | sampler 10.5, clock generator 4.3 | layout | CI cf64014 |
-| spaces beside wide lines (own script) | 0 violations | 0 in every drawn block and the macro |  | layout | CI cf64014 |
+| transfer error, typical | at most 10 mV | 1.13 mV at tt |  | extracted | CI 8a5df76 |
+| transfer error | at most 10 mV | 1.39 mV at ff_hot | tt 1.13, ss_cold 0.94, ss_hot 0.95 | extracted | CI 8a5df76 |
+| transfer error of the macro | at most 10 mV | 1.43 mV at ff_hot | tt 1.16, ss_cold 0.96, ss_hot 0.97 | macro | CI 8a5df76 |
+| settling error at 80 ns | at most 0.5 mV | 0.0081 mV at ss_hot | tt 0.0032, ss_cold 0.0054, ff_hot 0.0025 | extracted | CI 8a5df76 |
+| settling error at 60 ns (stretch) | at most 0.5 mV | 0.159 mV at ss_hot | tt 0.022, ss_cold 0.058, ff_hot 0.015 | extracted | CI 8a5df76 |
+| THD, 1.6 Vpp | at most -60 dBc (stretch -66) | -71.2 dBc at ss_hot | tt -78.1, ss_cold -72.4, ff_hot -78.4 | extracted | CI 8a5df76 |
+| hold phase margin, three output levels | at least 60 deg | 73.6 deg at tt | ss_cold 73.9, ss_hot 76.1, ff_hot 74.0 | extracted | CI 8a5df76 |
+| hold phase margin, core alone | at least 60 deg | 81.7 deg at ss_cold | tt 81.9, ss_hot 84.7, ff_hot 83.2 | extracted | CI 8a5df76 |
+| track phase margin | at least 45 deg | 55.6 deg at ss_cold | tt 57.3, ss_hot 59.0, ff_hot 59.1 | extracted | CI 8a5df76 |
+| bias start-up | at most 200 ns | 111.6 ns at ss_hot | tt 101.9, ss_cold 101.5, ff_hot 106.4 | extracted | CI 8a5df76 |
+| offset, sigma of 30 samples | at most 4 mV | 0.033 mV at tt | mean 0.17 mV | extracted | CI 8a5df76 |
+| offset, sigma of 300 samples | at most 4 mV | 0.095 mV at tt | mean 0.59, largest 0.80 mV, S3 at 7u and 30u, clock generator schematic | schematic | make mismatch d381c74 |
+| droop over a 10 us stretched hold | at most 1 mV | 0.0009 mV at ff_hot |  | extracted | CI 8a5df76 |
+| droop of the drawn sampler alone | at most 1 mV | 0.00007 mV at ff_hot | tt 0.00007, ss_cold 0.00004, ss_hot 0.00006 | extracted | CI 8a5df76 |
+| output noise (.noise estimate) | at most 250 uV | 170.5 uV at ff_hot | tt 144.3, ss_cold 129.8, ss_hot 151.1 | extracted | CI 8a5df76 |
+| amplifier noise factor (own row) | at most 3 | 2.87 at ff_hot | ss_hot 2.74 | extracted | CI 8a5df76 |
+| power | at most 2.1 mW | 1.23 mW at tt |  | extracted | CI 8a5df76 |
+| AVDD ripple rejection (own row) | at least 50 dB | 58.0 dB at ff_hot | tt 58.8, ss_cold 59.3, ss_hot 58.1 | extracted | CI 8a5df76 |
+| AVDD ripple rejection of the macro (own row) | at least 50 dB | 58.0 dB at ff_hot |  | macro | CI 8a5df76 |
+| DVDD ripple rejection (own row) | at least 60 dB | 93.0 dB at tt | ss_cold 95.4, ss_hot 94.8, ff_hot 96.7 | extracted | CI 8a5df76 |
+| CLK falling to p2 rising | at most 12 ns | 11.41 ns at ss_hot | tt 8.07, ss_cold 10.33, ff_hot 6.95 | extracted | CI 8a5df76 |
+| read window, CLK rising to p2 falling | at least 1 ns | 2.99 ns at ff_hot | tt 3.58, ss_cold 4.95, ss_hot 5.37 | extracted | CI 8a5df76 |
+| read window of the macro (own row) | at least 1 ns | 3.03 ns at ff_hot | tt 3.63, ss_cold 5.02, ss_hot 5.44 | macro | CI 8a5df76 |
+| p2 high time | at least 92 ns | 93.96 ns at ss_hot | tt 95.53, ss_cold 94.63, ff_hot 96.04 | extracted | CI 8a5df76 |
+| p1a high time | at least 93 ns | 96.26 ns at ss_hot | tt 97.31, ss_cold 96.85, ff_hot 97.47 | extracted | CI 8a5df76 |
+| p1a advance on p1 | 1.5 to 3 ns | 1.88 ns at ff_hot, 2.74 ns at ss_hot | tt 2.13, ss_cold 2.50 | extracted | CI 8a5df76 |
+| p1a advance of the macro (own row) | 1.5 to 3 ns | 1.90 ns at ff_hot, 2.77 ns at ss_hot | tt 2.15, ss_cold 2.52 | macro | CI 8a5df76 |
+| smallest non-overlap gap | at least 1 ns | 2.05 ns at ff_hot | tt 2.31, ss_cold 2.77, ss_hot 3.17 | extracted | CI 8a5df76 |
+| smallest gap of the macro (own row) | at least 1 ns | 2.06 ns at ff_hot | tt 2.32, ss_cold 2.77, ss_hot 3.18 | macro | CI 8a5df76 |
+| smallest gap of the drawn clock generator alone | at least 1 ns | 2.03 ns at ff_hot | tt 2.28, ss_cold 2.73, ss_hot 3.13 | extracted | CI 8a5df76 |
+| phases, 30 mismatch samples at tt | as above | gap 2.29, advance 2.11 to 2.15, read window 3.55 ns |  | extracted | CI 8a5df76 |
+| largest \|VGS\|, unmet | at most 3.6 V | 3.73 V at ff_hot |  | extracted | CI 8a5df76 |
+| largest \|VGD\|, unmet | at most 3.6 V | 3.73 V at ff_hot |  | extracted | CI 8a5df76 |
+| largest \|VDS\|, unmet | at most 3.6 V | 3.85 V at ff_hot |  | extracted | CI 8a5df76 |
+| node above AVDD | at most 0.3 V | 0.16 V at ff_hot |  | extracted | CI 8a5df76 |
+| node below VSS, junction forward bias | at most 0.3 V | 0.25 V at ff_hot |  | extracted | CI 8a5df76 |
+| X to OUT in the macro (own row) | at most 1 fF | 0.88 fF |  | macro | CI 8a5df76 |
+| X against xr on the AVDD lines (own row) | at most 0.5 fF | 0.20 fF, on AVDD |  | macro | CI 8a5df76 |
+| model THD against the transistors' | at most 3 dB | 0.15 dB at tt | model -78.29, transistors -78.14 dBc | model and extracted | CI 8a5df76 |
+| stretch p2 time, transistors minus model (own row) | within 0.5 ns | -0.0004 ns at tt |  | extracted and model | CI 8a5df76 |
+| FLAG delay, transistors minus model (own row) | within 0.5 ns | -0.032 ns at tt |  | extracted and model | CI 8a5df76 |
+| test logic bench, failed checks | 0 | 0 |  | model | CI 8a5df76 |
+| outputs unknown after reset in Icarus | 0 | 0 |  | RTL | CI 8a5df76 |
+| setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 59.05 ns |  | flow | CI 8a5df76 |
+| hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.127 ns |  | flow | CI 8a5df76 |
+| routing violations | 0 | 0 |  | flow | CI 8a5df76 |
+| LU.b tie distance (own script) | at most 20 um | 13.6 um (core, macro) | sampler 10.5, clock generator 4.3 | layout | CI 8a5df76 |
+| spaces beside wide lines (own script) | 0 violations | 0 in every drawn block and the macro |  | layout | CI 8a5df76 |
 
 The model's long records were run by `make spectrum` and `make static` on
 the parameter files of `make model-parameters` of commit 29a8af1, before the
-clock generator was drawn, and were not run again. At tt, 4096 coherent
-samples with noise on gave -78.24 dBc of THD, 79.9 dB of SFDR and 71.21 dB
-of SNDR, and 1024 static levels with noise off a worst error of 2.60 mV, a
-gain error of -0.27 % and 0.035 mV of departure from the best straight
-line. At ss_hot, the worst THD corner, they gave -71.02 dBc of THD, 72.6 dB
-of SFDR, 68.34 dB of SNDR, and a worst static error of 2.29 mV with
+clock generator was drawn and S3 narrowed, and were not run again. At tt,
+4096 coherent samples with noise on gave -78.24 dBc of THD, 79.9 dB of SFDR
+and 71.21 dB of SNDR, and 1024 static levels with noise off a worst error of
+2.60 mV, a gain error of -0.27 % and 0.035 mV of departure from the best
+straight line. At ss_hot, the worst THD corner, they gave -71.02 dBc of THD,
+72.6 dB of SFDR, 68.34 dB of SNDR, and a worst static error of 2.29 mV with
 0.055 mV of departure.
 
 The drawn core measures 158.5 by 182.8 um (28961 um2), the sampler 32.0 by
-118.0 um (3777 um2), the clock generator 53.6 by 73.0 um (3914 um2) and the
+117.0 um (3745 um2), the clock generator 53.6 by 73.0 um (3914 um2) and the
 macro 435.3 by 220.0 um (95751 um2). Each is clean in the kit's DRC deck and
-matches its schematic in Magic and netgen LVS, with 1170, 145, 267 and
-2418 fF of extracted wiring capacitance in the netlists that are simulated.
+matches its schematic in Magic and netgen LVS, with 1170, 134, 267 and
+2407 fF of extracted wiring capacitance in the netlists that are simulated.
 The three device-voltage rows miss the 3.6 V at the top of the supply range
-by 0.13 to 0.19 V. What is left is the overshoot of ordinary CMOS stages in
+by 0.13 to 0.25 V. What is left is the overshoot of ordinary CMOS stages in
 the clock generator, and three recorded attempts show it out of reach
 (design notes, Device voltages in the clock generator). No hv device shorter
-than the kit's rated lengths sees more than 3.10 V, under its 3.3 V rating.
-X couples 2.39 fF to OUT in the macro against the 1 fF of its own row, of
-which 2.37 fF are S3's own fingers (design notes, Coupling of X to OUT).
-These four rows stay on the pending list.
+than the kit's rated lengths sees more than 3.20 V, under its 3.3 V rating.
+These three rows stay on the pending list.
 
 ## Sign-off
 
@@ -221,7 +218,7 @@ faults, then print each configuration's log and the pending list.
     bash .ci/run
 
 `make check` runs the same tests without installing anything. A whole run
-took 22 minutes and 152 CPU-minutes on eight cores in the CI run of cf64014,
+took 24 minutes and 164 CPU-minutes on eight cores in the CI run of 8a5df76,
 which .ci/run prints at its end. The main configuration's THD runs and model
 bench and the macro's staircase and ripple runs, side by side, set the
 length.
