@@ -1061,9 +1061,10 @@ ff, 0 C, 3.6 V: read window 2.62 ns, p1a advance 1.72 ns, smallest gap
 the passives at their best case). On commit 8a5df76, with S3 narrowed, it
 ended SIGNOFF PASS again: read window 2.62 ns, advance 1.72 ns, gap 1.79 ns,
 transfer error 1.39 mV, hold margin 71.6 deg and track margin 55.0 deg at
-ff, 0 C, 3.6 V, and the hold start at most 10.21 ns. Its first run on commit 628618a could not
-simulate the phases bench, whose deck placed a phase-line subcircuit that
-the configuration's netlist left out, and the wiring became one subcircuit.
+ff, 0 C, 3.6 V, and the hold start at most 10.21 ns. Its first run, on
+commit 628618a, could not simulate the phases bench, whose deck placed a
+phase-line subcircuit that the configuration's netlist left out, and the
+wiring became one subcircuit.
 
 Loose metal in the extractions
 ------------------------------
@@ -1133,9 +1134,14 @@ The CI run of commit cf64014 took 22 minutes on eight cores and 152
 CPU-minutes (bash's times of .ci/run's children), and that of 943d08e, with
 the same figures, 24 minutes and 167 CPU-minutes. The CI run of 8a5df76,
 with S3 narrowed, took 24 minutes and 164 CPU-minutes, and its thd run at tt
-8.5 CPU-minutes, read from the process while it ran. The table gives each
-bench's run-minutes from its run folders, which exceed its CPU-minutes
-because up to 13 runs shared the eight cores in the first 17 minutes.
+8.5 CPU-minutes, read from the process while it ran, and that of 12eda73,
+with the same figures, 25 minutes and 173 CPU-minutes, its thd run at tt
+8.6 CPU-minutes. The four runs spread from 152 to 173 CPU-minutes while the
+thd run at tt stayed within 1 %, so the spread is in the runs that share the
+cores, and the 180-minute budget has about 7 minutes of room. The table gives each
+bench's run-minutes from the run folders of the CI run of cf64014, which
+exceed its CPU-minutes because up to 13 runs shared the eight cores in the
+first 17 minutes.
 
 =====================  ====  ============  ==============================
 Bench                  Runs  Run-minutes   Started (min into the run)
@@ -1155,7 +1161,7 @@ the rest               31    15.0
 =====================  ====  ============  ==============================
 
 The thd run at tt, the reference for other machines, took 11.3 minutes of
-wall time in that run and 8.2 minutes with cores to spare (``signoff sim``
-of thd at tt on commit 628618a, beside at most six other runs on the eight
-cores). On two cores the 152 CPU-minutes are
-about 76 minutes of simulation, inside CI's 120-minute limit.
+wall time in the run of cf64014 and 8.2 minutes with cores to spare
+(``signoff sim`` of thd at tt on commit 628618a, beside at most six other
+runs on the eight cores). On two cores the 164 CPU-minutes of 8a5df76 are
+about 82 minutes of simulation, inside CI's 120-minute limit.
