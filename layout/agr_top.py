@@ -4,7 +4,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from agr_draw import begin, box, gds, label, layout, pcell, place, stack, write
+from agr_draw import begin, box, gds, layout, pcell, place, stack, write
 
 gds.update({"Metal5.pin": (67, 2), "TopMetal2": (134, 0), "TopMetal2.pin": (134, 2), "TopVia2": (133, 0)})
 LOGIC_GDS = "build/flow/results/ihp-sg13g2/agr_logic/base/6_final.gds"
@@ -13,37 +13,31 @@ PIN_LAYERS = {10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopM
 ring_width = 4.8      # under the 5 um at which TopMetal2 needs wide spacing
 ring_gap = 3.0
 margin = 4.0          # blocks to the inner ring
-pitch = 0.8
 
 
-def block(name, path, origin, cell_name=None):
-    """A block's GDS copied in with its hierarchy, placed with its own origin at origin."""
+def read_block(name, path):
+    """A block's GDS and top cell, with its port labels in its own frame. The
+    layout is returned too, because its cells live only as long as it does."""
     source = pya.Layout()
     source.read(path)
-    cell = layout.create_cell(name)
-    cell.copy_tree(source.cell(cell_name or name))
-    place(cell, *origin)
+    cell = source.cell(name)
     found = {}
     for index in source.layer_indexes():
         info = source.get_info(index)
-        for shape in source.cell(cell_name or name).shapes(index).each():
+        for shape in cell.shapes(index).each():
             if shape.is_text() and info.layer in PIN_LAYERS and info.datatype in (2, 25):
-                found[shape.text.string] = (origin[0] + shape.dtext.x, origin[1] + shape.dtext.y,
-                                            PIN_LAYERS[info.layer])
-    bbox = cell.dbbox().moved(*origin)
-    return found, bbox
+                found[shape.text.string] = (shape.dtext.x, shape.dtext.y, PIN_LAYERS[info.layer])
+    return source, cell, found
 
 
-def outline(path):
-    """A block's bounding box and port label heights, before it is placed."""
-    source = pya.Layout()
-    source.read(path)
-    heights = {}
-    for index in source.layer_indexes():
-        for shape in source.top_cell().shapes(index).each():
-            if shape.is_text():
-                heights[shape.text.string] = shape.dtext.y
-    return source.top_cell().dbbox(), heights
+def block(name, path, origin):
+    """A block copied in with its hierarchy, its own origin at origin."""
+    _, source, found = read_block(name, path)
+    cell = layout.create_cell(name)
+    cell.copy_tree(source)
+    place(cell, *origin)
+    pins = {net: (origin[0] + x, origin[1] + y, metal) for net, (x, y, metal) in found.items()}
+    return pins, cell.dbbox().moved(*origin)
 
 
 def hline(y, x1, x2, metal, half=0.2):
@@ -77,9 +71,9 @@ pair = {"xr": 104.965, "x": 106.565}
 core_shields = (103.365, 108.165)
 pair_axis = sum(pair.values()) / 2
 core_pins, core_box = block("agr_core", "build/layout/agr_core.gds", (0.0, 0.0))
-sampler_size, sampler_heights = outline("build/layout/agr_sampler.gds")
-sampler_axis = (sampler_heights["x"] + sampler_heights["xr"]) / 2
-sampler_origin = (core_box.left - channel - sampler_size.right, pair_axis - sampler_axis)
+_, sampler_cell, sampler_local = read_block("agr_sampler", "build/layout/agr_sampler.gds")
+sampler_axis = (sampler_local["x"][1] + sampler_local["xr"][1]) / 2
+sampler_origin = (core_box.left - channel - sampler_cell.dbbox().right, pair_axis - sampler_axis)
 sampler_pins, sampler_box = block("agr_sampler", "build/layout/agr_sampler.gds", sampler_origin)
 
 # x and xr: TopMetal1 from the sampler's edge under the sampler's VSS shield,
@@ -103,7 +97,7 @@ for net in ("x", "xr"):
 # and VSS Metal5 lines flank each riser, tied to them where they cross
 for y in core_shields:
     hline(y, east + 1.0, core_box.left + 1.0, 4)
-(x_low, y_x, _), (_, y_xr, _) = sampler_pins["x"], sampler_pins["xr"]
+y_x, y_xr = sampler_pins["x"][1], sampler_pins["xr"][1]
 flanks = [(columns["xr"] - 1.0, pair["xr"] - 0.6, y_xr + 1.6, core_shields[1]),
           (columns["xr"] + 1.0, pair["x"] + 1.0, y_xr + 1.6, core_shields[1]),
           (columns["x"] + 1.0, y_x - 1.6, pair["x"] + 0.6, core_shields[0]),
@@ -119,6 +113,7 @@ out_y = sampler_box.bottom + 8.25
 out_column = east + 3.0
 hline(out_y, out_riser - 0.25, out_column + 0.4, 3, 0.25)
 up(out_column, out_y, "Metal3", "TopMetal2", 2, 2)
+# the load capacitor's TopMetal1 plate in the core
 plate = pya.DBox(108.12, 77.965, 152.65, 103.165)
 plate_x = plate.left + 8.0
 box("TopMetal2", out_column - 1.5, out_y - 1.5, plate_x + 1.5, out_y + 1.5)
@@ -136,8 +131,8 @@ stack(iref_column, iref_y, 4, 5)
 # routed logic west of it
 phase_gap = 10.0
 logic_gap = 8.0
-clock_size, clock_heights = outline("build/layout/agr_clockgen.gds")
-clock_origin = (sampler_box.left - phase_gap - clock_size.right, sampler_pins["p2"][1] - clock_heights["p2"])
+_, clock_cell, clock_local = read_block("agr_clockgen", "build/layout/agr_clockgen.gds")
+clock_origin = (sampler_box.left - phase_gap - clock_cell.dbbox().right, sampler_pins["p2"][1] - clock_local["p2"][1])
 clock_pins, clock_box = block("agr_clockgen", "build/layout/agr_clockgen.gds", clock_origin)
 logic_origin = (clock_box.left - logic_gap - 120.0, core_box.bottom)
 logic_pins, logic_box = block("agr_logic", LOGIC_GDS, logic_origin)
@@ -149,7 +144,7 @@ outer = inner.enlarged(2 * ring_width + ring_gap, 2 * ring_width + ring_gap)
 edge = outer.enlarged(2.0, 2.0)
 
 
-def ring(bound, name):
+def ring(bound):
     w = ring_width
     for b in (pya.DBox(bound.left - w, bound.bottom - w, bound.right + w, bound.bottom),
               pya.DBox(bound.left - w, bound.top, bound.right + w, bound.top + w),
@@ -160,8 +155,8 @@ def ring(bound, name):
             "west": bound.left - w / 2, "east": bound.right + w / 2}
 
 
-vss_ring = ring(inner, "vss")
-avdd_ring = ring(inner.enlarged(ring_width + ring_gap, ring_width + ring_gap), "avdd")
+vss_ring = ring(inner)
+avdd_ring = ring(inner.enlarged(ring_width + ring_gap, ring_width + ring_gap))
 
 
 def tap(x, y_from, y_to, metal, half):
@@ -211,7 +206,7 @@ vline(clk_x, clk_y - 0.5, edge.top, 2)
 
 # phase lines across the gap on Metal3, with a Metal2 jog where the two ends
 # differ in height. They stay west of the sampler, never over its plates.
-gap_west, gap_east = clock_box.right, sampler_box.left
+gap_east = sampler_box.left
 jogs = {"p1": gap_east - 3.0, "p1b": gap_east - 4.0, "p1a": gap_east - 4.0, "p1ab": gap_east - 3.0}
 for net in ("p2", "p2b", "p1b", "p1", "p1a", "p1ab"):
     start = (clock_pins[net][0] - 0.2, clock_pins[net][1])
@@ -240,6 +235,7 @@ dogleg((stretch_x - 0.5, stretch_y), (clock_pins["stretch"][0] - 0.2, clock_pins
 clock_branch = clk_y + 3.0
 dogleg((clk_x, clock_branch), (clock_pins["clk"][0] - 0.2, clock_pins["clk"][1]), logic_box.right + 5.0)
 stack(clk_x, clock_branch, 2, 3)
+
 
 def pin(net, layer, x1, y1, x2, y2):
     box(f"{layer}.pin", x1, y1, x2, y2)

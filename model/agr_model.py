@@ -30,9 +30,11 @@ COLUMN_FARAD = 2.0e-12
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 # typed model parameters of the logic benches and phases_cosim
 TYPED_PARAMETERS = os.path.join(ROOT, "tests", "cases", "agr_model_tt.par")
-# the phase-timing parameters of agr_top_model.sv
+# the logic's vvp as its decks name it, a link in each run folder, and the
+# log lines of a co-simulator that found no logic
 LOGIC_LINK = "agr_logic.vvp"
 COSIM_FAILURES = ("Unable to open input file", "mismatched XSPICE/co-simulator")
+# the phase-timing parameters of agr_top_model.sv
 PHASE_PARAMETERS = ("read_ns", "p1_after_p2_ns", "p1a_after_p2_ns", "p1a_fall_ns", "p1_fall_ns",
                     "hold_start_ns")
 
