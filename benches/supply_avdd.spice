@@ -7,6 +7,7 @@ agrtrackhold supply rejection, 50 mV on AVDD at 3/16 of the sample rate
 + sim_args=["$ROOT/build/rtl/agr_logic.vvp"] delay=200p
 .param avdd_ripple = 50m
 .param dvdd_ripple = 0
+.param ripple_hz = 937.5k
 
 Vclk clk_src 0 PULSE(0 {dvdd} 0 0.5n 0.5n 99.5n 200n)
 Vten ten_src 0 0

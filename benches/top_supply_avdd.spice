@@ -3,6 +3,7 @@ agrtrackhold macro supply rejection, 50 mV on AVDD at 3/16 of the sample rate
 .include benches/agr_fixture.spice
 .param avdd_ripple = 50m
 .param dvdd_ripple = 0
+.param ripple_hz = 937.5k
 
 Vclk clk_src 0 PULSE(0 {dvdd} 0 0.5n 0.5n 99.5n 200n)
 Vten ten_src 0 0
