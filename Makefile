@@ -2,10 +2,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_RUN := build/signoff/agrtrackhold.sim.transfer/spec/transfer/tt
+comma := ,
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 .PHONY: all deps rtl logic layout macro layout-plot extracted test signoff check main held-plot settling-plot crossings \
-	mismatch flow model-parameters spectrum static compare-extraction clean
+	mismatch flow model-parameters spectrum static thd-sweep compare-extraction clean
 
 all: rtl
 
@@ -77,7 +78,7 @@ test: rtl
 	cd measure && $(PYTHON) -m unittest -v test_agr_measure test_agr_stress test_agr_samples test_agr_noise \
 		test_agr_logic_bench test_agr_phases_cosim test_agr_coupling
 	cd tests && $(PYTHON) -m unittest -v test_loop_gain test_rule_figures test_merge_fingers test_write_lef
-	cd model && PYTHONPATH=../measure $(PYTHON) -m unittest -v test_agr_model test_agr_spectrum
+	cd model && PYTHONPATH=../measure $(PYTHON) -m unittest -v test_agr_model test_agr_spectrum test_agr_thd_sweep
 
 # The configurations run side by side, each into its own log, which is
 # printed whole once all have ended, so the macro's long runs overlap the main
@@ -150,6 +151,27 @@ static:
 	$(PYTHON) model/agr_spectrum.py static build/model/tt.par --avdd 3.3 --points 1024 --noise 0 \
 		--plot doc/model_static.png --title "model, 1024 levels, noise off, typical corner"
 	$(PYTHON) model/agr_spectrum.py static build/model/ss_hot.par --avdd 3.0 --points 1024 --noise 0
+
+# THD against input frequency: the model bench at each corner (its
+# parameters and its transistor THD at 7/64), the thd_nyquist deck at each
+# corner, then the model over the odd bins of 64 with each corner's parameters
+SWEEP_CORNERS := tt:3.3 ss_cold:3.0 ss_hot:3.0 ff_hot:3.6
+SWEEP_NAMES := $(foreach pair,$(SWEEP_CORNERS),$(firstword $(subst :, ,$(pair))))
+SWEEP_RUN := build/sweep
+NYQUIST_RUN := build/signoff/agrtrackhold.sim.thd_nyquist/spec/thd_nyquist
+
+thd-sweep: rtl layout $(EXTRACTED)
+	mkdir -p $(SWEEP_RUN)
+	$(SIGNOFF) sim signoff/agrtrackhold.toml model --corner $(subst $(eval) ,$(comma),$(SWEEP_NAMES)) -j 2
+	for corner in $(SWEEP_NAMES); do \
+		cp $(MODEL_RUN)/$$corner/agr_model.par $(SWEEP_RUN)/$$corner.par || exit 1; \
+		cp $(MODEL_RUN)/$$corner/thd/thd.txt $(SWEEP_RUN)/$$corner.thd7.txt || exit 1; \
+	done
+	$(SIGNOFF) sim signoff/agrtrackhold.toml thd_nyquist --corner $(subst $(eval) ,$(comma),$(SWEEP_NAMES)) -j 4
+	for corner in $(SWEEP_NAMES); do \
+		cp $(NYQUIST_RUN)/$$corner/thd.txt $(SWEEP_RUN)/$$corner.thd31.txt || exit 1; \
+	done
+	$(PYTHON) model/agr_thd_sweep.py --folder $(SWEEP_RUN) $(SWEEP_CORNERS:%=--corner %) --plot doc/thd_frequency.png
 
 # transistor chain on Magic's netlists of the drawn blocks and on the merged ones, at tt
 COMPARE_BENCHES ?= transfer settling thd offset
