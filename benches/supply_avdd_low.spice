@@ -1,0 +1,26 @@
+agrtrackhold supply rejection, 50 mV on AVDD at 1/16 of the sample rate
+.include spice/agr_top.spice
+.include benches/agr_logic.spice
+.include benches/agr_supplies_ripple.spice
+.include benches/agr_fixture.spice
+.model agr_logic_cosim d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/agr_logic.vvp"] delay=200p
+.param avdd_ripple = 50m
+.param dvdd_ripple = 0
+.param ripple_hz = 312.5k
+
+Vclk clk_src 0 PULSE(0 {dvdd} 0 0.5n 0.5n 99.5n 200n)
+Vten ten_src 0 0
+Vsrc vsrc 0 PWL(0 0 20n {vdd/2})
+
+* three warm-up periods, then 16 held samples over one ripple cycle
+.options method=gear reltol=1e-4
+.control
+save clk dvdd avdd out
+tran 0.2n 3810n 0 1n
+let vdd = v(avdd)
+set wr_singlescale
+set wr_vecnames
+wrdata supply.txt clk dvdd vdd out
+.endc
+.end
