@@ -13,11 +13,11 @@ Vclk clk_src 0 PULSE(0 {dvdd} 0 0.5n 0.5n 99.5n 200n)
 Vten ten_src 0 0
 Vsrc vsrc 0 PWL(0 0 20n {vdd/2})
 
-* three warm-up periods, then 16 held samples over three ripple cycles
+* one warm-up period, then 16 held samples over three ripple cycles
 .options method=gear reltol=1e-4
 .control
 save clk dvdd avdd out
-tran 0.2n 3810n 0 1n
+tran 0.2n 3410n 0 1n
 let vdd = v(avdd)
 set wr_singlescale
 set wr_vecnames

@@ -12,10 +12,11 @@ Vten ten_src 0 0
 * 1.6 Vpp at 546.875 kHz, seven cycles in 64 samples
 Vsrc vsrc 0 SIN({vdd/2} 0.8 546.875k)
 
+* one warm-up period, then 64 held samples
 .options method=gear reltol=5e-5 vntol=0.5u
 .control
 save clk dvdd out
-tran 0.1n 13610n 0 0.5n
+tran 0.1n 13010n 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata thd.txt clk dvdd out

@@ -12,10 +12,11 @@ Vten ten_src 0 0
 * 1.6 Vpp at 2.421875 MHz, 31 cycles in 64 samples
 Vsrc vsrc 0 SIN({vdd/2} 0.8 2.421875meg)
 
+* one warm-up period, then 64 held samples
 .options method=gear reltol=1e-4 vntol=1u
 .control
 save clk dvdd out
-tran 0.2n 13610n 0 1n
+tran 0.2n 13010n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata thd.txt clk dvdd out

@@ -340,7 +340,7 @@ def run_model(binary, parameters, folder, avdd, mode="sine", points=64, signal_b
 
 def transistor_thd(folder):
     table = agr_measure.read_table(os.path.join(folder, "thd.txt"), ["clk", "dvdd", "out"])
-    falls, reads = agr_measure.clock_edges(table, 4, 64)
+    falls, reads = agr_measure.clock_edges(table, 1, 64)
     return agr_measure.thd_db(agr_measure.sample(table["time"], table["out"], reads), 7)
 
 

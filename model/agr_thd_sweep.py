@@ -47,7 +47,7 @@ def transistor_thd(path, signal_bin):
     if not os.path.isfile(path):
         raise agr_model.ModelError(f"{path}: no such file")
     table = agr_measure.read_table(path, ["clk", "dvdd", "out"])
-    _, reads = agr_measure.clock_edges(table, 4, POINTS)
+    _, reads = agr_measure.clock_edges(table, 1, POINTS)
     return agr_measure.thd_db(agr_measure.sample(table["time"], table["out"], reads), signal_bin)
 
 

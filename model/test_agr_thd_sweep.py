@@ -15,11 +15,11 @@ DVDD = 1.2
 
 def held_record(path, signal_bin, second):
     """CLK pin and an output that holds each sample from one falling edge to
-    the next, for 4 warm-up and 64 read periods."""
-    time = np.arange(0, 69 * PERIOD, 0.5e-9)
+    the next, for one warm-up and 64 read periods."""
+    time = np.arange(0, 66 * PERIOD, 0.5e-9)
     phase = np.mod(time, PERIOD)
     clk = DVDD * np.clip(np.minimum(phase / 0.5e-9, (100e-9 - phase) / 0.5e-9 + 1), 0, 1)
-    index = np.floor((time - 100.25e-9) / PERIOD) - 4
+    index = np.floor((time - 100.25e-9) / PERIOD) - 1
     x = 2 * math.pi * signal_bin * index / 64
     out = 1.65 + 0.8 * np.sin(x) + second * np.sin(2 * x)
     with open(path, "w") as handle:
