@@ -45,6 +45,7 @@ devices = {
     "XRM1": ("r", 2.0, 23.8, 2, "sm_d", "vss"),
     "XRM2": ("r", 2.0, 23.8, 2, "sm_o", "vss"),
     "XCO":  ("c", 25.82, 25.82, 1, "out", "vss"),
+    "XCM":  ("c", 8.2, 8.2, 1, "mirror", "avdd"),
 }
 
 # each section is a row below its routing band and a row above it. the rows are
@@ -322,6 +323,22 @@ assert landed
 for strip_y in landed:
     for x in (cap_x + 1.0, cap_x + cap_w / 2, cap_x + cap_w - 1.0):
         stack(x, strip_y, 1, 5)
+
+# the mirror's capacitor to avdd sits above the load capacitor. its top plate
+# takes the mirror's upper bus on TopMetal1, and its bottom plate rises on
+# Metal5 to the top avdd bus, where no other trunk reaches
+_, cm_w, cm_l, _, cm_top, cm_bottom = devices["XCM"]
+cm_tab = max(trunk_ends[cm_top])
+cm_bus = max(trunk_ends[cm_bottom])
+cm_y = cm_tab - 1.6
+assert cm_y > cap_y + cap_l + 2.0 and cm_y + cm_l + 1.0 < cm_bus
+assert all(max(ends) < cm_bus - 0.5 for net, ends in trunk_ends.items() if trunks[net] > trunks[cm_bottom])
+place(pcell("cmim", w=f"{cm_w:g}u", l=f"{cm_l:g}u"), cap_x, cm_y)
+place(pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=1, vn_rows=1), trunks[cm_top], cm_tab)
+box("TopMetal1", trunks[cm_top] - 0.82, cm_tab - 0.82, cap_x + 1.0, cm_tab + 0.82)
+box("Metal5", cap_x + 1.0, cm_y + cm_l - 1.0, cap_x + 2.0, cm_bus + 0.3)
+box("Metal5", trunks[cm_bottom] - 0.3, cm_bus - 0.3, cap_x + 2.0, cm_bus + 0.3)
+stack(trunks[cm_bottom], cm_bus, 3, 5)
 
 # port labels
 for net in ports:

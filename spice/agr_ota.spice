@@ -33,4 +33,11 @@ XRM2 sm_o vss vss rppd w=2u l=23.8u $ matched to XRM1
 * next stage's switch noise divides against it
 XCO out vss cap_cmim w=25.82u l=25.82u $ 1 pF
 
+* avdd coupling of out copied onto the mirror
+* In hold out has more capacitance to nodes on AVDD than the mirror: XMC2's
+* overlap beyond XMC1's, the flip switch's nmos gate on p2, the switch wells and
+* the next stage's switch. The same coupling on the mirror diode is mirrored
+* into out with the opposite sign, so supply ripple cancels at the output.
+XCM mirror avdd cap_cmim w=8.2u l=8.2u $ 100 fF; 150 fF overshoots (61.3 against 64.8 dB at 7/16, tt)
+
 .ends agr_ota
