@@ -797,6 +797,68 @@ follows the input, and the replica's against a fixed VCM. THD at tt is -78.4 dBc
 scratch copy of this circuit, against -76.0 and -70.8 dBc before.
 DVDD ripple reaches the held samples at -98.4 dB at tt.
 
+Supply ripple near half the rate
+--------------------------------
+
+The supply_avdd_nyquist deck runs the AVDD ripple at 7/16 of the rate
+(2.1875 MHz), where the held samples showed 0.145 mV at tt (50.8 dB) and
+0.167 mV at ff_hot (49.5 dB) (DR-27). The path was split on scratch copies of
+the deck at tt and ff_hot. Each share is the image at bin 7 on the held
+samples, with its phase against the ripple at the read instant, so the shares
+add as phasors to the whole.
+
+A ripple gated by p2 showed that the image comes from hold. Ripple in hold only
+gave 0.200 mV at tt (0.224 mV at ff_hot), and ripple in track only 0.069 mV
+(0.079 mV), 150 deg away in phase, so it takes part of the hold share back. An .ac of the hold loop with the source
+on AVDD gave the same 0.20 mV at tt: -48.1 dB at 2.1875 MHz and -55.9 dB at
+937.5 kHz (-47.1 and -54.9 dB at ff_hot), 104 deg ahead of the ripple. The
+phase and the slope of about 20 dB a decade mark currents into OUT from nodes that
+follow AVDD, which the hold loop turns into a voltage through its flat
+closed-loop output impedance. The .ac by group at tt gave -58.1 dB through the
+core, -61.6 dB through S2's NMOS gate on p2, -62.5 dB through the switches'
+wells, -61.5 dB through the reference current's source, and -66.7 and
+-70.6 dB through the next stage's gate and well. In the core, XMC2 couples OUT
+to vbpc, which follows AVDD, by twice the overlap by which XMC1 couples the
+mirror.
+
+The split by supply, with one block on the rippling AVDD and the rest on a
+clean copy, in mV at bin 7 and degrees against the ripple:
+
+=============================  ==============  ==============
+Fed from the rippling AVDD     tt              ff_hot
+=============================  ==============  ==============
+clock generator                0.046 at 63     0.054 at 68
+core                           0.085 at 145    0.094 at 145
+sampler wells                  0.044 at 55     0.043 at 62
+reference current's source     0.052 at -139   0.056 at -136
+next stage of the bench        0.037 at 97     0.043 at 96
+everything (the bench itself)  0.145 at 118    0.167 at 119
+=============================  ==============  ==============
+
+XCM, 100 fF from the mirror to AVDD, gives the mirror the coupling to AVDD that
+OUT has in hold. A current into the mirror's diode is mirrored out of OUT, so
+the two cancel. On copies of the merged netlists at tt, 100 fF gave 64.8 dB,
+150 fF 61.3 dB, and 50 fF from vbpc to the mirror with 1 pF from vbp to AVDD
+55.6 dB. The next stage of the bench takes part in the balance, so a next
+stage with less coupling to AVDD leaves up to its share, about 0.04 mV.
+
+=============================  ======  =======  ======  ======
+AVDD rejection (dB)            tt      ss_cold  ss_hot  ff_hot
+=============================  ======  =======  ======  ======
+7/16 of the rate, before       50.8                     49.5
+7/16 of the rate, with XCM     65.4    70.1     71.9    61.4
+3/16 of the rate, before       58.8    59.3     58.1    58.0
+3/16 of the rate, with XCM     60.0    60.3     59.5    59.3
+=============================  ======  =======  ======  ======
+
+The capacitor lowers the mirror pole. The hold margin fell by about 4 deg
+(69.7 deg at tt and ss_cold) and the track margin to 51.8 deg at ss_cold
+against 55.6 deg. The transfer error (1.13 mV at tt, 0.95 mV at ss_hot), THD
+(-78.1 dBc at tt, -71.2 dBc at ss_hot), noise (144.0 uV at tt, 169.9 uV at
+ff_hot) and power (1.23 mW) are as before, and the settling error at ss_hot is
+0.0065 mV at 80 ns and 0.109 mV at 60 ns (``signoff sim`` runs on the extracted
+core with XCM).
+
 p1a advance with the replica on its line
 ----------------------------------------
 
