@@ -7,7 +7,7 @@ from agr_draw import begin, box, cut, gds, label, layout, pcell, place, shapes, 
 # sizes in um and nets, as in spice/agr_sampler.spice
 devices = {
     #        type   w     l     ng  drain  gate    source
-    "XM1N": ("n", 7.0, 0.45, 2, "vin", "p1", "b"),
+    "XM1N": ("n", 16.0, 0.45, 4, "vin", "p1", "b_nmos"),
     "XM1P": ("p", 35.0, 0.4, 8, "vin", "p1b", "b"),
     "XM2N": ("n", 20.0, 0.45, 4, "out", "p2", "b"),
     "XM2P": ("p", 40.0, 0.4, 8, "out", "p2b", "b"),
@@ -16,6 +16,7 @@ devices = {
     "XM4N": ("n", 2.0, 0.45, 2, "vcm", "p1a", "xr"),
     "XM4P": ("p", 9.0, 0.4, 2, "vcm", "p1ab", "xr"),
     #        type   w     l     ng  plus   minus
+    "XR1N": ("r", 2.0, 1.0, 1, "b_nmos", "b"),
     "XCS":  ("c", 25.8, 25.8, 1, "x", "b"),
     "XCR":  ("c", 25.8, 25.8, 1, "xr", "vss"),
     "XCV":  ("c", 25.8, 25.8, 1, "vcm", "vss"),
@@ -25,6 +26,7 @@ strap = (0.4, 1.4)
 cap_x = 3.0
 bus_pitch = 0.8
 well_gap = 3.0     # nmos to pmos active, across the NWell edge
+s1_gap = 2.0       # the same for s1, narrower so the wide nmos fits west of the pmos
 pair_gap = 1.5     # s3 and s4 active to the x or xr axis
 vcm_width = 2.0    # vcm riser from s4 to cv
 tie_width = 1.0
@@ -105,10 +107,12 @@ labels = {}
 # south row: s1 and s2 with their band below, facing the phase buses
 south_buses = {"p2": 2.5, "p2b": 3.3, "p1b": 4.1, "p1": 4.9}
 band = max(south_buses.values()) + 0.9 + 1.2
+# The row ends under the east edge of cs, where the out line and the avdd strap
+# keep their place for the macro.
 order = ["XM1N", "XM1P", "XM2P", "XM2N"]
-gaps = [well_gap, pair_gap, well_gap]
+gaps = [s1_gap, pair_gap, well_gap]
 span = sum(active(n).width() for n in order) + sum(gaps)
-x = snap(cx - span / 2)
+x = snap(cap_x + cap_w + 0.2 - span)
 south = {}
 for name, gap in zip(order, gaps + [0]):
     south[name] = draw_switch(name, x, band, -1)
@@ -152,15 +156,27 @@ box("NWell", south["XM1P"]["left"] - 1.0, band - 1.0, south["XM2P"]["right"] + 1
 box("Metal1", south["XM2P"]["right"] - 1.0, ntap_y + 0.03, avdd_x + 0.5, ntap_y + tie_width - 0.03)
 via_array(1, avdd_x - 0.5, ntap_y, avdd_x + 0.5, ntap_y + tie_width)
 
-# b: every source bar rises to Metal5, which runs on as the bottom plate of cs
+# b: every source bar but that of the s1 nmos rises to Metal5, which runs on as
+# the bottom plate of cs
 cap_y = ntap_y + tie_width + 1.0
-for name in order:
+for name in order[1:]:
     s = south[name]
     count = int((s["right"] - s["left"] - 0.8) // 2) + 1
     for i in range(count):
         stack(snap(s["left"] + 0.4 + i * (s["right"] - s["left"] - 0.8) / max(count - 1, 1)), s["source"], 1, 5)
 box("Metal5", south["XM1N"]["left"], min(south[n]["source"] for n in order) - 0.2, south["XM2N"]["right"], cap_y)
 place(mim, cap_x, cap_y)
+
+# s1 nmos resistor above its source bar, lengthwise, its far end stacked up to b
+_, r_w, r_l, _, *_ = devices["XR1N"]
+resistor = pcell("rppd", w=f"{r_w:g}u", l=f"{r_l:g}u")
+near, far = sorted(shapes(resistor, "Metal1"), key=lambda b: b.bottom)
+s = south["XM1N"]
+r_x = snap((s["left"] + s["right"] - r_w) / 2)
+r_y = snap(s["source"] + 0.2 - near.bottom)
+place(resistor, r_x, r_y)
+for i in (-1, 0, 1):
+    stack(r_x + far.center().x + 0.65 * i, r_y + far.center().y, 1, 5)
 
 # s3 above cs, nmos and pmos either side of x. The x stack keeps its Metal5
 # 0.6 um clear of the bottom plate, the space beside a wide line.

@@ -100,7 +100,7 @@ XM2P2 gate2 p1_seen gate2_mid avdd sg13_hv_pmos w=4u l=0.5u     ; as XM2P1
 * p1 drivers
 XMP1AN pre1 gate1 vss vss sg13_hv_nmos w=1u l=0.6u             ; unit inverter into the p1 driver
 XMP1AP pre1 gate1 avdd avdd sg13_hv_pmos w=2u l=0.5u           ; as XMP1AN
-XMP1N p1 pre1 vss vss sg13_hv_nmos w=1u l=0.6u                  ; s1 nmos gate (7u), edges under 1 ns
+XMP1N p1 pre1 vss vss sg13_hv_nmos w=1u l=0.6u                  ; s1 nmos gate (16u), edges under 1 ns
 XMP1P p1 pre1 avdd avdd sg13_hv_pmos w=2u l=0.5u                ; as XMP1N
 XMP1BN p1b gate1 vss vss sg13_hv_nmos w=2u l=0.6u ng=2          ; s1 pmos gate (35u), edges under 1 ns
 XMP1BP p1b gate1 avdd avdd sg13_hv_pmos w=4u l=0.5u ng=2        ; as XMP1BN

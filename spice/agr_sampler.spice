@@ -3,10 +3,14 @@
 
 * s1 input switch, vin to bottom plate
 * The 2 kohm column sees the channel capacitance of s1, and b lags the column
-* through its resistance. The two distortions cancel in H2 with a small nmos
-* and a pmos five times as wide. 238 to 416 ohm over 0.7 to 2.3 V at ss_cold.
-XM1N vin p1 b vss sg13_hv_nmos w=7u l=0.45u ng=2
-XM1P vin p1b b avdd sg13_hv_pmos w=35u l=0.4u ng=8
+* through its resistance. The two distortions cancel in H2 with an nmos leg
+* weaker than the pmos. The resistance peaks where the nmos fades and the pmos
+* has not yet turned on, which sets H3 near half the rate. A wide nmos behind
+* a resistor keeps the leg as weak at the low end while its own share of the
+* peak is small. 273 to 415 ohm over 0.7 to 2.3 V at ss_hot.
+XM1N vin p1 b_nmos vss sg13_hv_nmos w=16u l=0.45u ng=4   ; wide, so the resistance peak is small; 4u fingers stay within s2's row
+XR1N b_nmos b vss rppd w=2u l=1u b=0                     ; 164 ohm (151 to 177), sets the lag at the low end, where the nmos alone conducts
+XM1P vin p1b b avdd sg13_hv_pmos w=35u l=0.4u ng=8       ; channel capacitance that balances the nmos leg in H2
 
 * s2 flip switch, bottom plate to out
 * 94 to 270 ohm at ss_cold, under the 500 ohm budget
