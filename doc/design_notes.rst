@@ -335,8 +335,9 @@ advance at ff_hot and 0.33 ns at ss_hot, which was returned by lengthening the
 advance resistor from 35 to 40 um. The p1 and p1b drivers were scaled to the lighter gates (XMP1N and
 XMP1P halved, XMP1BN and XMP1BP two thirds).
 
-S1 is now 7 um (NMOS) and 35 um (PMOS) at minimum length, 238 to 416 ohm over
-0.7 to 2.3 V at ss_cold. That is above the 300 ohm of the plan's switch
+S1 became 7 um (NMOS) and 35 um (PMOS) at minimum length, 238 to 416 ohm over
+0.7 to 2.3 V at ss_cold (its NMOS leg was changed again for THD near half the
+rate, in the section of that name). That is above the 300 ohm of the plan's switch
 budget, which held the resistance term apart from the capacitance term. No
 other row depends on it, because the 2 kOhm column sets the track time
 constant. Single-corner signoff sim runs of the thd bench then gave:
@@ -858,6 +859,67 @@ against 55.6 deg. The transfer error (1.13 mV at tt, 0.95 mV at ss_hot), THD
 ff_hot) and power (1.23 mW) are as before, and the settling error at ss_hot is
 0.0065 mV at 80 ns and 0.109 mV at 60 ns (``signoff sim`` runs on the extracted
 core with XCM).
+
+THD near half the rate
+----------------------
+
+The thd_nyquist deck is the thd deck with the input at 31/64 of the rate
+(2.42 MHz). On the circuit of commit 2161166 it gave -58.41 dBc at ss_hot and
+-59.63 dBc at ss_cold (single-corner ``signoff sim`` runs), against -60 dBc
+(DR-26). The model with the ss_hot parameters of the same circuit gave
+-58.68 dBc, so it carried the split. Each of its terms was switched off in
+turn on a copy of the parameter file (a table held at its value at VCM, the
+slew and unity frequency made very large), and each share below is the
+difference of the harmonic phasors between successive rows, so the rows add
+as phasors.
+
+============================================  =========  ======  ======
+Term at 31/64, ss_hot                         THD (dBc)  H2      H3
+============================================  =========  ======  ======
+S1 conductance against input level            -57.9      -60.7   -62.8
+channel capacitance of S1 on the VIN side     -71.2      -72.8   -78.2
+channel capacitance of S1 on the B side       -69.4      -70.8   -76.6
+loop gain against output level                -80.2      -95.1   -81.2
+pedestal against sampled level                -78.9      -89.6   -79.6
+series capacitance, slew, unity frequency     below -137
+============================================  =========  ======  ======
+
+A transistor run with S1 replaced by a fixed 462 ohm conductance, its
+capacitances kept (a scratch configuration with a schematic sampler), gave
+-64.79 dBc, a share of -58.1 dBc for the switch's resistance, as the model
+had it. The resistance of S1 peaks at 547 ohm near 1.2 V at ss_hot, where
+the NMOS fades and the PMOS is not yet fully on, against 273 to 376 ohm at
+the ends of the range. The lag through it grows with the input frequency, and
+its peak in mid-range gives H3.
+
+A track bench (column, S1 closed, Cs on an ideal top plate, on the merged
+netlist) reproduced the thd_nyquist deck within 0.2 dB and ran in 25 s. A
+grid of 45 size pairs, NMOS 7 to 28 um and PMOS 15 to 60 um, reached at best
+-59.5 dBc at the worse of ss_hot and ss_cold (9 um and 50 um). A wider NMOS
+lowers the peak and H3, but it also takes the low end of the range from the
+PMOS's channel capacitance, whose lag balanced it in H2 (Input switch and the
+column). S1's NMOS is now 16 um in four fingers behind a 2 by 1 um rppd of
+164 ohm (151 to 177 ohm over the corners), with the PMOS left at 35 um. The
+wide NMOS keeps the mid-range peak low, and the resistor keeps the low-end
+lag that balances the PMOS in H2. The switch stays a transmission gate, with
+its NMOS leg degenerated. Over 0.7 to 2.3 V it is 273 to 415 ohm at ss_hot.
+The resistor is drawn above the NMOS's source bar inside the sampler's
+outline, and the lines to the macro keep their places.
+
+===========================  ======  =======  ======  ======
+THD (dBc)                    tt      ss_cold  ss_hot  ff_hot
+===========================  ======  =======  ======  ======
+31/64, before                         -59.63  -58.41
+31/64, NMOS 16 um and rppd   -68.07  -64.08   -63.75  -68.77
+7/64, before                 -78.1   -72.4    -71.2   -78.4
+7/64, NMOS 16 um and rppd    -79.90  -76.95   -76.72  -78.73
+===========================  ======  =======  ======  ======
+
+The rows before are the runs above at 31/64 and the CI run of 8a5df76 at
+7/64, and the rows after single-corner ``signoff sim`` runs on commit
+eeee0c1. The transfer error there was 1.15 mV at tt and 1.41 mV at ff_hot.
+The p1 line carries twice the NMOS gate, and the p1a advance at ss_hot rose
+from 2.74 to 2.80 ns against the 3 ns limit.
 
 p1a advance with the replica on its line
 ----------------------------------------
