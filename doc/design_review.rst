@@ -205,8 +205,8 @@ Fourth review
 -------------
 
 The fourth review read the project after the specification was met with the
-core drawn. DR-22 to DR-26 concern the fully differential follow-on and the
-THD against input frequency and are not built yet.
+core drawn. DR-22 to DR-25 concern the fully differential follow-on and are
+not built yet. DR-26, THD against input frequency, is built.
 
 .. list-table::
    :header-rows: 1
@@ -255,15 +255,29 @@ THD against input frequency and are not built yet.
        drains in the drawn core, now drawn alike.
      - supply rows; the split by block and by phase driver in the design
        notes.
+   * - DR-26
+     - With the input at 31/64 of the rate THD was -58.4 dBc at ss_hot and
+       -59.6 dBc at ss_cold on the drawn blocks, against -60 dBc. The
+       specification judges 7/64 only, but a multiplexed column ADC sees
+       content near half the rate.
+     - medium
+     - The split at 31/64 put the largest share on S1's resistance, which
+       peaks in mid-range where neither half is fully on. S1's NMOS is now
+       16 um behind a 164 ohm rppd, which keeps the low-end lag that
+       balances the PMOS's channel capacitance in H2.
+     - thd_nyquist row (31/64, ss_hot and ss_cold); make thd-sweep (the
+       model over input frequency with each corner's parameters and the
+       transistors at 7/64 and 31/64 at every corner), plotted in the
+       datasheet; the split in the design notes (THD near half the rate).
 
 
 Fifth review
 ------------
 
 The fifth review read the landed sampler and the plan of the macro against
-each other. DR-26 to DR-28 and DR-33 and DR-34 concern the THD near half the
-sample rate, the supply rejection at 7/16 of the rate and the fully
-differential follow-on, and are not built yet.
+each other. DR-27, the supply rejection at 7/16 of the rate, is built. DR-28,
+DR-33 and DR-34 concern the fully differential follow-on and are not built
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +288,18 @@ differential follow-on, and are not built yet.
      - Severity
      - Fix
      - Covered by
+   * - DR-27
+     - 50 mV on AVDD at 7/16 of the rate gave 50.8 dB at tt and 49.5 dB at
+       ff_hot, against the 50 dB that the project's row held at 3/16 only.
+     - medium
+     - The split at 7/16 put the image in hold, as currents into OUT from
+       nodes that follow AVDD, turned into a voltage by the hold loop. A
+       100 fF capacitor from the amplifier's mirror to AVDD gives the mirror
+       the same coupling, so the mirrored current cancels at OUT.
+     - supply_rejection_avdd_nyquist row (7/16) beside supply_rejection_avdd
+       (3/16) at every corner; the rejection at 1/16, 3/16 and 7/16 in the
+       datasheet; the split in the design notes (Supply ripple near half the
+       rate).
    * - DR-29
      - In a checkout whose path holds a capital letter the model bench gave
        d_cosim an absolute path, which ngspice lowercases. Icarus found no
