@@ -1289,3 +1289,32 @@ wall time in the run of cf64014 and 8.2 minutes with cores to spare
 (``signoff sim`` of thd at tt on commit 628618a, beside at most six other
 runs on the eight cores). On two cores the 164 CPU-minutes of 8a5df76 are
 about 82 minutes of simulation, inside CI's 120-minute limit.
+
+CI time with the rows near half the rate
+----------------------------------------
+
+The thd_nyquist row at two corners and the AVDD ripple at 7/16 at four add
+about 15 and 8 CPU-minutes (7.2 minutes for a thd run and 2.0 minutes for a
+ripple run at tt, each a single ``signoff sim`` run on commit 2161166), where
+the CI runs before this change had about 7 minutes of room. The decks were
+shortened where a run showed that no figure moves:
+
+- The offset deck reads its two samples at the second and third falling
+  edges of CLK instead of the fourth and fifth, and ends at 610 ns instead
+  of 1010 ns. The bias is up by 112 ns at every corner. Read both ways from
+  the waveforms of the 30 offset runs of the CI run of acd475b, the samples
+  differ by at most 0.34 uV. A run at tt takes 27 CPU-seconds.
+- The supply and THD decks read from the second falling edge of CLK instead
+  of the fourth or fifth, 400 and 600 ns shorter. Read both ways from the
+  CI run of acd475b, the rejection at 3/16 on both supplies moved by at most
+  0.01 dB and THD at 7/64 by at most 0.0005 dB at every corner.
+- The phases deck steps at most 1 ns instead of 200 ps. At ss_hot on commit
+  2161166 the run took 14.5 CPU-seconds instead of 22.1, and no figure moved
+  by more than 6 ps (p1a high time), the hold start by 2 ps and the gap by
+  1.4 ps.
+
+A ceiling of 2 ns on the thd deck's step saved nothing (431 and 432
+CPU-seconds at tt, THD 0.006 dB apart), so it was not taken. An offset run
+at tt spent 75 % of its time in the device models, and 2106 of its 7511 time
+points were rejected, so the time goes into the edges of each period, which
+no deck setting shortens without moving the figures.
