@@ -1295,7 +1295,8 @@ CI time with the rows near half the rate
 
 The thd_nyquist row at two corners and the AVDD ripple at 7/16 at four add
 about 15 and 8 CPU-minutes (7.2 minutes for a thd run and 2.0 minutes for a
-ripple run at tt, each a single ``signoff sim`` run on commit 2161166), where
+ripple run at tt, each a single ``signoff sim`` run on the circuits of commit
+acd475b), where
 the CI runs before this change had about 7 minutes of room. The decks were
 shortened where a run showed that no figure moves:
 
@@ -1309,7 +1310,7 @@ shortened where a run showed that no figure moves:
   CI run of acd475b, the rejection at 3/16 on both supplies moved by at most
   0.01 dB and THD at 7/64 by at most 0.0005 dB at every corner.
 - The phases deck steps at most 1 ns instead of 200 ps. At ss_hot on commit
-  2161166 the run took 14.5 CPU-seconds instead of 22.1, and no figure moved
+  acd475b the run took 14.5 CPU-seconds instead of 22.1, and no figure moved
   by more than 6 ps (p1a high time), the hold start by 2 ps and the gap by
   1.4 ps.
 
