@@ -237,6 +237,7 @@ length.
 | `make logic` | routes agr_logic through the same flow once and writes its netlist in kit standard cells, build/logic/agr_logic.cdl, with OpenROAD's write_cdl in the port order of agr_top |
 | `make model-parameters` | runs the model bench at tt and ss_hot and keeps each corner's parameter file in build/model/ |
 | `make spectrum` | 4096 coherent samples of the model with noise on, at tt (plotted into doc/model_spectrum.png) and ss_hot |
+| `make thd-sweep` | runs the model bench and the thd_nyquist deck at every corner, then the model over the odd bins of a 64-point record with each corner's parameters; writes build/sweep/thd_sweep.txt and plots doc/thd_frequency.png, outside CI |
 | `make static` | static transfer of the model over 1024 levels with noise off, at tt (plotted into doc/model_static.png) and ss_hot |
 
 layout/write_lef.py writes a macro's LEF 5.8 view from its GDS, for example
@@ -269,6 +270,7 @@ settling error of both step directions, start-up, power).
 | transfer | max_error_mv over a 9-level staircase |
 | settling | error_80ns_mv, error_60ns_mv |
 | thd | thd_dbc |
+| thd_nyquist | thd_dbc with the input at 31/64 of the rate (2.42 MHz), at ss_hot and ss_cold |
 | loop | hold_pm_deg at three output levels, track_pm_deg (Tian probe) |
 | startup | bias_settle_ns |
 | offset | offset_mv over 30 mismatch samples |
@@ -276,6 +278,8 @@ settling error of both step directions, start-up, power).
 | noise | output_noise_uv (.noise of the track sample and the hold phase), with the shares track_sampled_uv, hold_uv and, within hold_uv, hold_next_stage_uv and hold_ip_uv (sampler and core) |
 | power | total_mw |
 | supply_avdd, supply_dvdd | rejection_db of 50 mV on one supply at 3/16 of the sample rate, over its image on 16 held samples, VCM clean |
+| supply_avdd_nyquist | rejection_db of 50 mV on AVDD at 7/16 of the sample rate |
+| supply_avdd_low | rejection_db of 50 mV on AVDD at 1/16 of the sample rate, run by hand for the datasheet |
 | phases | clock-phase delays, widths, gaps and the p1a advance |
 | block_ota_noise | noise_factor of the amplifier in its hold loop, the pair found by its nodes so that the extraction is measured too |
 | stress | largest device voltages and node excursions of the IP at ff_hot, from power-up with full-scale steps |
