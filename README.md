@@ -62,8 +62,8 @@ hold.
 | agr_top_wiring | spice/agr_top_wiring.spice | the wiring between the blocks as loads sized from the macro's extraction, for the main configuration (empty in spice/agr_top_wiring_drawn.spice, for the macro's own) |
 | agr_core | spice/agr_core.spice, layout/agr_core.py | agr_bias and agr_ota, drawn by a klayout.db script on the kit's PCells |
 | agr_bias | spice/agr_bias.spice | wide-swing cascode current mirror from IREF |
-| agr_ota | spice/agr_ota.spice | single-ended folded cascode, cascoded NMOS input pair, rppd-degenerated folding sources and mirror, compensated by its load |
-| agr_sampler | spice/agr_sampler.spice, layout/agr_sampler.py | S1, S2, S3 and the replica S4 as transmission gates, Cs, Cr and Cv on cap_cmim, drawn by a klayout.db script on the kit's PCells |
+| agr_ota | spice/agr_ota.spice | single-ended folded cascode, cascoded NMOS input pair, rppd-degenerated folding sources and mirror, compensated by its load, with 100 fF from the mirror to AVDD that cancels the output's AVDD coupling in hold |
+| agr_sampler | spice/agr_sampler.spice, layout/agr_sampler.py | S1, S2, S3 and the replica S4 as transmission gates (S1's NMOS leg behind an rppd), Cs, Cr and Cv on cap_cmim, drawn by a klayout.db script on the kit's PCells |
 | agr_clockgen | spice/agr_clockgen.spice, layout/agr_clockgen.py | latch gate on DVDD, cross-coupled level shifter, non-overlap, p1a advance, drivers, drawn on the kit's standard cells and PCells |
 | agr_logic | rtl/agr_logic.sv, flow/ | test logic: armed TEST_EN edge, 50-clock stretch, FLAG, routed by the stock OpenROAD flow |
 | agr_top_model | model/agr_top_model.sv | real-number model of agr_top for chip-level simulation, with agr_logic inside |
