@@ -116,18 +116,31 @@ Supply rejection
 ~~~~~~~~~~~~~~~~
 
 Ripple on a supply reaches every column at the same instant, so it shows as
-row banding. The rejection below is 50 mV of ripple at 3/16 of the sample
-rate (937.5 kHz) on one supply over its image on 16 held samples read at the
-rising edge of CLK, with VIN at VCM and VCM clean (supply_avdd and
-supply_dvdd benches, drawn blocks extracted, CI run of 8a5df76). On the
-whole extracted macro the AVDD rejection at ff_hot is 58.0 dB (same run).
+row banding. The rejection below is 50 mV of ripple on one supply over its
+image on 16 held samples read at the rising edge of CLK, with VIN at VCM and
+VCM clean, the drawn blocks extracted. The rows at 3/16 and 7/16 of the
+sample rate are the supply_avdd, supply_avdd_nyquist and supply_dvdd benches
+of the CI run of @CI@. The row at 1/16 is the supply_avdd_low bench, run by
+hand at each corner on the circuits of commit a9b5307 (the same as @CI@).
+On the whole extracted macro the AVDD rejection at 3/16 and ff_hot is
+@TOPSUP@ dB (CI run of @CI@).
 
 =============================== =========== ======= ======= ======= =======
 Rejection (dB)                  Own row     tt      ss_cold ss_hot  ff_hot
 =============================== =========== ======= ======= ======= =======
-AVDD to the held samples        at least 50 58.8    59.3    58.1    58.0
-DVDD to the held samples        at least 60 93.0    95.4    94.8    96.7
+AVDD, 1/16 (312.5 kHz)                      66.5    66.8    66.0    65.9
+AVDD, 3/16 (937.5 kHz)          at least 50 @A3@
+AVDD, 7/16 (2.1875 MHz)         at least 50 @A7@
+DVDD, 3/16 (937.5 kHz)          at least 60 @D3@
 =============================== =========== ======= ======= ======= =======
+
+In hold the amplifier's output carries currents from nodes that follow AVDD
+(its own cascode bias, the flip switch's gate, the switches' wells, the next
+stage's switch), and the hold loop turns them into a voltage that rises with
+the ripple frequency. A 100 fF capacitor from the amplifier's mirror to AVDD
+cancels them. The next stage of the benches (a 1 pF capacitor behind an hv
+transmission gate) takes part in that balance. A next stage with no coupling
+to AVDD leaves about 0.04 mV of its share at 7/16, which alone is 62 dB.
 
 VCM is an input, and ripple on it reaches OUT at unity. It must be as quiet
 as the signal it is compared with. IREF's source impedance matters too: the
@@ -434,6 +447,37 @@ in the CI run of 29a8af1, 0.92 mV once the clock generator was drawn and the
 sampler shielded (CI run of cf64014), and is 0.17 mV with the narrower S3
 and replica (CI run of 8a5df76).
 
+THD against input frequency
+---------------------------
+
+THD rises with the input frequency, because the lag of the bottom plate
+behind the column through S1 grows with it and S1's resistance changes over
+the range. The curves are the model at each corner's parameters, 64 coherent
+samples at 1.6 Vpp on the odd bins up to 31/64 of the rate, and the circles
+the transistors with the drawn blocks extracted at 7/64 (thd deck) and 31/64
+(thd_nyquist deck), all from ``make thd-sweep`` on commit 4725be1. The model
+stays within 0.6 dB of the transistors at both frequencies and every corner.
+The thd_nyquist row holds 31/64 at ss_hot and ss_cold, the corners with the
+least margin.
+
+.. figure:: thd_frequency.png
+
+   THD against input frequency at every corner (``make thd-sweep`` on commit
+   4725be1).
+
+=========================  =======  =======  =======  =======  ===========
+THD (dBc), input           tt       ss_cold  ss_hot   ff_hot   Source
+=========================  =======  =======  =======  =======  ===========
+1/64 (78 kHz)              -86.45   -90.85   -86.94   -82.34   model
+7/64 (547 kHz)             -80.15   -77.01   -76.55   -79.18   model
+7/64 (547 kHz)             -79.90   -76.95   -76.73   -78.72   transistors
+15/64 (1.17 MHz)           -74.43   -70.56   -70.27   -74.59   model
+23/64 (1.80 MHz)           -70.99   -67.00   -66.74   -71.35   model
+27/64 (2.11 MHz)           -69.70   -65.69   -65.44   -70.08   model
+31/64 (2.42 MHz)           -68.60   -64.59   -64.34   -68.97   model
+31/64 (2.42 MHz)           -68.04   -64.06   -63.74   -68.76   transistors
+=========================  =======  =======  =======  =======  ===========
+
 Model
 -----
 
@@ -449,37 +493,39 @@ switched on by the plusargs +agr_droop=1 and +agr_noise=1. Its parameters
 are taken by the model bench from block benches at one corner and written to
 a file that the plusarg +agr_parameters names.
 
-=================================== ================ ================ ================
-Model parameter or figure           tt, 8a5df76      tt, 29a8af1      ss_hot, 29a8af1
-=================================== ================ ================ ================
-hold-loop crossover                 42.5 MHz         42.5 MHz         33.8 MHz
-least loop gain over the range      72.7 dB          72.7 dB          66.0 dB
-slew rate, rising and falling       26.9, 26.3 V/us  26.9, 26.2 V/us  24.3, 23.8 V/us
-largest S1 resistance               327 ohm          327 ohm          547 ohm
-mean pedestal                       0.20 mV          0.50 mV          0.38 mV
-hold noise (.noise estimate)        144.3 uV         140.3 uV         147.5 uV
-droop over 10 us                    -0.0006 mV       -0.0005 mV       -0.0010 mV
-model THD, 64 samples               -78.292 dBc      -78.375 dBc      -71.143 dBc
-transistor THD, same bench          -78.144 dBc      -78.372 dBc      -71.303 dBc
-THD difference (limit 3 dB at tt)   0.148 dB         0.002 dB         0.160 dB
-=================================== ================ ================ ================
+============================== ============ ============ ============ ============
+Model parameter or figure      tt           ss_cold      ss_hot       ff_hot
+============================== ============ ============ ============ ============
+hold-loop crossover            41.1 MHz     39.9 MHz     32.8 MHz     39.4 MHz
+least loop gain over the range 72.7 dB      71.4 dB      66.0 dB      70.5 dB
+slew rate, rising              26.9 V/us    24.4 V/us    24.3 V/us    29.8 V/us
+slew rate, falling             26.2 V/us    23.5 V/us    23.8 V/us    29.1 V/us
+largest S1 resistance          304 ohm      354 ohm      415 ohm      285 ohm
+mean pedestal                  0.21 mV      0.13 mV      0.12 mV      0.29 mV
+hold noise (.noise estimate)   144.1 uV     130.1 uV     151.8 uV     170.0 uV
+droop over 10 us               -0.0006 mV   -0.0014 mV   -0.0023 mV   -0.0010 mV
+model THD, 64 samples          -80.15 dBc   -77.02 dBc   -76.55 dBc   -79.18 dBc
+transistor THD, same bench     -79.90 dBc   -76.95 dBc   -76.73 dBc   -78.72 dBc
+THD difference (3 dB at tt)    0.25 dB      0.07 dB      0.19 dB      0.46 dB
+============================== ============ ============ ============ ============
 
-The first column is the model bench of the CI run of 8a5df76, with every
-block drawn and extracted. The other two come from ``make model-parameters``
-on commit 29a8af1, with the core and sampler extracted, the clock generator
-schematic and S3 at 7u and 30u, and were not run again.
+Each column is the model bench at its corner with every block drawn and
+extracted, run by ``make thd-sweep`` on commit 4725be1, whose parameter files
+also carry the sweep under THD against input frequency. The model bench of
+the CI run of @CI@ gave @MODELCI@ at tt.
 The THD comparison runs with noise and droop off. The long records below
-were run on the parameter files of 29a8af1.
+were run by ``make spectrum`` and ``make static`` on the tt and ss_hot
+parameter files of the same runs.
 
 =================================== ================ ================
 Model record                        tt               ss_hot
 =================================== ================ ================
-THD, 4096 samples, noise on         -78.24 dBc       -71.02 dBc
-SFDR                                79.9 dB          72.6 dB
-SNDR                                71.21 dB         68.34 dB
-worst static error, 1024 levels     2.60 mV          2.29 mV
-gain error                          -0.27 %          -0.24 %
-departure from the best line        0.035 mV         0.055 mV
+THD, 4096 samples, noise on         -79.91 dBc       -76.59 dBc
+SFDR                                84.1 dB          77.4 dB
+SNDR                                71.30 dB         70.31 dB
+worst static error, 1024 levels     1.15 mV          0.95 mV
+gain error                          -0.12 %          -0.10 %
+departure from the best line        0.042 mV         0.057 mV
 =================================== ================ ================
 
 With S3 at 7u and 30u the held output carried a gain error of about
@@ -507,12 +553,14 @@ Curves
 .. figure:: model_spectrum.png
 
    Spectrum of 4096 coherent samples of the model at the typical corner, noise
-   on (``make spectrum`` on the parameters of commit 29a8af1).
+   on (``make spectrum`` on the parameters of ``make thd-sweep`` on commit
+   4725be1).
 
 .. figure:: model_static.png
 
    Static transfer error of the model over 1024 levels at the typical corner,
-   noise off (``make static`` on the parameters of commit 29a8af1).
+   noise off (``make static`` on the parameters of ``make thd-sweep`` on
+   commit 4725be1).
 
 .. figure:: agr_core_layout.png
 
@@ -550,11 +598,13 @@ level shifter, non-overlap gates and drivers therefore run above the kit's
 
 The following were not run or not built. The noise is a .noise estimate,
 because ngspice has no periodic noise analysis. The supply rejection was
-simulated with VIN at VCM only, and with ripple at 3/16 of the sample rate
-only. The model's parameters were taken at tt in CI and at tt and ss_hot by
-``make model-parameters`` before the clock generator was drawn, and its
-spectra and static sweep were run on the latter only. The 300-sample offset
-run predates the drawn clock generator. The flow's slacks use its one
+simulated with VIN at VCM only, at 1/16, 3/16 and 7/16 of the sample rate,
+and on the whole macro at 3/16 and ff_hot only. THD at 31/64 is a row at
+ss_hot and ss_cold, and was run at tt and ff_hot by ``make thd-sweep`` only.
+The model's parameters are taken at tt in CI and at every corner by
+``make thd-sweep``, and its spectra and static sweep were run at tt and
+ss_hot. The 300-sample offset run predates the drawn clock generator and
+both changes of this release. The flow's slacks use its one
 typical extraction at both Liberty corners, and its LVS step was not run.
 The phases run through the d_cosim logic and the logic's benches were run at
 tt only. The macro's own rows run on its extraction with the test logic as

@@ -146,14 +146,16 @@ configurations. The worst corner is named, and the other corners follow.
 | spaces beside wide lines (own script) | 0 violations | 0 in every drawn block and the macro |  | layout | CI 8a5df76 |
 
 The model's long records were run by `make spectrum` and `make static` on
-the parameter files of `make model-parameters` of commit 29a8af1, before the
-clock generator was drawn and S3 narrowed, and were not run again. At tt,
-4096 coherent samples with noise on gave -78.24 dBc of THD, 79.9 dB of SFDR
-and 71.21 dB of SNDR, and 1024 static levels with noise off a worst error of
-2.60 mV, a gain error of -0.27 % and 0.035 mV of departure from the best
-straight line. At ss_hot, the worst THD corner, they gave -71.02 dBc of THD,
-72.6 dB of SFDR, 68.34 dB of SNDR, and a worst static error of 2.29 mV with
-0.055 mV of departure.
+the parameter files of `make thd-sweep` of commit 4725be1. At tt, 4096
+coherent samples with noise on gave -79.91 dBc of THD, 84.1 dB of SFDR and
+71.30 dB of SNDR, and 1024 static levels with noise off a worst error of
+1.15 mV, a gain error of -0.12 % and 0.042 mV of departure from the best
+straight line. At ss_hot, the worst THD corner, they gave -76.59 dBc of THD,
+77.4 dB of SFDR, 70.31 dB of SNDR, and a worst static error of 0.95 mV with
+0.057 mV of departure. The same target plots THD against input frequency up
+to 31/64 of the rate at every corner (doc/thd_frequency.png): at 31/64 the
+transistors give -68.0, -64.1, -63.7 and -68.8 dBc at tt, ss_cold, ss_hot and
+ff_hot, and the model is within 0.6 dB of them there and at 7/64.
 
 The drawn core measures 158.5 by 182.8 um (28961 um2), the sampler 32.0 by
 117.0 um (3745 um2), the clock generator 53.6 by 73.0 um (3914 um2) and the
@@ -235,7 +237,7 @@ length.
 | `make mismatch` | runs 300 mismatch samples of the offset bench at tt and prints their mean, sigma and largest sample, outside CI |
 | `make flow` | takes agr_logic through the stock OpenROAD flow into build/flow and prints its slacks and routing violations |
 | `make logic` | routes agr_logic through the same flow once and writes its netlist in kit standard cells, build/logic/agr_logic.cdl, with OpenROAD's write_cdl in the port order of agr_top |
-| `make model-parameters` | runs the model bench at tt and ss_hot and keeps each corner's parameter file in build/model/ |
+| `make model-parameters` | runs the model bench at tt and ss_hot and keeps each corner's parameter file in build/model/ (make thd-sweep leaves every corner's in build/sweep/) |
 | `make spectrum` | 4096 coherent samples of the model with noise on, at tt (plotted into doc/model_spectrum.png) and ss_hot |
 | `make thd-sweep` | runs the model bench and the thd_nyquist deck at every corner, then the model over the odd bins of a 64-point record with each corner's parameters; writes build/sweep/thd_sweep.txt and plots doc/thd_frequency.png, outside CI |
 | `make static` | static transfer of the model over 1024 levels with noise off, at tt (plotted into doc/model_static.png) and ss_hot |
