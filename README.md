@@ -49,8 +49,8 @@ side the capacitance that OUT gives S3. In hold (CLK low after p2 rises) S2
 joins the bottom plate to OUT. OUT is valid from 80 ns after p2 rises until
 the rising edge of CLK at the pin, which is where the next stage should
 sample it. p2 falls at least 2.6 ns after that edge at every corner and
-crossing (drawn clock generator, phases bench of the CI run of 8a5df76 and
-`make crossings` on that commit), so the next stage's sampling edge may
+crossing (drawn clock generator, phases bench of the CI run of 7dddd79 and
+`make crossings` on commit 4725be1, the same circuits), so the next stage's sampling edge may
 lag CLK by up to that hold time. The next stage must connect its capacitor no earlier than the start of
 hold.
 
@@ -87,8 +87,8 @@ The table follows the datasheet, with the same sources and runs.
 drawn sampler and the drawn clock generator as their extracted netlists with
 wiring capacitance, and the wiring between them as loads sized from the
 macro's extraction. "Macro" is the whole drawn macro extracted, test logic
-included as kit standard cells. "CI 8a5df76" is the CI run of that commit
-(`bash .ci/run` on a fresh clone with an empty HOME, 24 min and 164
+included as kit standard cells. "CI 7dddd79" is the CI run of that commit
+(`bash .ci/run` on a fresh clone with an empty HOME, 26 min and 175
 CPU-minutes on eight cores), which ended SIGNOFF OPEN for
 signoff/agrtrackhold.toml with only the three device-voltage rows open, and
 SIGNOFF PASS for the core, sampler, clock generator and macro
@@ -96,54 +96,56 @@ configurations. The worst corner is named, and the other corners follow.
 
 | Row | Limit | Worst | Other corners | Source | Run |
 |---|---|---|---|---|---|
-| transfer error, typical | at most 10 mV | 1.13 mV at tt |  | extracted | CI 8a5df76 |
-| transfer error | at most 10 mV | 1.39 mV at ff_hot | tt 1.13, ss_cold 0.94, ss_hot 0.95 | extracted | CI 8a5df76 |
-| transfer error of the macro | at most 10 mV | 1.43 mV at ff_hot | tt 1.16, ss_cold 0.96, ss_hot 0.97 | macro | CI 8a5df76 |
-| settling error at 80 ns | at most 0.5 mV | 0.0081 mV at ss_hot | tt 0.0032, ss_cold 0.0054, ff_hot 0.0025 | extracted | CI 8a5df76 |
-| settling error at 60 ns (stretch) | at most 0.5 mV | 0.159 mV at ss_hot | tt 0.022, ss_cold 0.058, ff_hot 0.015 | extracted | CI 8a5df76 |
-| THD, 1.6 Vpp | at most -60 dBc (stretch -66) | -71.2 dBc at ss_hot | tt -78.1, ss_cold -72.4, ff_hot -78.4 | extracted | CI 8a5df76 |
-| hold phase margin, three output levels | at least 60 deg | 73.6 deg at tt | ss_cold 73.9, ss_hot 76.1, ff_hot 74.0 | extracted | CI 8a5df76 |
-| hold phase margin, core alone | at least 60 deg | 81.7 deg at ss_cold | tt 81.9, ss_hot 84.7, ff_hot 83.2 | extracted | CI 8a5df76 |
-| track phase margin | at least 45 deg | 55.6 deg at ss_cold | tt 57.3, ss_hot 59.0, ff_hot 59.1 | extracted | CI 8a5df76 |
-| bias start-up | at most 200 ns | 111.6 ns at ss_hot | tt 101.9, ss_cold 101.5, ff_hot 106.4 | extracted | CI 8a5df76 |
-| offset, sigma of 30 samples | at most 4 mV | 0.033 mV at tt | mean 0.17 mV | extracted | CI 8a5df76 |
+| transfer error, typical | at most 10 mV | 1.15 mV at tt |  | extracted | CI 7dddd79 |
+| transfer error | at most 10 mV | 1.41 mV at ff_hot | tt 1.15, ss_cold 0.96, ss_hot 0.95 | extracted | CI 7dddd79 |
+| transfer error of the macro | at most 10 mV | 1.45 mV at ff_hot | tt 1.19, ss_cold 0.99, ss_hot 0.98 | macro | CI 7dddd79 |
+| settling error at 80 ns | at most 0.5 mV | 0.0069 mV at ss_hot | tt 0.0023, ss_cold 0.0037, ff_hot 0.0020 | extracted | CI 7dddd79 |
+| settling error at 60 ns (stretch) | at most 0.5 mV | 0.122 mV at ss_hot | tt 0.024, ss_cold 0.058, ff_hot 0.016 | extracted | CI 7dddd79 |
+| THD, 1.6 Vpp at 7/64 of the rate | at most -60 dBc (stretch -66) | -76.7 dBc at ss_hot | tt -79.9, ss_cold -76.9, ff_hot -78.7 | extracted | CI 7dddd79 |
+| THD, 1.6 Vpp at 31/64 of the rate (own row) | at most -60 dBc | -63.7 dBc at ss_hot | ss_cold -64.1 | extracted | CI 7dddd79 |
+| hold phase margin, three output levels | at least 60 deg | 69.8 deg at ss_cold | tt 69.8, ss_hot 72.3, ff_hot 70.5 | extracted | CI 7dddd79 |
+| hold phase margin, core alone | at least 60 deg | 77.2 deg at ss_cold | tt 77.7, ss_hot 80.4, ff_hot 79.3 | extracted | CI 7dddd79 |
+| track phase margin | at least 45 deg | 51.5 deg at ss_cold | tt 53.5, ss_hot 54.7, ff_hot 55.3 | extracted | CI 7dddd79 |
+| bias start-up | at most 200 ns | 111.4 ns at ss_hot | tt 101.8, ss_cold 101.4, ff_hot 106.3 | extracted | CI 7dddd79 |
+| offset, sigma of 30 samples | at most 4 mV | 0.035 mV at tt | mean 0.17 mV | extracted | CI 7dddd79 |
 | offset, sigma of 300 samples | at most 4 mV | 0.095 mV at tt | mean 0.59, largest 0.80 mV, S3 at 7u and 30u, clock generator schematic | schematic | make mismatch d381c74 |
-| droop over a 10 us stretched hold | at most 1 mV | 0.0009 mV at ff_hot |  | extracted | CI 8a5df76 |
-| droop of the drawn sampler alone | at most 1 mV | 0.00007 mV at ff_hot | tt 0.00007, ss_cold 0.00004, ss_hot 0.00006 | extracted | CI 8a5df76 |
-| output noise (.noise estimate) | at most 250 uV | 170.5 uV at ff_hot | tt 144.3, ss_cold 129.8, ss_hot 151.1 | extracted | CI 8a5df76 |
-| amplifier noise factor (own row) | at most 3 | 2.87 at ff_hot | ss_hot 2.74 | extracted | CI 8a5df76 |
-| power | at most 2.1 mW | 1.23 mW at tt |  | extracted | CI 8a5df76 |
-| AVDD ripple rejection (own row) | at least 50 dB | 58.0 dB at ff_hot | tt 58.8, ss_cold 59.3, ss_hot 58.1 | extracted | CI 8a5df76 |
-| AVDD ripple rejection of the macro (own row) | at least 50 dB | 58.0 dB at ff_hot |  | macro | CI 8a5df76 |
-| DVDD ripple rejection (own row) | at least 60 dB | 93.0 dB at tt | ss_cold 95.4, ss_hot 94.8, ff_hot 96.7 | extracted | CI 8a5df76 |
-| CLK falling to p2 rising | at most 12 ns | 11.41 ns at ss_hot | tt 8.07, ss_cold 10.33, ff_hot 6.95 | extracted | CI 8a5df76 |
-| read window, CLK rising to p2 falling | at least 1 ns | 2.99 ns at ff_hot | tt 3.58, ss_cold 4.95, ss_hot 5.37 | extracted | CI 8a5df76 |
-| read window of the macro (own row) | at least 1 ns | 3.03 ns at ff_hot | tt 3.63, ss_cold 5.02, ss_hot 5.44 | macro | CI 8a5df76 |
-| p2 high time | at least 92 ns | 93.96 ns at ss_hot | tt 95.53, ss_cold 94.63, ff_hot 96.04 | extracted | CI 8a5df76 |
-| p1a high time | at least 93 ns | 96.26 ns at ss_hot | tt 97.31, ss_cold 96.85, ff_hot 97.47 | extracted | CI 8a5df76 |
-| p1a advance on p1 | 1.5 to 3 ns | 1.88 ns at ff_hot, 2.74 ns at ss_hot | tt 2.13, ss_cold 2.50 | extracted | CI 8a5df76 |
-| p1a advance of the macro (own row) | 1.5 to 3 ns | 1.90 ns at ff_hot, 2.77 ns at ss_hot | tt 2.15, ss_cold 2.52 | macro | CI 8a5df76 |
-| smallest non-overlap gap | at least 1 ns | 2.05 ns at ff_hot | tt 2.31, ss_cold 2.77, ss_hot 3.17 | extracted | CI 8a5df76 |
-| smallest gap of the macro (own row) | at least 1 ns | 2.06 ns at ff_hot | tt 2.32, ss_cold 2.77, ss_hot 3.18 | macro | CI 8a5df76 |
-| smallest gap of the drawn clock generator alone | at least 1 ns | 2.03 ns at ff_hot | tt 2.28, ss_cold 2.73, ss_hot 3.13 | extracted | CI 8a5df76 |
-| phases, 30 mismatch samples at tt | as above | gap 2.29, advance 2.11 to 2.15, read window 3.55 ns |  | extracted | CI 8a5df76 |
-| largest \|VGS\|, unmet | at most 3.6 V | 3.73 V at ff_hot |  | extracted | CI 8a5df76 |
-| largest \|VGD\|, unmet | at most 3.6 V | 3.73 V at ff_hot |  | extracted | CI 8a5df76 |
-| largest \|VDS\|, unmet | at most 3.6 V | 3.85 V at ff_hot |  | extracted | CI 8a5df76 |
-| node above AVDD | at most 0.3 V | 0.16 V at ff_hot |  | extracted | CI 8a5df76 |
-| node below VSS, junction forward bias | at most 0.3 V | 0.25 V at ff_hot |  | extracted | CI 8a5df76 |
-| X to OUT in the macro (own row) | at most 1 fF | 0.88 fF |  | macro | CI 8a5df76 |
-| X against xr on the AVDD lines (own row) | at most 0.5 fF | 0.20 fF, on AVDD |  | macro | CI 8a5df76 |
-| model THD against the transistors' | at most 3 dB | 0.15 dB at tt | model -78.29, transistors -78.14 dBc | model and extracted | CI 8a5df76 |
-| stretch p2 time, transistors minus model (own row) | within 0.5 ns | -0.0004 ns at tt |  | extracted and model | CI 8a5df76 |
-| FLAG delay, transistors minus model (own row) | within 0.5 ns | -0.032 ns at tt |  | extracted and model | CI 8a5df76 |
-| test logic bench, failed checks | 0 | 0 |  | model | CI 8a5df76 |
-| outputs unknown after reset in Icarus | 0 | 0 |  | RTL | CI 8a5df76 |
-| setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 59.05 ns |  | flow | CI 8a5df76 |
-| hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.127 ns |  | flow | CI 8a5df76 |
-| routing violations | 0 | 0 |  | flow | CI 8a5df76 |
-| LU.b tie distance (own script) | at most 20 um | 13.6 um (core, macro) | sampler 10.5, clock generator 4.3 | layout | CI 8a5df76 |
-| spaces beside wide lines (own script) | 0 violations | 0 in every drawn block and the macro |  | layout | CI 8a5df76 |
+| droop over a 10 us stretched hold | at most 1 mV | 0.0010 mV at ff_hot |  | extracted | CI 7dddd79 |
+| droop of the drawn sampler alone | at most 1 mV | 0.00006 mV at tt | ss_cold 0.00006, ss_hot 0.00006, ff_hot 0.00004 | extracted | CI 7dddd79 |
+| output noise (.noise estimate) | at most 250 uV | 170.0 uV at ff_hot | tt 144.1, ss_cold 130.1, ss_hot 151.8 | extracted | CI 7dddd79 |
+| amplifier noise factor (own row) | at most 3 | 2.89 at ff_hot | ss_hot 2.77 | extracted | CI 7dddd79 |
+| power | at most 2.1 mW | 1.23 mW at tt |  | extracted | CI 7dddd79 |
+| AVDD ripple rejection at 3/16 of the rate (own row) | at least 50 dB | 57.7 dB at ff_hot | tt 58.3, ss_cold 58.6, ss_hot 58.0 | extracted | CI 7dddd79 |
+| AVDD ripple rejection at 7/16 of the rate (own row) | at least 50 dB | 60.3 dB at ff_hot | tt 61.6, ss_cold 62.5, ss_hot 68.1 | extracted | CI 7dddd79 |
+| AVDD ripple rejection of the macro at 3/16 (own row) | at least 50 dB | 57.7 dB at ff_hot |  | macro | CI 7dddd79 |
+| DVDD ripple rejection (own row) | at least 60 dB | 94.4 dB at tt | ss_cold 98.2, ss_hot 97.2, ff_hot 98.1 | extracted | CI 7dddd79 |
+| CLK falling to p2 rising | at most 12 ns | 11.50 ns at ss_hot | tt 8.14, ss_cold 10.40, ff_hot 7.02 | extracted | CI 7dddd79 |
+| read window, CLK rising to p2 falling | at least 1 ns | 2.99 ns at ff_hot | tt 3.58, ss_cold 4.95, ss_hot 5.37 | extracted | CI 7dddd79 |
+| read window of the macro (own row) | at least 1 ns | 3.03 ns at ff_hot | tt 3.63, ss_cold 5.02, ss_hot 5.44 | macro | CI 7dddd79 |
+| p2 high time | at least 92 ns | 93.88 ns at ss_hot | tt 95.46, ss_cold 94.57, ff_hot 95.97 | extracted | CI 7dddd79 |
+| p1a high time | at least 93 ns | 96.26 ns at ss_hot | tt 97.31, ss_cold 96.84, ff_hot 97.47 | extracted | CI 7dddd79 |
+| p1a advance on p1 | 1.5 to 3 ns | 1.94 ns at ff_hot, 2.80 ns at ss_hot | tt 2.18, ss_cold 2.55 | extracted | CI 7dddd79 |
+| p1a advance of the macro (own row) | 1.5 to 3 ns | 1.98 ns at ff_hot, 2.87 ns at ss_hot | tt 2.23, ss_cold 2.61 | macro | CI 7dddd79 |
+| smallest non-overlap gap | at least 1 ns | 2.07 ns at ff_hot | tt 2.32, ss_cold 2.78, ss_hot 3.20 | extracted | CI 7dddd79 |
+| smallest gap of the macro (own row) | at least 1 ns | 2.07 ns at ff_hot | tt 2.33, ss_cold 2.79, ss_hot 3.20 | macro | CI 7dddd79 |
+| smallest gap of the drawn clock generator alone | at least 1 ns | 2.04 ns at ff_hot | tt 2.29, ss_cold 2.74, ss_hot 3.14 | extracted | CI 7dddd79 |
+| phases, 30 mismatch samples at tt | as above | gap 2.31, advance 2.17 to 2.21, read window 3.55 ns |  | extracted | CI 7dddd79 |
+| largest \|VGS\|, unmet | at most 3.6 V | 3.73 V at ff_hot |  | extracted | CI 7dddd79 |
+| largest \|VGD\|, unmet | at most 3.6 V | 3.73 V at ff_hot |  | extracted | CI 7dddd79 |
+| largest \|VDS\|, unmet | at most 3.6 V | 3.85 V at ff_hot |  | extracted | CI 7dddd79 |
+| node above AVDD | at most 0.3 V | 0.16 V at ff_hot |  | extracted | CI 7dddd79 |
+| node below VSS, junction forward bias | at most 0.3 V | 0.25 V at ff_hot |  | extracted | CI 7dddd79 |
+| X to OUT in the macro (own row) | at most 1 fF | 0.89 fF |  | macro | CI 7dddd79 |
+| X against xr on the AVDD lines (own row) | at most 0.5 fF | 0.21 fF, on AVDD |  | macro | CI 7dddd79 |
+| model THD against the transistors' | at most 3 dB | 0.25 dB at tt | model -80.15, transistors -79.90 dBc | model and extracted | CI 7dddd79 |
+| stretch p2 time, transistors minus model (own row) | within 0.5 ns | 0.00002 ns at tt |  | extracted and model | CI 7dddd79 |
+| FLAG delay, transistors minus model (own row) | within 0.5 ns | -0.032 ns at tt |  | extracted and model | CI 7dddd79 |
+| test logic bench, failed checks | 0 | 0 |  | model | CI 7dddd79 |
+| outputs unknown after reset in Icarus | 0 | 0 |  | RTL | CI 7dddd79 |
+| setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 59.05 ns |  | flow | CI 7dddd79 |
+| hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.127 ns |  | flow | CI 7dddd79 |
+| routing violations | 0 | 0 |  | flow | CI 7dddd79 |
+| LU.b tie distance (own script) | at most 20 um | 13.6 um (core, macro) | sampler 10.5, clock generator 4.3 | layout | CI 7dddd79 |
+| spaces beside wide lines (own script) | 0 violations | 0 in every drawn block and the macro |  | layout | CI 7dddd79 |
 
 The model's long records were run by `make spectrum` and `make static` on
 the parameter files of `make thd-sweep` of commit 4725be1. At tt, 4096
@@ -220,7 +222,7 @@ faults, then print each configuration's log and the pending list.
     bash .ci/run
 
 `make check` runs the same tests without installing anything. A whole run
-took 24 minutes and 164 CPU-minutes on eight cores in the CI run of 8a5df76,
+took 26 minutes and 175 CPU-minutes on eight cores in the CI run of 7dddd79,
 which .ci/run prints at its end. The main configuration's THD runs and model
 bench and the macro's staircase and ripple runs, side by side, set the
 length.
