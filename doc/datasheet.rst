@@ -47,7 +47,7 @@ of S3 on the same phases, opens at the same instant and leaves the same charge
 on the amplifier's non-inverting input xr, which sits on its own 1 pF (Cr),
 so the pedestal of S3 cancels to the two switches' difference. The mean
 offset with the pedestal is 0.17 mV at the typical corner (offset bench, 30
-samples, drawn blocks extracted, CI run of 8a5df76). A 1 pF capacitor on VCM beside S4 gives S4's far side the
+samples, drawn blocks extracted, CI run of 7dddd79). A 1 pF capacitor on VCM beside S4 gives S4's far side the
 capacitance that OUT gives S3, so both split their charge alike.
 
 The clock phases come from CLK through a latch on DVDD, one level shifter to
@@ -69,25 +69,26 @@ onto OUT while S3 is still closed.
 ======================================= =========== ======= ======= ======= =======
 Interval (ns)                           Limit       tt      ss_cold ss_hot  ff_hot
 ======================================= =========== ======= ======= ======= =======
-CLK falling to p2 rising                at most 12  8.07    10.33   11.41   6.95
+CLK falling to p2 rising                at most 12  8.14    10.40   11.50   7.02
 read window, CLK rising to p2 falling   at least 1  3.58    4.95    5.37    2.99
-p2 high time                            at least 92 95.5    94.6    94.0    96.0
+p2 high time                            at least 92 95.5    94.6    93.9    96.0
 p1a high time                           at least 93 97.3    96.8    96.3    97.5
-p1a advance on p1                       1.5 to 3    2.13    2.50    2.74    1.88
-smallest non-overlap gap                at least 1  2.31    2.77    3.17    2.05
+p1a advance on p1                       1.5 to 3    2.18    2.55    2.80    1.94
+smallest non-overlap gap                at least 1  2.32    2.78    3.20    2.07
 ======================================= =========== ======= ======= ======= =======
 
 These are the drawn clock generator extracted, with the drawn sampler's
 switch gates and the macro's phase lines as load (phases bench, CI run of
-8a5df76). On the whole extracted macro the advance is 1.90 to 2.77 ns, the
-smallest gap 2.06 ns and the read window 3.03 ns at least (staircase bench
+7dddd79). On the whole extracted macro the advance is 1.98 to 2.87 ns, the
+smallest gap 2.07 ns and the read window 3.03 ns at least (staircase bench
 of the macro configuration, same run). At the range crossings the least
 margins are at ff, 0 C and 3.6 V, where the read window falls to 2.62 ns,
-the advance to 1.72 ns and the smallest gap to 1.79 ns, and the hold starts
-10.21 ns after CLK falls at ss, 85 C with the passives at their best case
-(``make crossings`` on commit 8a5df76). Over 30 mismatch samples at the
-typical corner the smallest gap stays at or above 2.29 ns, the advance
-within 2.11 to 2.15 ns and the read window at or above 3.55 ns.
+the advance to 1.77 ns and the smallest gap to 1.80 ns, and the hold starts
+10.30 ns after CLK falls at ss, 85 C with the passives at their best case
+(``make crossings`` on commit 4725be1, the circuits of 7dddd79). Over 30
+mismatch samples at the typical corner the smallest gap stays at or above
+2.31 ns, the advance within 2.17 to 2.21 ns and the read window at or above
+3.55 ns.
 
 Stretched hold
 ~~~~~~~~~~~~~~
@@ -105,10 +106,10 @@ Supplies and power
 ------------------
 
 The IP draws 1.23 mW from both supplies at the typical corner with CLK
-running (power bench, CI run of 8a5df76), against the specification's
+running (power bench, CI run of 7dddd79), against the specification's
 2.1 mW. The device-voltage rows at the top of the supply range are listed
 under Unmet rows below. No hv device shorter than the kit's rated lengths
-sees more than 3.20 V (stress bench, CI run of 8a5df76). The level shifter,
+sees more than 3.20 V (stress bench, CI run of 7dddd79). The level shifter,
 non-overlap gates and drivers see the full AVDD between gate and source,
 which is above the kit's 3.3 V rating for AVDD above 3.3 V.
 
@@ -120,18 +121,18 @@ row banding. The rejection below is 50 mV of ripple on one supply over its
 image on 16 held samples read at the rising edge of CLK, with VIN at VCM and
 VCM clean, the drawn blocks extracted. The rows at 3/16 and 7/16 of the
 sample rate are the supply_avdd, supply_avdd_nyquist and supply_dvdd benches
-of the CI run of @CI@. The row at 1/16 is the supply_avdd_low bench, run by
-hand at each corner on the circuits of commit a9b5307 (the same as @CI@).
+of the CI run of 7dddd79. The row at 1/16 is the supply_avdd_low bench, run by
+hand at each corner on the circuits of commit a9b5307 (the same as 7dddd79).
 On the whole extracted macro the AVDD rejection at 3/16 and ff_hot is
-@TOPSUP@ dB (CI run of @CI@).
+57.7 dB (CI run of 7dddd79).
 
 =============================== =========== ======= ======= ======= =======
 Rejection (dB)                  Own row     tt      ss_cold ss_hot  ff_hot
 =============================== =========== ======= ======= ======= =======
 AVDD, 1/16 (312.5 kHz)                      66.5    66.8    66.0    65.9
-AVDD, 3/16 (937.5 kHz)          at least 50 @A3@
-AVDD, 7/16 (2.1875 MHz)         at least 50 @A7@
-DVDD, 3/16 (937.5 kHz)          at least 60 @D3@
+AVDD, 3/16 (937.5 kHz)          at least 50 58.3    58.6    58.0    57.7
+AVDD, 7/16 (2.1875 MHz)         at least 50 61.6    62.5    68.1    60.3
+DVDD, 3/16 (937.5 kHz)          at least 60 94.4    98.2    97.2    98.1
 =============================== =========== ======= ======= ======= =======
 
 In hold the amplifier's output carries currents from nodes that follow AVDD
@@ -178,12 +179,12 @@ keep out of the macro too.
 
 The wiring between the blocks is judged on the macro's extraction. The
 sampler's top plate X and the replica's xr run to the core as a pair between
-VSS shields. X couples 0.88 fF to OUT, nearly all of it the reset switch
+VSS shields. X couples 0.89 fF to OUT, nearly all of it the reset switch
 S3's own source and drain fingers, and the macro's wiring 0.015 fF. In hold
 that capacitance is a gain error of about 0.09 %. X's and xr's couplings to
 the phase lines, the clock generator's AVDD nets and AVDD agree within
-0.20 fF (coupling bench, layout/merge_fingers.py's netlist of the macro,
-CI run of 8a5df76).
+0.21 fF (coupling bench, layout/merge_fingers.py's netlist of the macro,
+CI run of 7dddd79).
 
 The views delivered are the SPICE netlist of each block (spice/), the GDS
 of each block and of the macro as drawn by the scripts in layout/ from
@@ -219,222 +220,234 @@ passives at their matching extremes.
      - Run
    * - transfer error, typical corner
      - ≤ 10 mV
-     - 1.13 mV at tt
+     - 1.15 mV at tt
      -
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - transfer error
      - ≤ 10 mV
-     - 1.39 mV at ff_hot
-     - tt 1.13, ss_cold 0.94, ss_hot 0.95
+     - 1.41 mV at ff_hot
+     - tt 1.15, ss_cold 0.96, ss_hot 0.95
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - transfer error of the whole macro
      - ≤ 10 mV
-     - 1.43 mV at ff_hot
-     - tt 1.16, ss_cold 0.96, ss_hot 0.97
+     - 1.45 mV at ff_hot
+     - tt 1.19, ss_cold 0.99, ss_hot 0.98
      - macro
-     - CI 8a5df76
+     - CI 7dddd79
    * - hold settling error 80 ns after a 1.6 V step
      - ≤ 0.5 mV
-     - 0.0081 mV at ss_hot
-     - tt 0.0032, ss_cold 0.0054, ff_hot 0.0025
+     - 0.0069 mV at ss_hot
+     - tt 0.0023, ss_cold 0.0037, ff_hot 0.0020
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - settling error at 60 ns (stretch row)
      - ≤ 0.5 mV
-     - 0.159 mV at ss_hot
-     - tt 0.022, ss_cold 0.058, ff_hot 0.015
+     - 0.122 mV at ss_hot
+     - tt 0.024, ss_cold 0.058, ff_hot 0.016
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - THD, 1.6 Vpp at 7/64 of 5 MS/s, 64 samples
      - ≤ -60 dBc (stretch -66)
-     - -71.2 dBc at ss_hot
-     - tt -78.1, ss_cold -72.4, ff_hot -78.4
+     - -76.7 dBc at ss_hot
+     - tt -79.9, ss_cold -76.9, ff_hot -78.7
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
+   * - THD, 1.6 Vpp at 31/64 of 5 MS/s, 64 samples (own row)
+     - ≤ -60 dBc
+     - -63.7 dBc at ss_hot
+     - ss_cold -64.1
+     - extracted
+     - CI 7dddd79
    * - hold-loop phase margin, three output levels
      - ≥ 60 deg
-     - 73.6 deg at tt
-     - ss_cold 73.9, ss_hot 76.1, ff_hot 74.0
+     - 69.8 deg at ss_cold
+     - tt 69.8, ss_hot 72.3, ff_hot 70.5
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - hold-loop phase margin, core alone
      - ≥ 60 deg
-     - 81.7 deg at ss_cold
-     - tt 81.9, ss_hot 84.7, ff_hot 83.2
+     - 77.2 deg at ss_cold
+     - tt 77.7, ss_hot 80.4, ff_hot 79.3
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - track-loop phase margin
      - ≥ 45 deg
-     - 55.6 deg at ss_cold
-     - tt 57.3, ss_hot 59.0, ff_hot 59.1
+     - 51.5 deg at ss_cold
+     - tt 53.5, ss_hot 54.7, ff_hot 55.3
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - bias start-up to 1 %
      - ≤ 200 ns
-     - 111.6 ns at ss_hot
-     - tt 101.9, ss_cold 101.5, ff_hot 106.4
+     - 111.4 ns at ss_hot
+     - tt 101.8, ss_cold 101.4, ff_hot 106.3
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - offset incl. pedestal, sigma of 30 samples
      - ≤ 4 mV
-     - 0.033 mV at tt
+     - 0.035 mV at tt
      - mean 0.17 mV
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - droop over a 10 us stretched hold
      - ≤ 1 mV
-     - 0.0009 mV at ff_hot
+     - 0.0010 mV at ff_hot
      -
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - droop of the drawn sampler alone over 10 us
      - ≤ 1 mV
-     - 0.00007 mV at ff_hot
-     - tt 0.00007, ss_cold 0.00004, ss_hot 0.00006
+     - 0.00006 mV at tt
+     - ss_cold 0.00006, ss_hot 0.00006, ff_hot 0.00004
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - output noise, a .noise estimate
      - ≤ 250 uV
-     - 170.5 uV at ff_hot
-     - tt 144.3, ss_cold 129.8, ss_hot 151.1
+     - 170.0 uV at ff_hot
+     - tt 144.1, ss_cold 130.1, ss_hot 151.8
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - amplifier noise factor (own row)
      - ≤ 3
-     - 2.87 at ff_hot
-     - ss_hot 2.74
+     - 2.89 at ff_hot
+     - ss_hot 2.77
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - power from both supplies
      - ≤ 2.1 mW
      - 1.23 mW at tt
      -
      - extracted
-     - CI 8a5df76
-   * - AVDD ripple rejection (own row)
+     - CI 7dddd79
+   * - AVDD ripple rejection at 3/16 of the rate (own row)
      - ≥ 50 dB
-     - 58.0 dB at ff_hot
-     - tt 58.8, ss_cold 59.3, ss_hot 58.1
+     - 57.7 dB at ff_hot
+     - tt 58.3, ss_cold 58.6, ss_hot 58.0
      - extracted
-     - CI 8a5df76
-   * - AVDD ripple rejection of the whole macro (own row)
+     - CI 7dddd79
+   * - AVDD ripple rejection at 7/16 of the rate (own row)
      - ≥ 50 dB
-     - 58.0 dB at ff_hot
+     - 60.3 dB at ff_hot
+     - tt 61.6, ss_cold 62.5, ss_hot 68.1
+     - extracted
+     - CI 7dddd79
+   * - AVDD ripple rejection of the whole macro at 3/16 (own row)
+     - ≥ 50 dB
+     - 57.7 dB at ff_hot
      -
      - macro
-     - CI 8a5df76
+     - CI 7dddd79
    * - DVDD ripple rejection (own row)
      - ≥ 60 dB
-     - 93.0 dB at tt
-     - ss_cold 95.4, ss_hot 94.8, ff_hot 96.7
+     - 94.4 dB at tt
+     - ss_cold 98.2, ss_hot 97.2, ff_hot 98.1
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - largest \|VGS\| of any device
      - ≤ 3.6 V
      - 3.73 V at ff_hot (unmet)
      -
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - largest \|VGD\| of any device
      - ≤ 3.6 V
      - 3.73 V at ff_hot (unmet)
      -
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - largest \|VDS\| of any device
      - ≤ 3.6 V
      - 3.85 V at ff_hot (unmet)
      -
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - node above AVDD
      - ≤ 0.3 V
      - 0.16 V at ff_hot
      -
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - node below VSS, junction forward bias
      - ≤ 0.3 V
      - 0.25 V at ff_hot
      -
      - extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - capacitance from X to OUT in the macro (own row)
      - ≤ 1 fF
-     - 0.88 fF
+     - 0.89 fF
      -
      - macro
-     - CI 8a5df76
+     - CI 7dddd79
    * - X against xr on the phase lines and AVDD (own row)
      - ≤ 0.5 fF
-     - 0.20 fF, on AVDD
+     - 0.21 fF, on AVDD
      -
      - macro
-     - CI 8a5df76
+     - CI 7dddd79
    * - model THD against the transistors'
      - ≤ 3 dB
-     - 0.15 dB at tt
-     - model -78.29, transistors -78.14 dBc
+     - 0.25 dB at tt
+     - model -80.15, transistors -79.90 dBc
      - model and extracted
-     - CI 8a5df76
+     - CI 7dddd79
    * - stretch p2 time, transistors minus model
      - ±0.5 ns (own row)
-     - -0.0004 ns at tt
+     - 0.00002 ns at tt
      -
      - extracted and model
-     - CI 8a5df76
+     - CI 7dddd79
    * - FLAG delay, transistors minus model
      - ±0.5 ns (own row)
      - -0.032 ns at tt
      -
      - extracted and model
-     - CI 8a5df76
+     - CI 7dddd79
    * - test logic bench, failed checks
      - 0
      - 0
      -
      - model
-     - CI 8a5df76
+     - CI 7dddd79
    * - outputs unknown after reset, Icarus
      - 0
      - 0
      -
      - RTL
-     - CI 8a5df76
+     - CI 7dddd79
    * - setup slack, slow and fast Liberty, 5 % derate
      - ≥ 0 ns
      - 59.05 ns
      -
      - flow
-     - CI 8a5df76
+     - CI 7dddd79
    * - hold slack, slow and fast Liberty, 5 % derate
      - ≥ 0 ns
      - 0.127 ns
      -
      - flow
-     - CI 8a5df76
+     - CI 7dddd79
    * - routing violations
      - 0
      - 0
      -
      - flow
-     - CI 8a5df76
+     - CI 7dddd79
    * - LU.b tie distance (own script)
      - ≤ 20 um
      - 13.6 um (core, macro)
      - sampler 10.5, clock generator 4.3
      - layout
-     - CI 8a5df76
+     - CI 7dddd79
    * - spaces beside wide lines below the rule (own script)
      - 0
      - 0 in every drawn block
      - macro 0
      - layout
-     - CI 8a5df76
+     - CI 7dddd79
 
-The runs are the CI run of commit 8a5df76 (``bash .ci/run`` on a fresh clone
+The runs are the CI run of commit 7dddd79 (``bash .ci/run`` on a fresh clone
 with an empty HOME) and the long runs of the make targets named below. The
 phase timing is in the table under Timing. Rows from the model are the
 model's figures with its parameters from the block benches at the same
@@ -444,8 +457,9 @@ and 30u, before the clock generator was drawn and the sampler shielded) the
 offset with the pedestal had a mean of 0.59 mV, a sigma of 0.095 mV and a
 largest sample of 0.80 mV. Over 30 samples the mean offset at tt was 0.50 mV
 in the CI run of 29a8af1, 0.92 mV once the clock generator was drawn and the
-sampler shielded (CI run of cf64014), and is 0.17 mV with the narrower S3
-and replica (CI run of 8a5df76).
+sampler shielded (CI run of cf64014), 0.17 mV with the narrower S3 and
+replica (CI run of 8a5df76), and is 0.17 mV with the input switch and the
+amplifier of this release (CI run of 7dddd79).
 
 THD against input frequency
 ---------------------------
@@ -512,7 +526,8 @@ THD difference (3 dB at tt)    0.25 dB      0.07 dB      0.19 dB      0.46 dB
 Each column is the model bench at its corner with every block drawn and
 extracted, run by ``make thd-sweep`` on commit 4725be1, whose parameter files
 also carry the sweep under THD against input frequency. The model bench of
-the CI run of @CI@ gave @MODELCI@ at tt.
+the CI run of 7dddd79 gave the same figures at tt: -80.15 dBc
+for the model and -79.90 dBc for the transistors.
 The THD comparison runs with noise and droop off. The long records below
 were run by ``make spectrum`` and ``make static`` on the tt and ss_hot
 parameter files of the same runs.
@@ -564,13 +579,14 @@ Curves
 
 .. figure:: agr_core_layout.png
 
-   Drawn core, 158.5 by 182.8 um (``make layout-plot`` on commit 18b8124).
+   Drawn core, 158.5 by 182.8 um, with the mirror's 100 fF capacitor to AVDD
+   above the load capacitor (``make layout-plot`` on commit 7dddd79).
 
 .. figure:: agr_sampler_layout.png
 
-   Drawn sampler, 32.0 by 117.0 um: S1 and S2 at the bottom, Cs, S3, the
-   phase band, the replica S4, Cr and Cv, under a VSS shield on TopMetal2
-   (``make layout-plot`` on commit 8a5df76).
+   Drawn sampler, 32.0 by 117.0 um: S1 with the rppd of its NMOS leg and S2
+   at the bottom, Cs, S3, the phase band, the replica S4, Cr and Cv, under a
+   VSS shield on TopMetal2 (``make layout-plot`` on commit 7dddd79).
 
 .. figure:: agr_clockgen_layout.png
 
@@ -584,14 +600,14 @@ Curves
 
    The macro, 435.3 by 220.0 um: the routed test logic, the clock generator,
    the sampler and the core, west to east, inside the VSS and AVDD rings
-   (``make layout-plot`` on commit 8a5df76).
+   (``make layout-plot`` on commit 7dddd79).
 
 Unmet rows and runs not made
 ----------------------------
 
 The three device-voltage rows are unmet: the largest gate-source,
 gate-drain and drain-source voltages at ff_hot (3.6 V) are 3.73, 3.73 and
-3.85 V against 3.6 V (CI run of 8a5df76). The excess is the overshoot of the CMOS stages of the
+3.85 V against 3.6 V (CI run of 7dddd79). The excess is the overshoot of the CMOS stages of the
 clock generator, and three recorded attempts showed it out of reach. The
 level shifter, non-overlap gates and drivers therefore run above the kit's
 3.3 V rating whenever AVDD is above 3.3 V.

@@ -860,6 +860,15 @@ ff_hot) and power (1.23 mW) are as before, and the settling error at ss_hot is
 0.0065 mV at 80 ns and 0.109 mV at 60 ns (``signoff sim`` runs on the extracted
 core with XCM).
 
+The input switch was changed afterwards for THD near half the rate (next
+section). With both changes the CI run of 7dddd79 gave 58.3, 58.6, 58.0 and
+57.7 dB at 3/16 and 61.6, 62.5, 68.1 and 60.3 dB at 7/16 (tt, ss_cold,
+ss_hot, ff_hot), and the supply_avdd_low deck 66.5, 66.8, 66.0 and 65.9 dB
+at 1/16 (single-corner runs on commit a9b5307). The new switch took 1.3 to
+1.7 dB back at 3/16 and 1 to 7.6 dB at 7/16. Its share was not split. The
+rows of 50 dB hold with 7.7 dB of margin or more, but the 60 dB that a
+catalogue part gives is reached at 1/16 and 7/16 only, not at 3/16.
+
 THD near half the rate
 ----------------------
 
