@@ -1328,3 +1328,11 @@ CPU-seconds at tt, THD 0.006 dB apart), so it was not taken. An offset run
 at tt spent 75 % of its time in the device models, and 2106 of its 7511 time
 points were rejected, so the time goes into the edges of each period, which
 no deck setting shortens without moving the figures.
+
+The CI run of 7dddd79, with both rows and the shorter decks, took 26 minutes
+on eight cores and 175 CPU-minutes (bash's times of .ci/run's children), and
+its thd run at tt 7.8 CPU-minutes, read from the process while it ran, a
+ratio of 22.4. The earlier runs spread by 21 CPU-minutes with the same
+figures, so the 180-minute budget has little room left, and the next rows
+must bring savings of their own. On two cores the run is about 88 minutes
+of simulation, inside CI's 120-minute limit.
