@@ -557,13 +557,13 @@ Curves
 .. figure:: held_output.png
 
    Held output over a nine-level staircase at the typical corner (transfer
-   bench, drawn blocks extracted, ``make held-plot`` on commit 8a5df76).
+   bench, drawn blocks extracted, ``make held-plot`` on commit 7dddd79).
 
 .. figure:: settling.png
 
    Hold settling after a 1.6 V step in both directions at the typical corner
    (settling bench, drawn blocks extracted, ``make settling-plot`` on commit
-   8a5df76: 0.0032 mV at 80 ns, 0.022 mV at 60 ns).
+   7dddd79: 0.0023 mV at 80 ns, 0.024 mV at 60 ns).
 
 .. figure:: model_spectrum.png
 
