@@ -867,7 +867,11 @@ ss_hot, ff_hot), and the supply_avdd_low deck 66.5, 66.8, 66.0 and 65.9 dB
 at 1/16 (single-corner runs on commit a9b5307). The new switch took 1.3 to
 1.7 dB back at 3/16 and 1 to 7.6 dB at 7/16. Its share was not split. The
 rows of 50 dB hold with 7.7 dB of margin or more, but the 60 dB that a
-catalogue part gives is reached at 1/16 and 7/16 only, not at 3/16.
+catalogue part gives is reached at 1/16 and 7/16 only, not at 3/16. XCM at
+70 and 130 fF (scratch copies of the circuits of 7dddd79, ff_hot and tt)
+left 3/16 within 0.2 dB (57.5 and 57.7 dB at ff_hot) while 7/16 moved to
+56.2 and 61.1 dB at ff_hot and 58.1 and 59.6 dB at tt, so 100 fF was kept,
+and what is left at 3/16 does not come through the path that XCM cancels.
 
 THD near half the rate
 ----------------------
