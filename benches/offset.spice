@@ -10,13 +10,13 @@ Vclk clk_src 0 PULSE(0 {dvdd} 0 0.5n 0.5n 99.5n 200n)
 Vten ten_src 0 0
 Vsrc vsrc 0 PWL(0 0 20n {vdd/2})
 
-* the bias is up by 112 ns at every corner, so the samples taken at the
-* second and third CLK falling edges are settled (within 0.4 uV of the fourth
-* and fifth in every sample of a 30-sample run)
+* the bias is up by 112 ns at every corner, so the sample taken at the second
+* CLK falling edge is settled (within 0.4 uV of the later ones in every
+* sample of a 30-sample run)
 .options method=gear reltol=1e-4
 .control
 save clk dvdd vsrc out
-tran 0.2n 610n 0 1n
+tran 0.2n 410n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt clk dvdd vsrc out

@@ -1313,11 +1313,13 @@ acd475b), where
 the CI runs before this change had about 7 minutes of room. The decks were
 shortened where a run showed that no figure moves:
 
-- The offset deck reads its two samples at the second and third falling
-  edges of CLK instead of the fourth and fifth, and ends at 610 ns instead
-  of 1010 ns. The bias is up by 112 ns at every corner. Read both ways from
-  the waveforms of the 30 offset runs of the CI run of acd475b, the samples
-  differ by at most 0.34 uV. A run at tt takes 27 CPU-seconds.
+- The offset deck reads one sample at the second falling edge of CLK
+  instead of two at the fourth and fifth, and ends at 410 ns instead of
+  1010 ns. The bias is up by 112 ns at every corner. Read both ways from the
+  waveforms of the 30 offset runs of the CI run of acd475b, the samples
+  differ by at most 0.34 uV, and from those of 7dddd79 one sample against
+  two by at most 0.37 uV, with the sigma 0.03504 against 0.03506 mV. A run
+  at tt takes 21 CPU-seconds against 28 at 610 ns.
 - The supply and THD decks read from the second falling edge of CLK instead
   of the fourth or fifth, 400 and 600 ns shorter. Read both ways from the
   CI run of acd475b, the rejection at 3/16 on both supplies moved by at most
