@@ -13,7 +13,7 @@ import agr_measure as measure
 
 def main(source, target, title):
     table = measure.read_table(source, ["clk", "dvdd", "vsrc", "out"])
-    falls, reads = measure.clock_edges(table, 3, 9)
+    falls, reads = measure.clock_edges(table, 1, 9)
     held = measure.sample(table["time"], table["out"], reads)
 
     figure, axes = plt.subplots(figsize=(7, 3.2), dpi=110)

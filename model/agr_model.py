@@ -265,8 +265,8 @@ def pedestal_table(folder, loop, middle):
     """Transfer error at each staircase level, less the static loop error that
     the model adds itself."""
     table = agr_measure.read_table(os.path.join(folder, "transfer.txt"), ["clk", "dvdd", "vsrc", "out"])
-    arguments = argparse.Namespace(first=3, count=9)
-    falls, _ = agr_measure.clock_edges(table, 3, 9)
+    arguments = argparse.Namespace(first=1, count=9)
+    falls, _ = agr_measure.clock_edges(table, 1, 9)
     levels = agr_measure.sample(table["time"], table["vsrc"], falls)
     errors = agr_measure.held_errors(table, arguments)
     gain = np.interp(levels + errors, loop[:, 0], loop[:, 1])

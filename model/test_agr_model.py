@@ -87,11 +87,11 @@ class Waveforms(unittest.TestCase):
     def test_pedestal_removes_the_loop_error(self):
         # held output = level + 3 mV + 1 mV/V^2 * (level - vcm)^2, loop gain 1000
         vcm = 1.65
-        time = np.arange(0, 2410e-9, 0.5e-9)
+        time = np.arange(0, 2010e-9, 0.5e-9)
         clk = clock(time)
-        falls = 100e-9 + 200e-9 * np.arange(12)
-        levels = vcm + np.array([0, 0, 0, -0.8, -0.6, -0.4, -0.2, 0, 0.2, 0.4, 0.6, 0.8])
-        source = levels[np.clip(np.searchsorted(falls, time + 150e-9, side="right") - 1, 0, 11)]
+        falls = 100e-9 + 200e-9 * np.arange(10)
+        levels = vcm + np.array([0, -0.8, -0.6, -0.4, -0.2, 0, 0.2, 0.4, 0.6, 0.8])
+        source = levels[np.clip(np.searchsorted(falls, time + 150e-9, side="right") - 1, 0, 9)]
         out = np.full_like(time, vcm)
         for fall, level in zip(falls, levels):
             held = level + 3e-3 + 1e-3 * (level - vcm) ** 2
