@@ -79,9 +79,10 @@ smallest non-overlap gap                at least 1  2.32    2.78    3.20    2.07
 
 These are the drawn clock generator extracted, with the drawn sampler's
 switch gates and the macro's phase lines as load (phases bench, CI run of
-7dddd79). On the whole extracted macro the advance is 1.98 to 2.87 ns, the
-smallest gap 2.07 ns and the read window 3.03 ns at least (staircase bench
-of the macro configuration, same run). At the range crossings the least
+7dddd79). On the whole extracted macro the advance is 1.96 to 2.84 ns, the
+smallest gap 2.07 ns and the read window 3.02 ns at least (staircase bench
+of the macro configuration, ``signoff sim`` at the four corners on commit
+89c8956, whose staircase reads the phases at VCM - 0.4 V). At the range crossings the least
 margins are at ff, 0 C and 3.6 V, where the read window falls to 2.62 ns,
 the advance to 1.77 ns and the smallest gap to 1.80 ns, and the hold starts
 10.30 ns after CLK falls at ss, 85 C with the passives at their best case

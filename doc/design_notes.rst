@@ -1338,7 +1338,20 @@ no deck setting shortens without moving the figures.
 The CI run of 7dddd79, with both rows and the shorter decks, took 26 minutes
 on eight cores and 175 CPU-minutes (bash's times of .ci/run's children), and
 its thd run at tt 7.8 CPU-minutes, read from the process while it ran, a
-ratio of 22.4. The earlier runs spread by 21 CPU-minutes with the same
-figures, so the 180-minute budget has little room left, and the next rows
-must bring savings of their own. On two cores the run is about 88 minutes
-of simulation, inside CI's 120-minute limit.
+ratio of 22.4. That of 33ae321, with the offset deck at 410 ns, took 25
+minutes and 182 CPU-minutes, its thd run at tt 8.6 CPU-minutes (ratio 21.3),
+so the machine ran about 10 % slower and the 180-minute budget was passed.
+Every figure of the two runs was equal but the offset's (sigma 0.03504
+against 0.03506 mV).
+
+The transfer decks of the main and macro configurations (and the crossings)
+now read the staircase from the second falling edge of CLK, 400 ns shorter,
+with the levels moved 400 ns earlier. At the four corners on commit 89c8956
+(``signoff sim``) the transfer error moved by at most 0.15 uV on the main
+configuration and 6 uV on the macro. The macro's phase figures are still
+read in the fourth period, where the staircase now holds VCM - 0.4 V instead
+of VCM - 0.8 V, and they moved with the input level: the advance at ss_hot
+from 2.87 to 2.84 ns, the read window at ff_hot from 3.03 to 3.02 ns, the
+smallest gap by 4 ps. The phase timing of the macro therefore depends on the
+input level by some tens of picoseconds, which its single-level rows do not
+bound.

@@ -92,7 +92,10 @@ included as kit standard cells. "CI 7dddd79" is the CI run of that commit
 CPU-minutes on eight cores), which ended SIGNOFF OPEN for
 signoff/agrtrackhold.toml with only the three device-voltage rows open, and
 SIGNOFF PASS for the core, sampler, clock generator and macro
-configurations. The worst corner is named, and the other corners follow.
+configurations. "sim 89c8956" is `signoff sim` of the macro's staircase at
+the four corners on that commit, whose transfer decks read the staircase
+two periods earlier, so the phases are read at another input level. The
+worst corner is named, and the other corners follow.
 
 | Row | Limit | Worst | Other corners | Source | Run |
 |---|---|---|---|---|---|
@@ -120,13 +123,13 @@ configurations. The worst corner is named, and the other corners follow.
 | DVDD ripple rejection (own row) | at least 60 dB | 94.4 dB at tt | ss_cold 98.2, ss_hot 97.2, ff_hot 98.1 | extracted | CI 7dddd79 |
 | CLK falling to p2 rising | at most 12 ns | 11.50 ns at ss_hot | tt 8.14, ss_cold 10.40, ff_hot 7.02 | extracted | CI 7dddd79 |
 | read window, CLK rising to p2 falling | at least 1 ns | 2.99 ns at ff_hot | tt 3.58, ss_cold 4.95, ss_hot 5.37 | extracted | CI 7dddd79 |
-| read window of the macro (own row) | at least 1 ns | 3.03 ns at ff_hot | tt 3.63, ss_cold 5.02, ss_hot 5.44 | macro | CI 7dddd79 |
+| read window of the macro (own row) | at least 1 ns | 3.02 ns at ff_hot | tt 3.61, ss_cold 4.99, ss_hot 5.41 | macro | sim 89c8956 |
 | p2 high time | at least 92 ns | 93.88 ns at ss_hot | tt 95.46, ss_cold 94.57, ff_hot 95.97 | extracted | CI 7dddd79 |
 | p1a high time | at least 93 ns | 96.26 ns at ss_hot | tt 97.31, ss_cold 96.84, ff_hot 97.47 | extracted | CI 7dddd79 |
 | p1a advance on p1 | 1.5 to 3 ns | 1.94 ns at ff_hot, 2.80 ns at ss_hot | tt 2.18, ss_cold 2.55 | extracted | CI 7dddd79 |
-| p1a advance of the macro (own row) | 1.5 to 3 ns | 1.98 ns at ff_hot, 2.87 ns at ss_hot | tt 2.23, ss_cold 2.61 | macro | CI 7dddd79 |
+| p1a advance of the macro (own row) | 1.5 to 3 ns | 1.96 ns at ff_hot, 2.84 ns at ss_hot | tt 2.21, ss_cold 2.58 | macro | sim 89c8956 |
 | smallest non-overlap gap | at least 1 ns | 2.07 ns at ff_hot | tt 2.32, ss_cold 2.78, ss_hot 3.20 | extracted | CI 7dddd79 |
-| smallest gap of the macro (own row) | at least 1 ns | 2.07 ns at ff_hot | tt 2.33, ss_cold 2.79, ss_hot 3.20 | macro | CI 7dddd79 |
+| smallest gap of the macro (own row) | at least 1 ns | 2.07 ns at ff_hot | tt 2.33, ss_cold 2.79, ss_hot 3.20 | macro | sim 89c8956 |
 | smallest gap of the drawn clock generator alone | at least 1 ns | 2.04 ns at ff_hot | tt 2.29, ss_cold 2.74, ss_hot 3.14 | extracted | CI 7dddd79 |
 | phases, 30 mismatch samples at tt | as above | gap 2.31, advance 2.17 to 2.21, read window 3.55 ns |  | extracted | CI 7dddd79 |
 | largest \|VGS\|, unmet | at most 3.6 V | 3.73 V at ff_hot |  | extracted | CI 7dddd79 |
