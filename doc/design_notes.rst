@@ -1355,3 +1355,40 @@ from 2.87 to 2.84 ns, the read window at ff_hot from 3.03 to 3.02 ns, the
 smallest gap by 4 ps. The phase timing of the macro therefore depends on the
 input level by some tens of picoseconds, which its single-level rows do not
 bound.
+
+The CI run of 8d27535, with the shorter transfer decks, ended as the runs
+before with every figure equal but the transfer error (0.15 uV), the model's
+THD difference (0.256 against 0.254 dB, through the pedestal table read from
+the shorter staircase) and the macro's phase figures above. It took 36
+minutes on eight cores and 231 CPU-minutes, and its thd run at tt 10.3
+CPU-minutes (ratio 22.4). The host took 23 % of the CPU time from the
+machine while it ran (the steal column of /proc/stat over 10 s at minute
+30), against 2 % once it had ended, so both limits were passed on a slower
+machine with the work of the run of 7dddd79 in thd units. The table gives
+each bench's run-minutes from its run folders, which exceed its CPU-minutes
+because up to 10 runs shared the eight cores.
+
+=====================  ====  ============  ==============================
+Bench                  Runs  Run-minutes   Started (min into the run)
+=====================  ====  ============  ==============================
+thd                    4     62.5          4.1
+top_transfer (macro)   4     49.2          2.0
+thd_nyquist            2     29.2          15.0
+model                  1     25.5          11.1
+offset                 30    20.9          5.7
+top_supply_avdd        1     18.8          2.0
+phases                 34    18.1          27.3
+supply_dvdd            4     16.8          23.7
+supply_avdd_nyquist    4     16.2          20.3
+supply_avdd            4     15.8          16.6
+transfer               4     14.2          1.9
+settling               4     9.7           1.9
+the rest               20    27.1
+=====================  ====  ============  ==============================
+
+The main configuration's planted faults start only after its last bench, 33
+minutes in, so its runs set the length. Seven runs of the thd deck (four
+corners, two at 31/64 and the model bench's own at tt) take a third of the
+CPU time. The model bench's transistor THD repeats the thd bench at tt, but
+signoff runs each bench on its own, so neither can take the other's
+waveforms.
