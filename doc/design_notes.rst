@@ -1383,7 +1383,7 @@ supply_avdd_nyquist    4     16.2          20.3
 supply_avdd            4     15.8          16.6
 transfer               4     14.2          1.9
 settling               4     9.7           1.9
-the rest               20    27.1
+the rest               34    28.0
 =====================  ====  ============  ==============================
 
 The main configuration's planted faults start only after its last bench, 33
