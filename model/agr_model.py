@@ -338,10 +338,14 @@ def run_model(binary, parameters, folder, avdd, mode="sine", points=64, signal_b
     return data
 
 
-def transistor_thd(folder):
-    table = agr_measure.read_table(os.path.join(folder, "thd.txt"), ["clk", "dvdd", "out"])
-    falls, reads = agr_measure.clock_edges(table, 1, 64)
-    return agr_measure.thd_db(agr_measure.sample(table["time"], table["out"], reads), 7)
+def transistor_thd(path, signal_bin=7):
+    """THD of a thd deck's record: 64 samples read at CLK rising after one
+    warm-up period."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such file")
+    table = agr_measure.read_table(path, ["clk", "dvdd", "out"])
+    _, reads = agr_measure.clock_edges(table, 1, 64)
+    return agr_measure.thd_db(agr_measure.sample(table["time"], table["out"], reads), signal_bin)
 
 
 def parameters(header, netlist, base, avdd, with_thd=True):
@@ -422,7 +426,7 @@ def main(argv=None):
         binary = build_model(folder)
         held = run_model(binary, parameter_file, folder, avdd)
         model = agr_measure.thd_db(held[:, 1], 7)
-        transistors = None if arguments.no_thd else transistor_thd(runs["thd"][0])
+        transistors = None if arguments.no_thd else transistor_thd(os.path.join(runs["thd"][0], "thd.txt"))
     except (ModelError, agr_measure.MeasureError, OSError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1

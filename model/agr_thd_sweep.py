@@ -43,14 +43,6 @@ def corner_pair(text):
     return name, agr_model.number(avdd, f"AVDD of {name}")
 
 
-def transistor_thd(path, signal_bin):
-    if not os.path.isfile(path):
-        raise agr_model.ModelError(f"{path}: no such file")
-    table = agr_measure.read_table(path, ["clk", "dvdd", "out"])
-    _, reads = agr_measure.clock_edges(table, 1, POINTS)
-    return agr_measure.thd_db(agr_measure.sample(table["time"], table["out"], reads), signal_bin)
-
-
 def model_sweep(binary, parameters, avdd, bins, folder):
     if not os.path.isfile(parameters):
         raise agr_model.ModelError(f"{parameters}: no such file")
@@ -120,7 +112,7 @@ def main(argv=None):
             binary = agr_model.build_model(scratch)
             for name, avdd in arguments.corner:
                 base = os.path.join(arguments.folder, name)
-                transistors = {signal_bin: transistor_thd(f"{base}.{record}.txt", signal_bin)
+                transistors = {signal_bin: agr_model.transistor_thd(f"{base}.{record}.txt", signal_bin)
                                for signal_bin, record in TRANSISTOR_RECORDS.items()}
                 model = model_sweep(binary, f"{base}.par", avdd, sweep_bins(), scratch)
                 for signal_bin, value in model.items():

@@ -7,6 +7,7 @@ import numpy as np
 
 import agr_thd_sweep as sweep
 from agr_measure import MeasureError
+import agr_model
 from agr_model import ModelError
 
 PERIOD = 200e-9
@@ -50,19 +51,19 @@ class Transistors(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "thd.txt")
             held_record(path, 31, 8e-3)
-            self.assertAlmostEqual(sweep.transistor_thd(path, 31), -40.0, places=1)
+            self.assertAlmostEqual(agr_model.transistor_thd(path, 31), -40.0, places=1)
             held_record(path, 31, 16e-3)
-            self.assertAlmostEqual(sweep.transistor_thd(path, 31), -33.98, places=1)
+            self.assertAlmostEqual(agr_model.transistor_thd(path, 31), -33.98, places=1)
 
     def test_missing_and_garbled_records_fail(self):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "thd.txt")
             with self.assertRaises(ModelError):
-                sweep.transistor_thd(path, 31)
+                agr_model.transistor_thd(path, 31)
             with open(path, "w") as handle:
                 handle.write("time clk dvdd out\n0 0 1.2 1.65\n1e-9 x 1.2 1.65\n")
             with self.assertRaises(MeasureError):
-                sweep.transistor_thd(path, 31)
+                agr_model.transistor_thd(path, 31)
 
     def test_missing_parameters_fail(self):
         with tempfile.TemporaryDirectory() as folder:
