@@ -1386,6 +1386,11 @@ settling               4     9.7           1.9
 the rest               34    28.0
 =====================  ====  ============  ==============================
 
+The CI run of c21d9b8 (the model's two readers of a thd record made one,
+every figure equal to the run of 8d27535) ran while the host took under 1 %
+of the CPU: 20.5 minutes on eight cores and 144 CPU-minutes, its thd run at
+tt 7.1 CPU-minutes (ratio 20.3).
+
 The main configuration's planted faults start only after its last bench, 33
 minutes in, so its runs set the length. Seven runs of the thd deck (four
 corners, two at 31/64 and the model bench's own at tt) take a third of the

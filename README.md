@@ -228,9 +228,10 @@ faults, then print each configuration's log and the pending list.
 took 26 minutes and 175 CPU-minutes on eight cores in the CI run of 7dddd79,
 which .ci/run prints at its end, and 36 minutes and 231 CPU-minutes in that
 of 8d27535, while the host took about a quarter of the machine's CPU time
-(design notes, CI time with the rows near half the rate). The first is
-within the project's budget of 30 minutes and 180 CPU-minutes, the second
-over it. The main configuration's THD runs and model
+(design notes, CI time with the rows near half the rate). The CI run of
+c21d9b8, on a machine with no CPU taken by the host, took 20.5 minutes and
+144 CPU-minutes, within the project's budget of 30 minutes and 180
+CPU-minutes. The main configuration's THD runs and model
 bench and the macro's staircase and ripple runs, side by side, set the
 length.
 
