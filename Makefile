@@ -77,7 +77,7 @@ doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
 test: rtl
 	cd measure && $(PYTHON) -m unittest -v test_agr_measure test_agr_stress test_agr_samples test_agr_noise \
 		test_agr_logic_bench test_agr_phases_cosim test_agr_coupling
-	cd tests && $(PYTHON) -m unittest -v test_loop_gain test_rule_figures test_merge_fingers test_write_lef
+	cd tests && $(PYTHON) -m unittest -v test_loop_gain test_rule_figures test_merge_fingers test_write_lef test_fd_netlist
 	cd model && PYTHONPATH=../measure $(PYTHON) -m unittest -v test_agr_model test_agr_spectrum test_agr_thd_sweep
 
 # The configurations run side by side, each into its own log, which is

@@ -18,6 +18,10 @@ class MeasureError(Exception):
     pass
 
 
+class NoFigure(Exception):
+    """The circuit never did what is timed, so the figure is left out and its row fails alone."""
+
+
 def read_table(path, columns):
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
@@ -136,6 +140,19 @@ def average(time, value, start, stop):
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
+def differential(table):
+    """Differential output (and source, where the deck wrote both) in place of the single-ended columns."""
+    table = dict(table)
+    table["out"] = table["outp"] - table["outn"]
+    if "vsrcp" in table and "vsrcn" in table:
+        table["vsrc"] = table["vsrcp"] - table["vsrcn"]
+    return table
+
+
+def common_mode(table):
+    return (table["outp"] + table["outn"]) / 2 - table["vcm"]
+
+
 def held_errors(table, args):
     """Held output read at CLK rising minus the source at the CLK falling before it."""
     falls, reads = clock_edges(table, args.first, args.count)
@@ -235,6 +252,23 @@ def measure_startup(table, args):
     return {"bias_settle_ns": 1e9 * settle}
 
 
+def measure_common_mode(table, args):
+    """Output common mode less VCM, read at CLK rising as the held samples are."""
+    _, reads = clock_edges(table, args.first, args.count)
+    return {"cm_error_mv": 1e3 * worst(sample(table["time"], common_mode(table), reads))}
+
+
+def measure_cm_startup(table, args):
+    """Clocks from the supply ramp until every later held sample up to the read window's end has its
+    common mode within tolerance of VCM."""
+    _, reads = clock_edges(table, 0, args.first + args.count)
+    error = np.abs(sample(table["time"], common_mode(table), reads))
+    outside = np.nonzero(error > 1e-3 * args.tolerance_mv)[0]
+    if len(outside) and outside[-1] == len(error) - 1:
+        raise NoFigure(f"common mode still {1e3 * error[-1]:.3g} mV from VCM at the last read")
+    return {"cm_settle_clocks": float(outside[-1] + 2 if len(outside) else 1)}
+
+
 def measure_power(table, args):
     falls = clock_falls(table, args.first, args.count + 1)
     start, stop = falls[0], falls[-1]
@@ -254,12 +288,16 @@ BENCHES = {
     "startup": (measure_startup, ["vdd"]),
     "power": (measure_power, ["clk", "dvdd", "vdd", "i_avdd", "i_dvdd"]),
     "supply": (measure_rejection, ["clk", "dvdd", "vdd", "out"]),
+    "common_mode": (measure_common_mode, ["clk", "dvdd", "outp", "outn", "vcm"]),
+    "cm_startup": (measure_cm_startup, ["clk", "dvdd", "outp", "outn", "vcm"]),
 }
+
+DIFFERENTIAL = {"out": ["outp", "outn"], "vsrc": ["vsrcp", "vsrcn"]}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", nargs="+", choices=sorted(BENCHES))
     parser.add_argument("--file", default=None)
     parser.add_argument("--first", type=int, default=3)
     parser.add_argument("--count", type=int, default=1)
@@ -268,20 +306,41 @@ def main(argv=None):
     parser.add_argument("--nodes", nargs="*", default=[])
     parser.add_argument("--from-supply", nargs="*", default=[])
     parser.add_argument("--supply", choices=["vdd", "dvdd"], default="vdd")
+    parser.add_argument("--differential", action="store_true", help="read outp - outn (and vsrcp - vsrcn) as out (and vsrc)")
+    parser.add_argument("--tolerance-mv", type=float, default=10)
+    parser.add_argument("--prefix", default="", help="put before every figure's name, for two readings of one record")
     args = parser.parse_args(argv)
 
-    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
-    function, columns = BENCHES[args.bench]
+    # several benches read one record, named after the first
+    name = args.bench[0]
+    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{name}.txt")
+    columns = []
+    for bench in args.bench:
+        for column in BENCHES[bench][1]:
+            columns += DIFFERENTIAL.get(column, [column]) if args.differential else [column]
+    figures = {}
     try:
-        figures = function(read_table(path, columns), args)
+        table = read_table(path, list(dict.fromkeys(columns)))
+        if args.differential:
+            table = differential(table)
+        for bench in args.bench:
+            name = bench
+            try:
+                found = BENCHES[bench][0](table, args)
+            except NoFigure as reason:
+                print(f"note: {bench}: {reason}, so its figure is left out", file=sys.stderr)
+                continue
+            for figure, value in found.items():
+                if figure in figures:
+                    raise MeasureError(f"{figure} given twice")
+                if not math.isfinite(value):
+                    raise MeasureError(f"{figure} is not finite")
+                figures[figure] = value
     except MeasureError as error:
-        print(f"error: {args.bench}: {error}", file=sys.stderr)
+        print(f"error: {name}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {args.bench}: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
+    for figure, value in figures.items():
+        print(f"{args.prefix}{figure} = {value:.6g}")
     return 0
 
 

@@ -41,6 +41,20 @@ def run(argv):
     return status, figures, err.getvalue()
 
 
+def settling_record(up_error, down_error):
+    time = np.linspace(0, 3.3e-6, 66001)
+    p2 = np.zeros_like(time)
+    out = np.full_like(time, 1.65)
+    for start, target, error in ((1.1e-6, 2.45, up_error), (2.2e-6, 0.85, down_error)):
+        hold = (time >= start) & (time < start + 1e-6)
+        p2[hold] = VDD
+        tau = 10e-9
+        # exponential tail sized so that the error at 80 ns is exactly the given value
+        elapsed = time[hold] - start
+        out[hold] = target + error * np.exp(-(elapsed - 80e-9) / tau)
+    return {"time": time, "vdd": np.full_like(time, VDD), "p2": p2, "out": out}
+
+
 class Thd(unittest.TestCase):
     def held(self, second, third):
         n = np.arange(64)
@@ -138,29 +152,16 @@ class Benches(unittest.TestCase):
         self.assertEqual(status, 1)
         self.assertIn("falling CLK edges", error)
 
-    def settling_table(self, up_error, down_error):
-        time = np.linspace(0, 3.3e-6, 66001)
-        p2 = np.zeros_like(time)
-        out = np.full_like(time, 1.65)
-        for start, target, error in ((1.1e-6, 2.45, up_error), (2.2e-6, 0.85, down_error)):
-            hold = (time >= start) & (time < start + 1e-6)
-            p2[hold] = VDD
-            tau = 10e-9
-            # exponential tail sized so that the error at 80 ns is exactly the given value
-            elapsed = time[hold] - start
-            out[hold] = target + error * np.exp(-(elapsed - 80e-9) / tau)
-        return {"time": time, "vdd": np.full_like(time, VDD), "p2": p2, "out": out}
-
     def test_settling_picks_worse_direction_in_both_orders(self):
         for up, down in ((0.4e-3, -1.2e-3), (-1.2e-3, 0.4e-3)):
-            path = write(self.settling_table(up, down), self.folder.name)
+            path = write(settling_record(up, down), self.folder.name)
             status, figures, _ = run(["settling", "--file", path])
             self.assertEqual(status, 0)
             self.assertAlmostEqual(figures["error_80ns_mv"], 1.2, places=2)
             self.assertAlmostEqual(figures["error_60ns_mv"], 1.2 * math.exp(2), places=1)
 
     def test_settling_needs_two_long_holds(self):
-        table = self.settling_table(1e-3, 1e-3)
+        table = settling_record(1e-3, 1e-3)
         table["p2"][table["time"] > 2.1e-6] = 0
         status, _, error = run(["settling", "--file", write(table, self.folder.name)])
         self.assertEqual(status, 1)
@@ -250,6 +251,177 @@ class Supply(unittest.TestCase):
             handle.write("1e-6 0.5 1.2\n")
         status, _, _ = self.measure(path, "vdd")
         self.assertEqual(status, 1)
+
+
+def split(table, common=0.0):
+    """Differential columns whose difference is the single-ended out and vsrc, centred on VCM."""
+    table = dict(table)
+    vcm = np.full_like(table["time"], VDD / 2)
+    for name in ("out", "vsrc"):
+        if name in table:
+            value = table.pop(name) - VDD / 2
+            table[name + "p"] = vcm + common + value / 2
+            table[name + "n"] = vcm + common - value / 2
+    table["vcm"] = vcm
+    return table
+
+
+class Differential(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.time = np.linspace(0, 2.4e-6, 48001)
+
+    def staircase(self, error, common=0.0):
+        """Differential input stepping 0.4 V a period from -1.6 V, held with the given error."""
+        time = self.time
+        index = np.floor(time / PERIOD)
+        vd = -1.6 + 0.4 * index
+        held = np.where(np.mod(time, PERIOD) < 100e-9, vd - 0.4, vd) + error
+        return {"time": time, "clk": clock(time), "dvdd": np.full_like(time, DVDD),
+                "vsrc": VDD / 2 + vd, "out": VDD / 2 + held}
+
+    def test_transfer_error_is_read_between_the_outputs(self):
+        # a common mode of 20 mV on both outputs leaves the differential error alone
+        path = write(split(self.staircase(3e-3), common=20e-3), self.folder.name)
+        status, figures, _ = run(["transfer", "common_mode", "--differential", "--file", path,
+                                  "--first", "1", "--count", "9"])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["max_error_mv"], 3.0, places=3)
+        self.assertAlmostEqual(figures["mean_error_mv"], 3.0, places=3)
+        self.assertAlmostEqual(figures["cm_error_mv"], 20.0, places=3)
+
+    def test_swapped_outputs_change_the_sign(self):
+        time = self.time
+        table = split({"time": time, "clk": clock(time), "dvdd": np.full_like(time, DVDD),
+                       "vsrc": np.full_like(time, VDD / 2), "out": np.full_like(time, VDD / 2 + 1.5e-3)})
+        status, figures, _ = run(["offset", "--differential", "--file", write(table, self.folder.name),
+                                  "--first", "1", "--count", "1"])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["offset_mv"], 1.5, places=4)
+        table["outp"], table["outn"] = table["outn"], table["outp"]
+        status, figures, _ = run(["offset", "--differential", "--file", write(table, self.folder.name),
+                                  "--first", "1", "--count", "1"])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["offset_mv"], -1.5, places=4)
+
+    def test_common_mode_picks_the_worst_read_in_either_order(self):
+        for first, second in ((10e-3, -25e-3), (-25e-3, 10e-3)):
+            table = split(self.staircase(0))
+            time = table["time"]
+            # held samples read at 400 ns and 1000 ns take the two values
+            shift = np.where((time > 300e-9) & (time < 500e-9), first, 0)
+            shift += np.where((time > 900e-9) & (time < 1100e-9), second, 0)
+            table["outp"] = table["outp"] + shift
+            table["outn"] = table["outn"] + shift
+            status, figures, _ = run(["common_mode", "--file", write(table, self.folder.name),
+                                      "--first", "1", "--count", "9"])
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(figures["cm_error_mv"], -25.0, places=3)
+
+    def startup_table(self, errors):
+        """Common mode errors[k] on the held sample read k + 1 periods after power-up."""
+        table = split(self.staircase(0))
+        step = np.clip(np.floor((table["time"] - 100e-9) / PERIOD).astype(int), 0, len(errors) - 1)
+        common = np.array(errors)[step]
+        table["outp"] = table["outp"] + common
+        table["outn"] = table["outn"] + common
+        return write(table, self.folder.name)
+
+    def test_common_mode_start_up_counts_clocks(self):
+        errors = [0.3, 0.1, 0.04, 0.02, 0.011, -0.009, 0.005, 0.002, 0.001, 0.001, 0.001, 0.001]
+        window = ["--first", "1", "--count", "10"]
+        status, figures, _ = run(["cm_startup", "--file", self.startup_table(errors)] + window)
+        self.assertEqual(status, 0)
+        self.assertEqual(figures["cm_settle_clocks"], 6)
+        errors[8] = -0.012
+        status, figures, _ = run(["cm_startup", "--file", self.startup_table(errors)] + window)
+        self.assertEqual(figures["cm_settle_clocks"], 10)
+        # a read after the window is not counted
+        errors[8], errors[9] = 0.001, 0.05
+        status, figures, _ = run(["cm_startup", "--file", self.startup_table(errors), "--first", "1", "--count", "8"])
+        self.assertEqual(figures["cm_settle_clocks"], 6)
+        status, figures, _ = run(["cm_startup", "--file", self.startup_table(errors)] + window)
+        self.assertEqual(figures["cm_settle_clocks"], 11)
+
+    def test_common_mode_never_settled_leaves_only_its_figure_out(self):
+        status, figures, error = run(["transfer", "cm_startup", "--differential", "--first", "1", "--count", "9",
+                                      "--file", self.startup_table([0.3, 0.2, 0.1, 0.05, 0.03, 0.02])])
+        self.assertEqual(status, 0)
+        self.assertNotIn("cm_settle_clocks", figures)
+        self.assertIn("max_error_mv", figures)
+        self.assertIn("20 mV from VCM at the last read", error)
+
+    def test_even_harmonics_cancel_and_odd_ones_stay(self):
+        time = np.linspace(0, 13.1e-6, 131001)
+        x = 2 * math.pi * 7 / 64 / PERIOD * np.floor((time - 100e-9) / PERIOD + 1) * PERIOD
+        # 10 mV of second harmonic on both outputs, 8 mV of third in antiphase
+        common = 10e-3 * np.cos(2 * x)
+        odd = 8e-3 * np.sin(3 * x)
+        table = {"time": time, "clk": clock(time), "dvdd": np.full_like(time, DVDD),
+                 "outp": VDD / 2 + 0.8 * np.sin(x) + odd + common,
+                 "outn": VDD / 2 - 0.8 * np.sin(x) - odd + common}
+        status, figures, _ = run(["thd", "--differential", "--file", write(table, self.folder.name),
+                                  "--first", "1", "--count", "64", "--bin", "7"])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["thd_dbc"], -40.0, places=2)
+
+    def test_differential_rejection(self):
+        time = np.linspace(0, 3.9e-6, 39001)
+        ripple = np.sin(2 * math.pi * 937.5e3 * time)
+        # 0.25 mV in antiphase on each output is 0.5 mV differential; the 2 mV on both cancels
+        table = {"time": time, "clk": clock(time), "dvdd": np.full_like(time, DVDD),
+                 "vdd": VDD + 50e-3 * ripple,
+                 "outp": VDD / 2 + 2e-3 * ripple + 0.25e-3 * ripple,
+                 "outn": VDD / 2 + 2e-3 * ripple - 0.25e-3 * ripple}
+        status, figures, _ = run(["supply", "--differential", "--file", write(table, self.folder.name),
+                                  "--first", "1", "--count", "16", "--bin", "3"])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["rejection_db"], 40.0, delta=0.05)
+
+    def test_two_supplies_read_from_one_record(self):
+        time = np.linspace(0, 3.9e-6, 39001)
+        avdd = np.sin(2 * math.pi * 7 / 16 / PERIOD * time)
+        dvdd = np.sin(2 * math.pi * 3 / 16 / PERIOD * time)
+        table = {"time": time, "clk": clock(time), "dvdd": DVDD + 50e-3 * dvdd, "vdd": VDD + 50e-3 * avdd,
+                 "outp": VDD / 2 + 0.25e-3 * avdd + 0.05e-3 * dvdd, "outn": VDD / 2 - 0.25e-3 * avdd}
+        path = write(table, self.folder.name)
+        status, figures, _ = run(["supply", "--differential", "--file", path, "--supply", "vdd",
+                                  "--first", "1", "--count", "16", "--bin", "7", "--prefix", "avdd_"])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["avdd_rejection_db"], 40.0, delta=0.05)
+        status, figures, _ = run(["supply", "--differential", "--file", path, "--supply", "dvdd",
+                                  "--first", "1", "--count", "16", "--bin", "3", "--prefix", "dvdd_"])
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["dvdd_rejection_db"], 60.0, delta=0.05)
+
+    def test_settling_of_the_difference_in_both_orders(self):
+        for up, down in ((0.4e-3, -1.2e-3), (-1.2e-3, 0.4e-3)):
+            table = split(settling_record(up, down), common=50e-3)
+            status, figures, _ = run(["settling", "--differential", "--file", write(table, self.folder.name)])
+            self.assertEqual(status, 0)
+            self.assertAlmostEqual(figures["error_80ns_mv"], 1.2, places=2)
+
+    def test_missing_output_fails(self):
+        table = split(self.staircase(0))
+        del table["outn"]
+        status, _, error = run(["transfer", "--differential", "--file", write(table, self.folder.name)])
+        self.assertEqual(status, 1)
+        self.assertIn("missing column outn", error)
+
+    def test_garbled_record_fails(self):
+        path = write(split(self.staircase(0)), self.folder.name)
+        with open(path, "a") as handle:
+            handle.write("1e-6 0.5 1.2 1.65 x 1.6 1.7 1.65\n")
+        status, _, error = run(["transfer", "common_mode", "--differential", "--file", path])
+        self.assertEqual(status, 1)
+        self.assertIn("not a number", error)
+
+    def test_missing_record_fails(self):
+        status, _, error = run(["cm_startup", "--file", os.path.join(self.folder.name, "none.txt")])
+        self.assertEqual(status, 1)
+        self.assertIn("no such file", error)
+
 
 if __name__ == "__main__":
     unittest.main()
