@@ -6,7 +6,7 @@ comma := ,
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 .PHONY: all deps rtl logic layout macro layout-plot extracted test signoff check main held-plot settling-plot crossings \
-	mismatch flow model-parameters spectrum static thd-sweep compare-extraction clean
+	mismatch flow model-parameters spectrum static thd-sweep fd-corners compare-extraction clean
 
 all: rtl
 
@@ -172,6 +172,18 @@ thd-sweep: rtl layout $(EXTRACTED)
 		cp $(NYQUIST_RUN)/$$corner/thd.txt $(SWEEP_RUN)/$$corner.thd31.txt || exit 1; \
 	done
 	$(PYTHON) model/agr_thd_sweep.py --folder $(SWEEP_RUN) $(SWEEP_CORNERS:%=--corner %) --plot doc/thd_frequency.png
+
+# the differential follow-on beyond its CI rows: THD and the nominal supply
+# ripple at every corner, the ripple over eight mismatch samples and the
+# phases over 30, each printed with the rows it would meet
+FD_CORNERS := tt,ss_cold,ss_hot,ff_hot
+FD_RUN := build/fd-corners
+
+fd-corners: rtl
+	mkdir -p $(FD_RUN)
+	$(SIGNOFF) sim signoff/agrtrackhold_fd.toml fd_thd fd_supply --corner $(FD_CORNERS) -j 8 --out $(FD_RUN)/corners
+	$(SIGNOFF) sim signoff/agrtrackhold_fd.toml fd_supply --corner tt --samples 8 -j 8 --out $(FD_RUN)/supply_mismatch
+	$(SIGNOFF) sim signoff/agrtrackhold_fd.toml fd_phases --corner tt --samples 30 -j 8 --out $(FD_RUN)/phases_mismatch
 
 # transistor chain on Magic's netlists of the drawn blocks and on the merged ones, at tt
 COMPARE_BENCHES ?= transfer settling thd offset

@@ -39,12 +39,14 @@ Vsrcn vsrcn 0 PWL(0 0 20n {vdd/2}
 * held samples from the first give the common mode's start-up
 .options method=gear reltol=1e-4
 .control
-save clk dvdd avdd xdut.p2 vsrcp vsrcn vcm outp outn
+save clk dvdd avdd xdut.p2 vsrcp vsrcn vcm outp outn vavdd#branch vdvdd#branch
 tran 0.2n 3760n
 let vdd = v(avdd)
 let p2 = v(xdut.p2)
+let i_avdd = i(vavdd)
+let i_dvdd = i(vdvdd)
 set wr_singlescale
 set wr_vecnames
-wrdata transfer.txt clk dvdd vdd p2 vsrcp vsrcn vcm outp outn
+wrdata transfer.txt clk dvdd vdd p2 vsrcp vsrcn vcm outp outn i_avdd i_dvdd
 .endc
 .end
