@@ -6,7 +6,7 @@ comma := ,
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 .PHONY: all deps rtl logic layout macro layout-plot extracted test signoff check main held-plot settling-plot crossings \
-	mismatch flow model-parameters spectrum static thd-sweep fd-corners compare-extraction clean
+	mismatch flow model-parameters spectrum static thd-sweep fd-corners fd-crossings compare-extraction clean
 
 all: rtl
 
@@ -123,6 +123,9 @@ settling-plot: deps rtl layout $(EXTRACTED)
 crossings: rtl layout $(EXTRACTED)
 	$(SIGNOFF) run crossings/agrtrackhold_crossings.toml -v
 
+fd-crossings: rtl
+	$(SIGNOFF) run crossings/agrtrackhold_fd_crossings.toml -v
+
 mismatch: rtl
 	$(SIGNOFF) sim signoff/agrtrackhold.toml offset --corner tt --samples 300 --schematic
 	$(PYTHON) measure/agr_samples.py build/signoff/agrtrackhold.sim.offset/spec/offset offset_mv
@@ -174,16 +177,23 @@ thd-sweep: rtl layout $(EXTRACTED)
 	$(PYTHON) model/agr_thd_sweep.py --folder $(SWEEP_RUN) $(SWEEP_CORNERS:%=--corner %) --plot doc/thd_frequency.png
 
 # the differential follow-on beyond its CI rows: THD and the nominal supply
-# ripple at every corner, the ripple over eight mismatch samples and the
-# phases over 30, each printed with the rows it would meet
+# ripple at every corner, the ripple over three mismatch samples at every
+# corner and over eight at tt, and the phases over 30 samples at tt. Every
+# run is made and printed; the target fails if any run failed or missed a row.
 FD_CORNERS := tt,ss_cold,ss_hot,ff_hot
 FD_RUN := build/fd-corners
+FD_SIMS := fd_thd:$(FD_CORNERS):0 fd_supply:$(FD_CORNERS):0 fd_supply:$(FD_CORNERS):3 fd_supply:tt:8 fd_phases:tt:30
 
 fd-corners: rtl
 	mkdir -p $(FD_RUN)
-	$(SIGNOFF) sim signoff/agrtrackhold_fd.toml fd_thd fd_supply --corner $(FD_CORNERS) -j 8 --out $(FD_RUN)/corners
-	$(SIGNOFF) sim signoff/agrtrackhold_fd.toml fd_supply --corner tt --samples 8 -j 8 --out $(FD_RUN)/supply_mismatch
-	$(SIGNOFF) sim signoff/agrtrackhold_fd.toml fd_phases --corner tt --samples 30 -j 8 --out $(FD_RUN)/phases_mismatch
+	@status=0; \
+	for sim in $(FD_SIMS); do \
+		bench=$${sim%%:*}; rest=$${sim#*:}; corners=$${rest%:*}; samples=$${rest##*:}; \
+		out=$(FD_RUN)/$$bench.$$samples; \
+		echo "$(SIGNOFF) sim signoff/agrtrackhold_fd.toml $$bench --corner $$corners --samples $$samples -j 8 --out $$out"; \
+		$(SIGNOFF) sim signoff/agrtrackhold_fd.toml $$bench --corner $$corners --samples $$samples -j 8 --out $$out || status=1; \
+	done; \
+	exit $$status
 
 # transistor chain on Magic's netlists of the drawn blocks and on the merged ones, at tt
 COMPARE_BENCHES ?= transfer settling thd offset

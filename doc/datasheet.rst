@@ -603,6 +603,122 @@ Curves
    the sampler and the core, west to east, inside the VSS and AVDD rings
    (``make layout-plot`` on commit 7dddd79).
 
+Fully differential follow-on
+----------------------------
+
+agrtrackhold_fd doubles the swing to 3.2 Vpp differential (VINP and VINN
+each VCM ± 0.8 V in antiphase) for a differential column ADC. It exists on
+schematic transistors only; its core is not drawn. Each input has a sampler
+(agr_sampler_fd) with S1, S2, S3 and Cs at the sizes of agr_sampler and no
+replica of S3, since S3's charge, and its share that follows AVDD, lands on
+both amplifier inputs alike and is common mode. Sampler a takes VINP with
+its top plate on the amplifier's inverting input and drives OUTP. Sampler b
+takes VINN with its top plate on the non-inverting input and drives OUTN.
+The flip-around, the bottom-plate sampling and the auto-zero work as in the
+single-ended IP.
+
+The amplifier (agr_ota_fd) is the folded cascode of agr_ota with the NMOS
+mirror replaced by two cascoded sinks whose gates are cmfb. Its tail is
+160 uA and each folding source 185 uA, so each output slews with 80 uA when
+the pair is fully steered. Switched-capacitor common-mode feedback
+(agr_cmfb) senses the outputs on 100 fF each, and two 60 fF capacitors,
+charged to VCM minus the sinks' bias in track, are joined across the sense
+capacitors in hold. The sinks' bias (vbs) comes from a quarter-scale replica
+sink that carries the folding current less half the tail (agr_sink_bias). At
+power-up a one-shot from an rhigh and a 1 pF cap_cmim holds the outputs at
+VCM and cmfb at vbs until 160 ns (ff_hot) to 380 ns (ss_cold) after the
+supply ramp, so the common mode starts within a few millivolts of its final
+value. agr_clockgen_fd is the clock generator with its p1, p1b, p2 and p2b
+drivers doubled for two samplers and the common-mode feedback, and its
+advance delay re-centred.
+
+======== ====== ========= ====================================================
+Pin      Domain Direction Description
+======== ====== ========= ====================================================
+AVDD            supply    3.0 to 3.6 V
+DVDD            supply    1.08 to 1.32 V
+VSS             supply    common ground
+VINP     AVDD   in        column, VCM ± 0.8 V
+VINN     AVDD   in        column, VCM ± 0.8 V in antiphase to VINP
+VCM      AVDD   in        AVDD/2, reference of the common-mode feedback and
+                          its precharge
+IREF     AVDD   in        10 uA reference current into the bias diode
+CLK      DVDD   in        5 MHz, high tracks, low holds
+TEST_EN  DVDD   in        stretched-hold test, low for one clock after power-up
+OUTP     AVDD   out       held sample, drives the next stage's 1 pF
+OUTN     AVDD   out       held sample, drives the next stage's 1 pF
+FLAG     DVDD   out       high once a stretched hold has ended
+======== ====== ========= ====================================================
+
+The rows apply the limits of the single-ended specification to OUTP - OUTN.
+Every figure is on schematic transistors with wire-load estimates from the
+drawn single-ended blocks. "Run 4e3d0bb" is ``signoff run
+signoff/agrtrackhold_fd.toml`` on that commit, whose circuits, decks and rows
+are those of CI. "fd-corners" is ``make fd-corners`` on the same circuits.
+
+=================================  ============  ==========  ==========  ==========  ==========  ==============
+Figure                             Limit         tt          ss_cold     ss_hot      ff_hot      Run
+=================================  ============  ==========  ==========  ==========  ==========  ==============
+transfer error, 9 levels ± 1.6 V   10 mV         1.91        1.71        1.75        2.20        4e3d0bb
+settling error at 80 ns (mV)       0.5           0.0030      0.0063      0.0073      0.0022      4e3d0bb
+settling error at 60 ns (mV)       0.5 stretch   0.019       0.050       0.155       0.0071      4e3d0bb
+THD at 3.2 Vpp, 7/64 (dBc)         -60 (-66)     -80.82      -76.40      -76.11      -85.28      4e3d0bb, fd-corners
+hold margin, differential (deg)    60            80.7        81.5        82.5        80.1        4e3d0bb
+hold margin, common mode (deg)     60            88.3        88.8        88.7        87.7        4e3d0bb
+track margin, differential (deg)   45            59.7        56.7        58.2        61.6        4e3d0bb
+track margin, common mode (deg)    45            94.0        95.4        95.6        93.0        4e3d0bb
+output common mode, staircase      ± 50 mV       1.6         13.4        10.3        -5.5        4e3d0bb
+output common mode, hold .op       ± 50 mV       0.28        4.58        4.22        -2.98       4e3d0bb
+bias start-up (ns)                 200           138.0       144.4       151.7       136.6       4e3d0bb
+common mode within 10 mV (clocks)  5             1           4           4           1           4e3d0bb
+noise, .noise estimate (uV)        250           152.2       137.7       158.4       178.5       4e3d0bb
+=================================  ============  ==========  ==========  ==========  ==========  ==============
+
+The output common mode on the staircase is the worst read from the third
+sample on, so at ss_cold and ss_hot it includes the samples before the
+common mode has settled. At tt the offset over 30 mismatch samples has a
+sigma of 0.040 mV and a mean of -0.007 mV (limit 4 mV), the power over the
+staircase is 1.97 mW (limit 2.1 mW), and at ff_hot the droop over a 10 us
+stretched hold is 0.0004 mV (limit 1 mV), all in run 4e3d0bb. The phase rows
+hold at every corner with both samplers and the common-mode feedback on the
+lines: CLK falling to p2 rising at most 11.49 ns (ss_hot), read window at
+least 3.27 ns (ff_hot), p2 high at least 94.15 ns, p1a high at least
+95.69 ns, advance 1.95 to 2.86 ns and smallest gap at least 2.13 ns. Over
+30 mismatch samples at tt (fd-corners) the advance is 2.19 to 2.25 ns, the
+smallest gap at least 2.36 ns and the read window at least 3.77 ns.
+
+Supply ripple of 50 mV reaches the two outputs alike, so without mismatch it
+cancels: 98.5 to 100.6 dB with AVDD rippling at 3/16 of the rate, 90.7 to
+92.4 dB at 7/16 and 115.3 to 127.1 dB with DVDD rippling at 5/16, over the
+four corners (fd-corners, one run with the three tones). Mismatch sets the
+figure, and CI judges it at tt over three samples. The worst of three
+samples at each corner (fd-corners) is in the table, against at least
+60 dB. Over eight samples at tt the rejection at 7/16 is 55.3 to 75.3 dB,
+with two samples under 60 dB (55.3 and 57.4), and at 3/16 66.5 to 89.5 dB.
+The row at 7/16 is unmet.
+
+=============================  ==========  ==========  ==========  ==========
+Worst of three samples (dB)    tt          ss_cold     ss_hot      ff_hot
+=============================  ==========  ==========  ==========  ==========
+AVDD at 3/16                   66.5        66.9        66.3        65.6
+AVDD at 7/16                   55.3        55.9        55.2        54.4
+DVDD at 5/16                   95.9        92.5        91.7        102.2
+=============================  ==========  ==========  ==========  ==========
+
+The range crossings (fd-crossings) hold the staircase, the settling and the
+common mode: transfer error at most 2.21 mV (ff, 0 C, 3.6 V), settling error
+at 80 ns at most 0.0047 mV (ss, 0 C, 3.6 V), output common mode within
+6.6 mV of VCM and within 10 mV from the first clock at all five crossings.
+
+Against the single-ended IP the follow-on has twice the signal for 1.04 to
+1.06 times its noise voltage at each corner, so 5.5 to 5.7 dB more
+signal-to-noise at the same capacitors (the single-ended figures are on the
+drawn blocks, the follow-on's on schematics), and its even harmonics
+cancel. It takes 1.97 mW against
+1.23 mW, needs two columns and a differential next stage, and holds its
+common mode to VCM, so the next stage must accept VCM ± 15 mV on its inputs
+while the common mode starts and a few millivolts after.
+
 Unmet rows and runs not made
 ----------------------------
 
@@ -628,3 +744,14 @@ tt only. The macro's own rows run on its extraction with the test logic as
 transistors, while the main configuration's rows run on the drawn blocks
 with the wiring between them as sized loads. ``signoff run --release`` was
 not run on this circuit.
+
+In the differential follow-on the AVDD ripple rejection at 7/16 of the
+rate is unmet under mismatch: 54.4 to 55.9 dB on the worst of three samples
+at each corner against at least 60 dB, after three recorded attempts (design
+notes, AVDD ripple on the differential output). Its core is not drawn, and
+every figure of the follow-on is on schematic transistors with wire-load
+estimates. CI runs its THD at ss_hot only and its supply ripple at tt over
+three mismatch samples. The other corners, the nominal ripple and the
+phases over 30 mismatch samples were run by ``make fd-corners``, and the
+range crossings on the staircase deck only, by ``make fd-crossings``. There
+is no model of the follow-on, and its noise is a .noise estimate.

@@ -1397,3 +1397,143 @@ corners, two at 31/64 and the model bench's own at tt) take a third of the
 CPU time. The model bench's transistor THD repeats the thd bench at tt, but
 signoff runs each bench on its own, so neither can take the other's
 waveforms.
+
+
+Differential follow-on
+----------------------
+
+agrtrackhold_fd was built on schematic transistors and is judged in
+signoff/agrtrackhold_fd.toml. Its blocks are agr_ota_fd, agr_cmfb,
+agr_sink_bias, agr_sampler_fd and agr_clockgen_fd, with agr_bias, agr_logic
+and the fixtures of the single-ended IP reused as they are. The notes below
+cover what failed on the way.
+
+Common-mode start-up
+~~~~~~~~~~~~~~~~~~~~
+
+The first cut of agr_cmfb had 2 um precharge gates, 0.5 um on cmfb and
+refresh capacitors of a quarter of the sense capacitors (25 fF). At ff_hot
+the one-shot ended 157 ns after the ramp, while the outputs still sagged
+37 mV under VCM against the weak gates, and the refresh then closed the
+error by only 12 % a clock, because the sinks' gates add about 60 fF to
+cmfb. The output common mode was 47 mV low at the first read and 13 mV low
+ten clocks later, so the common-mode start-up row failed at ff_hot. At tt it
+read -10.5 mV.
+
+The precharge gates are now 8 and 16 um (2 um on cmfb), which holds the
+outputs within 5 mV of VCM while the bias settles, and the refresh
+capacitors are 60 fF. Two other variants were run at the four corners on
+the staircase deck and not kept. A one-shot 27 % longer ended at 478 ns at
+ss_cold, in the middle of the first samples, and PMOS precharge gates as
+narrow as the NMOS with a half-size dummy on cmfb left -31 mV at tt and
+-17 mV at ff_hot after release. The one-shot now ends between 160 ns
+(ff_hot) and 380 ns (ss_cold) after the ramp, so every transient deck of the
+configuration reads from the third sample, 200 ns later than the
+single-ended decks. The offset deck reads the second sample at tt, where
+the one-shot ends at 259 ns, before it.
+
+On the final circuits the common mode is within 10 mV of VCM from the
+first clock at tt and ff_hot and from the fourth at ss_cold and ss_hot
+(signoff run of 53b3f14), against at most five.
+
+Charge of the refresh switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the transmission gates on the output side switched on the same phase as
+the NMOS on cmfb, the hold common mode sat 8 to 16 mV low, depending on the
+level, because the gates' level-dependent charge was drawn off cmfb through
+the refresh capacitor. The gates on the output side now take their phases
+from two inverters off p1 and p2, so they open after the NMOS on cmfb, and
+the switches are 0.3 um wide. The clock generator's p1b and p2b lead p1 and
+p2 by a stage and cannot give that order, so agr_cmfb takes p1 and p2 only.
+
+Bias lines kicked by the clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the clock running, vbs moved by 50 mV as the refresh switches took
+their charge, vbn by 14 mV as the doubled tail was kicked at the start of
+hold, and vbpc by 15 mV through the wider cascodes. vbs now carries 0.5 pF,
+and the tail and cascode gates are fed through 20 and 10 kOhm. Filter
+capacitors on those gates as well made the bias start-up 191 ns, so only the
+resistors stayed. An eighth-scale replica of the sink, which would have
+saved 76 uW, let vbs settle too slowly for the precharge (-17.5 mV at
+release, six clocks), so it stays at a quarter.
+
+The bias start-up is read from a deck with the clock held high (fd_startup),
+because with the clock running vbs moves by some 10 % and vbn by 2 % every
+period, and a settling figure to 1 % means nothing there.
+
+Clock path for two samplers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without its wiring the schematic of the single-ended clock generator gives
+an advance of 1.89 ns and a hold start of 6.73 ns at tt, against 2.18 and
+8.14 ns drawn. agr_clockgen_fd therefore carries lumped loads from the drawn
+clock generator's extraction, with which the single-ended schematic comes
+within 0.05 ns of its extraction at tt. Doubling the last drivers alone left
+the gates ahead of them driving twice the load, and ss_hot reached an
+advance of 2.95 ns and a hold start of 11.78 ns. Those gates were doubled
+too, and the advance resistor re-centred from 32 to 35 um. The first
+agr_sampler_fd carried 5 fF on X where the drawn sampler has 15.9 fF under
+its VSS shield, and no phase-line loads, and was corrected from the drawn
+sampler's extraction less the replica's share.
+
+Planted fault
+~~~~~~~~~~~~~
+
+The fault cmfb_sense_on_one_output puts both sense capacitors on OUTP. It
+was first aimed at function_tt and escaped it: the staircase still held
+within 9.5 mV at tt, because the loop holds OUTP near VCM and the
+differential loop still settles, while the outputs' common mode moved
+0.47 V. It is aimed at output_common_mode_tt, the common-mode row at tt
+beside function_tt, so that the fault reruns one staircase instead of four.
+
+AVDD ripple on the differential output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without mismatch the two halves are alike and the ripple cancels, to 98.4
+to 100.6 dB at 3/16 and 90.7 to 92.4 dB at 7/16 of the rate over the four
+corners (signoff run of 53b3f14). Mismatch sets the figure. Over eight
+samples at tt the rejection was 66.5 to 89.5 dB at 3/16 and 55.3 to 75.3 dB
+at 7/16, with two samples under 60 dB (55.3 and 57.4), and the worst of
+three samples at 7/16 is 54.4 to 55.9 dB at every corner (make fd-corners on
+the circuits of 53b3f14). In hold the ripple at 7/16 leaves
+13.5 mV of common mode on the held samples, and mismatch turns 0.6 % of it
+differential on the worst sample (0.086 mV).
+
+One run split it. Without the 0.5 pF from AVDD to the IREF pin that the
+fixture gives the reference source, the worst sample rose from 55.3 to
+64.4 dB and the second from 68.8 to 85.2 dB, so most of the ripple reaches
+the bias lines through the reference current. Three attempts were run on
+the first two samples at tt and none was kept:
+
+1. A capacitor from vbs to cmfb, so that the sinks follow the ripple that
+   the replica sink sees (200 and 500 fF): 55.2 and 55.1 dB on the worst
+   sample, no change.
+2. The tail gate fed through 185 kOhm of rhigh instead of 20 kOhm of rppd:
+   55.4 and 63.4 dB on the two samples.
+3. The same with 0.5 pF from the tail gate to VSS: 73.1 and 55.4 dB. The new
+   device moves every later mismatch draw, so the samples are not the same
+   circuits as before, and the worst of two is no better.
+
+The path that mismatch turns differential was not found, so the row
+supply_rejection_avdd_nyquist stays open on the pending list. The three
+tones of the CI deck (AVDD at 3/16 and 7/16, DVDD at 5/16) gave the same
+figures as separate runs of one tone each on the same samples, within
+0.1 dB.
+
+CI time with the differential follow-on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole run of the configuration, with every row at every corner,
+the phases over 30 mismatch samples and separate ripple decks, took 77
+CPU-minutes (signoff run of 53b3f14, 11.4 minutes on eight cores). Its
+runs took, in run-minutes: THD at four corners 27.4, phases 16.0, ripple
+15.6, offset 7.1, staircase 6.9, the rest 5.1. With the single-ended configurations at about 144 CPU-minutes, CI
+would have passed 220. The configuration in CI therefore runs THD at ss_hot,
+which held the least margin, the phases at the four corners without the
+mismatch samples, and one ripple deck with three tones at tt over three
+mismatch samples, which is where the figure is set. ``make fd-corners``
+runs the rest: THD and the nominal ripple at every corner, the ripple over
+eight samples and the phases over 30. The planted fault reruns the
+staircase at tt only. The configuration then takes about 40 CPU-minutes.

@@ -206,7 +206,8 @@ Fourth review
 
 The fourth review read the project after the specification was met with the
 core drawn. DR-22 to DR-25 concern the fully differential follow-on and are
-not built yet. DR-26, THD against input frequency, is built.
+listed under Differential follow-on. DR-26, THD against input frequency, is
+built.
 
 .. list-table::
    :header-rows: 1
@@ -276,8 +277,8 @@ Fifth review
 
 The fifth review read the landed sampler and the plan of the macro against
 each other. DR-27, the supply rejection at 7/16 of the rate, is built. DR-28,
-DR-33 and DR-34 concern the fully differential follow-on and are not built
-yet.
+DR-33 and DR-34 concern the fully differential follow-on and are listed under
+Differential follow-on.
 
 .. list-table::
    :header-rows: 1
@@ -351,3 +352,87 @@ yet.
        from 7u and 30u to 2u and 9u, which the track loop's margin allows.
      - top_coupling_x_out (0.88 fF), the transfer rows and
        track_phase_margin (design notes, Coupling of X to OUT).
+
+
+Differential follow-on
+----------------------
+
+The findings on the follow-on from the fourth and fifth reviews are
+built on schematic transistors and judged in signoff/agrtrackhold_fd.toml.
+The follow-on's own supply rows run the ripple at 3/16 and 7/16 of the rate,
+as DR-27 asks, and under mismatch, which sets the figure there. The row at
+7/16 is open (design notes, AVDD ripple on the differential output).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-22
+     - The sense capacitors of the common-mode feedback start empty and cmfb
+       has no DC path, so a refresh alone needs 15 to 23 clocks to bring the
+       output common mode within 10 mV of VCM.
+     - high
+     - agr_cmfb precharges each sense capacitor to VCM minus the sinks' bias
+       through transmission gates, released by a one-shot from an rhigh and
+       a 1 pF cap_cmim on the AVDD ramp. The refresh capacitors were raised
+       from 25 to 60 fF, because the sinks' gates add about 60 fF to cmfb
+       (design notes, Common-mode start-up).
+     - cm_startup row at every corner (clocks from the supply ramp until
+       every later held sample is within 10 mV of VCM, at most 5)
+   * - DR-23
+     - With both sinks set by cmfb, a fully steered pair leaves each output
+       half the tail, so the plan's 68 uA tail slews 0.8 V in hold in 26 ns.
+     - high
+     - agr_ota_fd runs a 160 uA tail and 185 uA folding sources behind
+       1.7 kOhm rppd, so each output slews with 80 uA.
+     - settling and settling_stretch rows at every corner
+   * - DR-24
+     - In the hold-phase .ac and .noise decks cmfb touches only capacitors
+       and open switches, so its operating point is undefined.
+     - medium
+     - fd_loop and fd_noise give cmfb the DC-only path of the refresh:
+       10 GOhm from each output to a midpoint and 1 GH in series with a
+       source of VCM minus the sinks' bias from there to cmfb. The deck
+       prints the output common mode at its operating point.
+     - output_common_mode_op row at every corner, beside phase_margin and
+       cm_phase_margin
+   * - DR-25
+     - The differential configuration would add 60 to 120 CPU-minutes to CI.
+     - medium
+     - The benches read from the third sample, once the precharge has
+       ended. Several figures share one transient (staircase, settling,
+       common mode and power; three ripple tones in one deck). CI runs THD
+       at ss_hot and the ripple at tt over three mismatch samples, and
+       ``make fd-corners`` runs the rest.
+     - CI time in the closing note of each issue; the split in the design
+       notes (CI time with the differential follow-on)
+   * - DR-28
+     - Two agr_sampler as they stand would bring two replicas of S3, 4 pF
+       doing nothing and a floating input.
+     - medium
+     - The follow-on has its own sampler file, agr_sampler_fd, with S1, S2,
+       S3 and Cs at the signed-off sizes and no replica.
+     - the phase and function rows of the differential configuration;
+       tests/test_fd_netlist.py reads agr_top_fd and its blocks for any
+       device terminal that reaches no other device or port
+   * - DR-33
+     - A driver stage added after the clock generator's outputs would put
+       its delay outside the phase read-back.
+     - medium
+     - agr_clockgen_fd is a copy of agr_clockgen with its p1, p1b, p2 and
+       p2b drivers and the gates ahead of them doubled, and the advance
+       resistor re-centred (32 to 35 um).
+     - phase rows of the differential configuration at every corner
+   * - DR-34
+     - agr_bias gives no bias for the sinks, which carry the folding current
+       less half the tail.
+     - medium
+     - agr_sink_bias is a quarter-scale replica of one sink behind a vbnc
+       cascode, fed by a copy of the folding source less a copy of half the
+       tail, with its own port vbs.
+     - output_common_mode and output_common_mode_op rows at every corner

@@ -68,6 +68,19 @@ hold.
 | agr_logic | rtl/agr_logic.sv, flow/ | test logic: armed TEST_EN edge, 50-clock stretch, FLAG, routed by the stock OpenROAD flow |
 | agr_top_model | model/agr_top_model.sv | real-number model of agr_top for chip-level simulation, with agr_logic inside |
 
+The fully differential follow-on, agrtrackhold_fd, exists on schematic
+transistors only, with agr_bias and agr_logic shared:
+
+| Block | File | Contents |
+|---|---|---|
+| agr_top_fd | spice/agr_top_fd.spice | top level with VINP, VINN, OUTP and OUTN: two samplers, agr_core_fd, agr_clockgen_fd, agr_logic and the estimated wiring (spice/agr_top_fd_wiring.spice) |
+| agr_core_fd | spice/agr_core_fd.spice | agr_bias, agr_sink_bias, agr_ota_fd and agr_cmfb |
+| agr_ota_fd | spice/agr_ota_fd.spice | folded cascode of agr_ota with two cascoded sinks on cmfb in place of the mirror, 160 uA tail, 185 uA folding sources |
+| agr_cmfb | spice/agr_cmfb.spice | switched-capacitor common-mode feedback, 100 fF sense and 60 fF refresh capacitors, power-up precharge from an RC one-shot |
+| agr_sink_bias | spice/agr_sink_bias.spice | quarter-scale replica of a sink carrying the folding current less half the tail, the refresh reference vbs |
+| agr_sampler_fd | spice/agr_sampler_fd.spice | S1, S2, S3 and Cs at the sizes of agr_sampler, no replica |
+| agr_clockgen_fd | spice/agr_clockgen_fd.spice | agr_clockgen with its p1, p1b, p2 and p2b drivers doubled and the advance re-centred, with wire loads from the drawn clock generator |
+
 ## Pins
 
 | Pin | Domain | Direction | Use |
@@ -174,11 +187,54 @@ the clock generator, and three recorded attempts show it out of reach
 than the kit's rated lengths sees more than 3.20 V, under its 3.3 V rating.
 These three rows stay on the pending list.
 
+### Differential follow-on
+
+The rows of signoff/agrtrackhold_fd.toml apply the single-ended limits to
+OUTP - OUTN, on schematic transistors with wire-load estimates from the drawn
+single-ended blocks. "Run 4e3d0bb" is `signoff run
+signoff/agrtrackhold_fd.toml` on that commit, whose circuits, decks and rows
+are those of CI, and "fd-corners" and "fd-crossings" are `make fd-corners`
+and `make fd-crossings` on the same circuits (datasheet, Fully differential
+follow-on).
+
+| Row | Limit | Worst | Other corners | Run |
+|---|---|---|---|---|
+| transfer error, 9 levels over ± 1.6 V | at most 10 mV | 2.20 mV at ff_hot | tt 1.91, ss_cold 1.71, ss_hot 1.75 | 4e3d0bb |
+| settling error at 80 ns | at most 0.5 mV | 0.0073 mV at ss_hot | tt 0.0030, ss_cold 0.0063, ff_hot 0.0022 | 4e3d0bb |
+| settling error at 60 ns (stretch) | at most 0.5 mV | 0.155 mV at ss_hot | tt 0.019, ss_cold 0.050, ff_hot 0.0071 | 4e3d0bb |
+| THD, 3.2 Vpp at 7/64 (ss_hot in CI) | at most -60 dBc (stretch -66) | -76.1 dBc at ss_hot | tt -80.8, ss_cold -76.4, ff_hot -85.3 | 4e3d0bb, fd-corners |
+| hold margin, differential and common mode | at least 60 deg | 80.1 and 87.7 deg at ff_hot | tt 80.7 and 88.3, ss_cold 81.5 and 88.8, ss_hot 82.5 and 88.7 | 4e3d0bb |
+| track margin, differential and common mode | at least 45 deg | 56.7 and 95.4 deg at ss_cold | tt 59.7 and 94.0, ss_hot 58.2 and 95.6, ff_hot 61.6 and 93.0 | 4e3d0bb |
+| output common mode over the staircase | within 50 mV | 13.4 mV at ss_cold | tt 1.6, ss_hot 10.3, ff_hot -5.5 | 4e3d0bb |
+| output common mode at the hold operating point | within 50 mV | 4.58 mV at ss_cold | tt 0.28, ss_hot 4.22, ff_hot -2.98 | 4e3d0bb |
+| bias start-up | at most 200 ns | 151.7 ns at ss_hot | tt 138.0, ss_cold 144.4, ff_hot 136.6 | 4e3d0bb |
+| common mode within 10 mV from the supply ramp | at most 5 clocks | 4 at ss_cold and ss_hot | tt 1, ff_hot 1 | 4e3d0bb |
+| offset, sigma of 30 samples | at most 4 mV | 0.040 mV at tt | mean -0.007 mV | 4e3d0bb |
+| droop over a 10 us stretched hold | at most 1 mV | 0.0004 mV at ff_hot |  | 4e3d0bb |
+| noise (.noise estimate) | at most 250 uV | 178.5 uV at ff_hot | tt 152.2, ss_cold 137.7, ss_hot 158.4 | 4e3d0bb |
+| power over the staircase | at most 2.1 mW | 1.97 mW at tt |  | 4e3d0bb |
+| AVDD ripple rejection at 3/16, three mismatch samples at tt | at least 60 dB | 66.5 dB | 89.5, 69.5 | 4e3d0bb |
+| AVDD ripple rejection at 7/16, three mismatch samples at tt, unmet | at least 60 dB | 55.3 dB | 68.8, 60.9 | 4e3d0bb |
+| DVDD ripple rejection at 5/16, three mismatch samples at tt | at least 60 dB | 95.9 dB | 97.3, 127.7 | 4e3d0bb |
+| CLK falling to p2 rising | at most 12 ns | 11.49 ns at ss_hot | tt 8.18, ss_cold 10.33, ff_hot 7.12 | 4e3d0bb |
+| read window, CLK rising to p2 falling | at least 1 ns | 3.27 ns at ff_hot | tt 3.81, ss_cold 5.11, ss_hot 5.63 | 4e3d0bb |
+| p2 high, p1a high | at least 92 and 93 ns | 94.15 and 95.69 ns at ss_hot | | 4e3d0bb |
+| p1a advance on p1 | 1.5 to 3 ns | 1.95 ns at ff_hot, 2.86 ns at ss_hot | tt 2.22, ss_cold 2.61 | 4e3d0bb |
+| smallest non-overlap gap | at least 1 ns | 2.13 ns at ff_hot | tt 2.38, ss_cold 2.83, ss_hot 3.26 | 4e3d0bb |
+
+Without mismatch the supply ripple cancels to over 90 dB at every corner
+(fd-corners). Under mismatch the worst of three samples at 7/16 of the rate
+is 54.4 dB at ff_hot and 55.2 to 55.9 dB at the other corners
+(fd-corners), so that row stays open on the pending list (design notes, AVDD
+ripple on the differential output). At the five range crossings
+(fd-crossings) the transfer error is at most 2.21 mV, the settling error at
+80 ns at most 0.0047 mV and the output common mode within 6.6 mV of VCM.
+
 ## Sign-off
 
 The project is judged by `signoff`, a sign-off command installed on the
 design machine, which the project needs and does not contain. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. Five configurations are
+the verdict, and only SIGNOFF PASS is signed off. Six configurations are
 judged. signoff/agrtrackhold.toml (kind models) runs every chain and block
 bench at every corner that its row names, with the drawn core, sampler and
 clock generator extracted and the wiring between them as loads sized from the
@@ -191,7 +247,9 @@ layout rules. signoff/agrtrackhold_top.toml (kind analog) holds the whole
 macro, test logic included as kit standard cells, to the same checks and to
 its LEF, runs the staircase with the phase timing at every corner and the
 AVDD ripple at ff_hot on its extraction, and prints the coupling of X and xr
-to every other net. Each drawn block
+to every other net. signoff/agrtrackhold_fd.toml (kind models) runs the
+differential follow-on on schematic transistors, with its own rows at the
+single-ended limits. Each drawn block
 is simulated on a netlist in which layout/merge_fingers.py has merged Magic's
 parallel fingers into one device each, every capacitor kept, and signoff
 matches that netlist to the schematic and checks its capacitance. SIGNOFF
@@ -251,6 +309,8 @@ length.
 | `make spectrum` | 4096 coherent samples of the model with noise on, at tt (plotted into doc/model_spectrum.png) and ss_hot |
 | `make thd-sweep` | runs the model bench and the thd_nyquist deck at every corner, then the model over the odd bins of a 64-point record with each corner's parameters; writes build/sweep/thd_sweep.txt and plots doc/thd_frequency.png, outside CI |
 | `make static` | static transfer of the model over 1024 levels with noise off, at tt (plotted into doc/model_static.png) and ss_hot |
+| `make fd-corners` | runs the follow-on's THD and nominal supply ripple at every corner, the ripple over eight mismatch samples and the phases over 30 at tt, outside CI |
+| `make fd-crossings` | runs the follow-on's staircase, settling and common mode at the range crossings (crossings/agrtrackhold_fd_crossings.toml), outside CI |
 
 layout/write_lef.py writes a macro's LEF 5.8 view from its GDS, for example
 `python3 layout/write_lef.py build/layout/agr_top.gds --cell agr_top --out build/lef/agr_top.lef`.
@@ -312,6 +372,22 @@ settling error of both step directions, start-up, power).
 | thd_half_step | the thd deck at half its time steps and tolerances, run by hand |
 | block_ota_ac, block_bias_startup | open-loop gain and start-up of the core alone, run by hand |
 | logic_smoke, logic_abort | the test logic alone through d_cosim, run by hand |
+
+The follow-on's benches (signoff/agrtrackhold_fd.toml) use
+benches/agr_fixture_fd.spice, with two columns and two next stages, and read
+OUTP - OUTN from the third sample, once the common-mode precharge has ended.
+
+| Bench | Figures |
+|---|---|
+| fd_transfer | max_error_mv over a 9-level differential staircase, cm_error_mv, cm_settle_clocks, error_80ns_mv and error_60ns_mv of two 3.2 V steps, total_mw |
+| fd_thd | thd_dbc at 3.2 Vpp, 7/64 of the rate |
+| fd_loop | hold_pm_deg, cm_hold_pm_deg and hold_cm_error_mv at three output levels, track_pm_deg, cm_track_pm_deg (Tian probe, cmfb on a DC-only path in hold) |
+| fd_noise | output_noise_uv of OUTP - OUTN (.noise of the track sample and the hold phase) |
+| fd_startup | bias_settle_ns of agr_bias's lines and vbs, clock held high |
+| fd_offset | offset_mv over 30 mismatch samples |
+| fd_droop | droop_mv over a 10 us stretched hold |
+| fd_supply | rejection_db, avdd_nyquist_rejection_db and dvdd_rejection_db of 50 mV on AVDD at 3/16 and 7/16 and on DVDD at 5/16 of the rate, in one run |
+| fd_phases | clock-phase delays, widths, gaps and the p1a advance with both samplers on the lines |
 
 The documentation holds the design review of the plan, with each failing case
 and the bench that covers it, and the design notes, with each failure met
