@@ -1536,4 +1536,20 @@ mismatch samples, and one ripple deck with three tones at tt over three
 mismatch samples, which is where the figure is set. ``make fd-corners``
 runs the rest: THD and the nominal ripple at every corner, the ripple over
 eight samples and the phases over 30. The planted fault reruns the
-staircase at tt only. The configuration then takes about 40 CPU-minutes.
+staircase at tt only.
+
+The CI run of 2d58744 then took 29 minutes on eight cores and 209
+CPU-minutes (206.0 user and 2.7 system), with the host taking under 0.2 % of
+the CPU time. Its thd run at tt took 8.2 CPU-minutes (ratio 25.5), against
+7.1 in the run of c21d9b8, because up to twice as many runs as cores now
+shared the machine for 26 minutes. The run folders give 405 run-minutes:
+210.8 for the main configuration, 109.8 for the differential one, 79.9 for
+the macro and 4.5 for the three drawn blocks. By that share the
+differential configuration took about 57 CPU-minutes: offset over 30
+samples 26.8 run-minutes, staircase 26.0, THD at ss_hot 18.3, ripple over
+three samples 17.6, droop 7.2, phases 6.5, the rest 7.4. The 30 minutes
+hold, and the 180 CPU-minutes do not. Each row left in CI is one that the
+configuration needs at the corner where it is judged, and the single-ended
+configurations alone take about 150 of the 180 CPU-minutes, so the budget
+cannot hold both unless the follow-on moves out of CI or its offset, its
+staircase at four corners or its THD row is run elsewhere.
