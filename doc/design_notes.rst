@@ -1516,8 +1516,24 @@ the first two samples at tt and none was kept:
    device moves every later mismatch draw, so the samples are not the same
    circuits as before, and the worst of two is no better.
 
-The path that mismatch turns differential was not found, so the row
-supply_rejection_avdd_nyquist stays open on the pending list. The three
+Two more runs narrowed it without mending it. With a deliberate 1 %
+difference in one device of agr_ota_fd and no mismatch otherwise, the
+rejection at 7/16 fell from 91.7 to 65.8 dB for the folding-source resistor
+XRF2, to 75.3 dB for the input device XM2, to 85.5 dB for the sink XMM2,
+and stayed near 90 dB for the folding source XMF2, the cascode XMC2 and the
+load capacitor XCO2. Folding-source resistors of 16 times the area
+(8 by 51.4 um) then gave 55.7 to 77.0 dB over the eight samples, against
+55.3 to 75.3 dB, no gain. Turning off the mismatch of one block at a time
+(mm_ok=0) gave 82.7 to 84.5 dB on two samples with agr_ota_fd ideal, 78.5
+to 82.3 dB with both samplers ideal, and 62.0 to 72.8 dB with any other
+block ideal. The kit's draws move when a device's mismatch is turned off,
+so these are other samples, not the same ones, but both the amplifier and
+the samplers turn the common-mode ripple differential. The samplers' share
+is likely S3's charge, which follows AVDD at the sampling instant and is
+common mode only to the match of the two S3.
+
+The row supply_rejection_avdd_nyquist therefore stays open on the pending
+list. The three
 tones of the CI deck (AVDD at 3/16 and 7/16, DVDD at 5/16) gave the same
 figures as separate runs of one tone each on the same samples, within
 0.1 dB.
