@@ -118,7 +118,7 @@ def flatten(subcircuits, name, path, nets, devices, nodes, leaves=None):
     """Collect MOS devices as (name, kind, family, length, d, g, s, b) and every net below path.
 
     With leaves, every instance of a kit cell (MOS, resistor, capacitor) is also listed there as
-    (name, cell, nodes).
+    (name, cell, nodes), and every plain R, C or L element as (name, letter, its two nodes).
     """
     ports, body = subcircuits[name]
     local = dict(nets)
@@ -128,7 +128,10 @@ def flatten(subcircuits, name, path, nets, devices, nodes, leaves=None):
     for line in body:
         words = line.lower().split()
         if words[0][0] in "crl":
-            nodes.update(local.get(node, "0" if node == "0" else f"{path}.{node}") for node in words[1:3])
+            mapped = [local.get(node, "0" if node == "0" else f"{path}.{node}") for node in words[1:3]]
+            nodes.update(mapped)
+            if leaves is not None:
+                leaves.append((f"{path}.{words[0]}", words[0][0], mapped))
             continue
         if words[0][0] != "x":
             continue

@@ -88,6 +88,14 @@ class Stress(unittest.TestCase):
         self.assertIn(("xdut.xmlong", "n", "hv", 0.6, "xdut.mid", "vin", "0", "0"), devices)
         self.assertEqual(nets["vss"], "0")
 
+    def test_leaves_list_kit_cells_and_plain_elements(self):
+        leaves = []
+        agr_stress.ip_devices(os.path.join(self.folder.name, "run.sp"), "agr_top", leaves)
+        self.assertIn(("xdut.xfirst.cw", "c", ["xdut.mid", "0"]), leaves)
+        self.assertIn(("xdut.xsecond.cw", "c", ["out", "0"]), leaves)
+        self.assertIn(("xdut.xmlong", "sg13_hv_nmos", ["xdut.mid", "vin", "0", "0"]), leaves)
+        self.assertNotIn("xdut.xbuffer", [name for name, _, _ in leaves])
+
     def test_worst_in_both_orders(self):
         # 3.6 V on the first nmos gate against 3.5 V on the second pmos (gate -0.2 V, source 3.3 V)
         for first, second, value, worst in ((3.6, -0.2, 3.6, "xdut.xfirst.xmn"),

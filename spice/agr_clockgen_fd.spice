@@ -124,8 +124,9 @@ XMP2BN p2b gate2 vss vss sg13_hv_nmos w=4u l=0.6u ng=4          ; two s2 pmos ga
 XMP2BP p2b gate2 avdd avdd sg13_hv_pmos w=8u l=0.5u ng=4        ; as XMP2BN
 
 * wire loads, from the drawn agr_clockgen's extraction
-* Lumped to vss, these give the extracted block's phase figures within 0.05 ns
-* at tt.
+* Each is the net's whole extracted capacitance, to any other net, lumped to
+* vss. On agr_clockgen's schematic they give the extracted block's phase
+* figures within 0.05 ns at tt.
 Cw_p1b p1b vss 25.1f
 Cw_hold hold vss 15.8f
 Cw_p1 p1 vss 14.8f

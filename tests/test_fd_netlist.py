@@ -1,114 +1,51 @@
 import os
-import re
+import sys
 import tempfile
 import tomllib
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
+
+import agr_stress  # noqa: E402
+
 CONFIG = os.path.join(ROOT, "signoff", "agrtrackhold_fd.toml")
 TOP = os.path.join(ROOT, "spice", "agr_top_fd.spice")
 PLANTED = os.path.join(ROOT, "tests", "cases", "fd_netlist_floating.spice")
 
-# kit devices by model, with the terminals that must reach another device
+# terminals that must reach another device, by cell; bulks are left out
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
-KIT_DEVICES = {model: (4, ("drain", "gate", "source")) for model in MOS}
-KIT_DEVICES.update({
-    "rppd": (3, ("plus", "minus")),
-    "rhigh": (3, ("plus", "minus")),
-    "rsil": (3, ("plus", "minus")),
-    "cap_cmim": (2, ("plus", "minus")),
-})
-TWO_TERMINAL = {"r": "resistor", "c": "capacitor"}
+CHECKED = {model: 3 for model in MOS}
+CHECKED.update({"rppd": 2, "rhigh": 2, "rsil": 2, "cap_cmim": 2, "c": 2, "r": 2, "l": 2})
 
-# the test logic is simulated through d_cosim, so it is read as a box of pins
+# the test logic runs through d_cosim, so it is read as a box of pins
 BOXES = ("agr_logic",)
 
 
-def logical_lines(path):
-    """Lines with continuations joined and comments removed, with their line numbers."""
-    lines = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            line = re.split(r";|\s\$\s", line)[0].rstrip()
-            if not line.strip() or line.lstrip().startswith("*"):
-                continue
-            if line.startswith("+") and lines:
-                lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-            else:
-                lines.append((number, line))
-    return lines
-
-
 def read_subcircuits(paths):
-    """Subcircuits by name, each as its ports and its elements (name, nodes, model)."""
-    found = {}
+    subcircuits = {}
     for path in paths:
-        current = None
-        for number, line in logical_lines(path):
-            words = line.split()
-            keyword = words[0].lower()
-            where = f"{os.path.relpath(path, ROOT)} line {number}"
-            if keyword == ".subckt":
-                current = {"ports": [word for word in words[2:] if "=" not in word], "elements": []}
-                found[words[1]] = current
-            elif keyword == ".ends":
-                current = None
-            elif keyword.startswith("."):
-                continue
-            elif current is None:
-                raise ValueError(f"{where}: element outside a subcircuit")
-            elif keyword[0] == "x":
-                nodes = [word for word in words[1:] if "=" not in word]
-                if len(nodes) < 2:
-                    raise ValueError(f"{where}: instance without nodes")
-                current["elements"].append((words[0], nodes[:-1], nodes[-1]))
-            elif keyword[0] in TWO_TERMINAL:
-                if len(words) < 4:
-                    raise ValueError(f"{where}: {words[0]} needs two nodes and a value")
-                current["elements"].append((words[0], words[1:3], TWO_TERMINAL[keyword[0]]))
-            else:
-                raise ValueError(f"{where}: {words[0]} is no kit device, resistor, capacitor or instance")
-    return found
-
-
-def terminals(subcircuits, top):
-    """Every device terminal of the flattened top as (device, terminal, net, checked)."""
-    found = []
-
-    def walk(name, prefix, nets):
-        for element, nodes, model in subcircuits[name]["elements"]:
-            path = prefix + element
-            mapped = [nets.get(node, prefix + node) for node in nodes]
-            if model in ("resistor", "capacitor"):
-                found.extend((path, end, net, True) for end, net in zip(("plus", "minus"), mapped))
-            elif model in KIT_DEVICES:
-                count, checked = KIT_DEVICES[model]
-                if len(mapped) != count:
-                    raise ValueError(f"{path}: {model} takes {count} nodes, not {len(mapped)}")
-                names = ("drain", "gate", "source", "bulk") if model in MOS else ("plus", "minus", "bulk")
-                found.extend((path, terminal, net, terminal in checked) for terminal, net in zip(names, mapped))
-            elif model in subcircuits:
-                ports = subcircuits[model]["ports"]
-                if len(ports) != len(mapped):
-                    raise ValueError(f"{path}: {model} has {len(ports)} ports, not {len(mapped)}")
-                walk(model, path + ".", dict(zip(ports, mapped)))
-            elif model.startswith("sg13g2_") or model in BOXES:
-                found.extend((path, f"pin {index + 1}", net, True) for index, net in enumerate(mapped))
-            else:
-                raise ValueError(f"{path}: no subcircuit {model}")
-
-    walk(top, "", {port: port for port in subcircuits[top]["ports"]})
-    return found
+        found, top = agr_stress.parse(agr_stress.logical_lines(path))
+        if top:
+            raise ValueError(f"{os.path.relpath(path, ROOT)}: element outside a subcircuit: {top[0]}")
+        subcircuits.update(found)
+    return subcircuits
 
 
 def unused(subcircuits, top):
     """Terminals on a net that no other device and no port of the top reaches."""
+    ports = subcircuits[top][0]
+    leaves = []
+    agr_stress.flatten(subcircuits, top, top, {port: port for port in ports}, [], set(), leaves)
     devices = {}
-    for device, _, net, _ in terminals(subcircuits, top):
-        devices.setdefault(net, set()).add(device)
-    ports = set(subcircuits[top]["ports"])
-    return [f"{device} {terminal} on {net}" for device, terminal, net, checked in terminals(subcircuits, top)
-            if checked and net not in ports and devices[net] == {device}]
+    for name, cell, nodes in leaves:
+        if cell not in CHECKED and not cell.startswith("sg13g2_") and cell not in BOXES:
+            raise ValueError(f"{name}: no subcircuit {cell}")
+        for net in nodes:
+            devices.setdefault(net, set()).add(name)
+    return [f"{name} pin {index + 1} on {net}" for name, cell, nodes in leaves
+            for index, net in enumerate(nodes[:CHECKED.get(cell, 0)])
+            if net not in ports and devices[net] == {name}]
 
 
 def fd_netlists():
@@ -136,8 +73,9 @@ class Planted(unittest.TestCase):
     def test_floating_devices_found(self):
         subcircuits = read_subcircuits([PLANTED])
         self.assertEqual(unused(subcircuits, "planted"),
-                         ["Xleaf.XMS drain on Xleaf.spare", "Xleaf.XC plus on Xleaf.plate",
-                          "Cw_loose plus on loose"])
+                         ["planted.xleaf.xms pin 1 on planted.xleaf.spare",
+                          "planted.xleaf.xc pin 1 on planted.xleaf.plate",
+                          "planted.cw_loose pin 1 on planted.loose"])
 
     def test_clean_once_removed(self):
         with open(PLANTED) as handle:
