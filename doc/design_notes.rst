@@ -1406,7 +1406,10 @@ agrtrackhold_fd was built on schematic transistors and is judged in
 signoff/agrtrackhold_fd.toml. Its blocks are agr_ota_fd, agr_cmfb,
 agr_sink_bias, agr_sampler_fd and agr_clockgen_fd, with agr_bias, agr_logic
 and the fixtures of the single-ended IP reused as they are. The notes below
-cover what failed on the way.
+cover what failed on the way. Figures of circuits that were not kept come
+from ``signoff sim`` runs of the working copy, by hand, on schematic
+transistors at the corner named, and were not kept either. Figures of the
+final circuits name their run.
 
 Common-mode start-up
 ~~~~~~~~~~~~~~~~~~~~
@@ -1417,8 +1420,8 @@ the one-shot ended 157 ns after the ramp, while the outputs still sagged
 37 mV under VCM against the weak gates, and the refresh then closed the
 error by only 12 % a clock, because the sinks' gates add about 60 fF to
 cmfb. The output common mode was 47 mV low at the first read and 13 mV low
-ten clocks later, so the common-mode start-up row failed at ff_hot. At tt it
-read -10.5 mV.
+ten clocks later, so the common-mode start-up row failed at ff_hot. At tt the
+worst read was -10.5 mV.
 
 The precharge gates are now 8 and 16 um (2 um on cmfb), which holds the
 outputs within 5 mV of VCM while the bias settles, and the refresh
@@ -1440,8 +1443,8 @@ Charge of the refresh switches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the transmission gates on the output side switched on the same phase as
-the NMOS on cmfb, the hold common mode sat 8 to 16 mV low, depending on the
-level, because the gates' level-dependent charge was drawn off cmfb through
+the NMOS on cmfb, the hold common mode sat 8 to 16 mV low at tt, depending on
+the level, because the gates' level-dependent charge was drawn off cmfb through
 the refresh capacitor. The gates on the output side now take their phases
 from two inverters off p1 and p2, so they open after the NMOS on cmfb, and
 the switches are 0.3 um wide. The clock generator's p1b and p2b lead p1 and
@@ -1450,14 +1453,14 @@ p2 by a stage and cannot give that order, so agr_cmfb takes p1 and p2 only.
 Bias lines kicked by the clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the clock running, vbs moved by 50 mV as the refresh switches took
+With the clock running at tt, vbs moved by 50 mV as the refresh switches took
 their charge, vbn by 14 mV as the doubled tail was kicked at the start of
 hold, and vbpc by 15 mV through the wider cascodes. vbs now carries 0.5 pF,
 and the tail and cascode gates are fed through 20 and 10 kOhm. Filter
 capacitors on those gates as well made the bias start-up 191 ns, so only the
-resistors stayed. An eighth-scale replica of the sink, which would have
+resistors stayed (tt). An eighth-scale replica of the sink, which would have
 saved 76 uW, let vbs settle too slowly for the precharge (-17.5 mV at
-release, six clocks), so it stays at a quarter.
+release, six clocks, at tt), so it stays at a quarter.
 
 The bias start-up is read from a deck with the clock held high (fd_startup),
 because with the clock running vbs moves by some 10 % and vbn by 2 % every
@@ -1473,7 +1476,9 @@ clock generator's extraction, with which the single-ended schematic comes
 within 0.05 ns of its extraction at tt. Doubling the last drivers alone left
 the gates ahead of them driving twice the load, and ss_hot reached an
 advance of 2.95 ns and a hold start of 11.78 ns. Those gates were doubled
-too, and the advance resistor re-centred from 32 to 35 um. The first
+too, and the advance resistor re-centred from 32 to 35 um. On the final
+circuits the advance is 1.95 to 2.86 ns and the hold start at most 11.49 ns
+over the four corners (CI run of 2d58744). The first
 agr_sampler_fd carried 5 fF on X where the drawn sampler has 15.9 fF under
 its VSS shield, and no phase-line loads, and was corrected from the drawn
 sampler's extraction less the replica's share.
@@ -1569,3 +1574,10 @@ configuration needs at the corner where it is judged, and the single-ended
 configurations alone take about 150 of the 180 CPU-minutes, so the budget
 cannot hold both unless the follow-on moves out of CI or its offset, its
 staircase at four corners or its THD row is run elsewhere.
+
+The CI run of 61d1807, with the fixtures' pin drivers in one shared file and
+every figure equal to the run of 2d58744, took 28 minutes (27.4 minutes from
+the first run folder's deck to the last run's log) and 207 CPU-minutes
+(204.7 user and 2.7 system), its thd run at tt 8.3 CPU-minutes (ratio 25.0).
+The run folders give 401.8 run-minutes, 107.7 of them for the differential
+configuration.

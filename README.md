@@ -291,7 +291,8 @@ c21d9b8, on a machine with no CPU taken by the host, took 20.5 minutes and
 144 CPU-minutes, within the project's budget of 30 minutes and 180
 CPU-minutes. With the differential follow-on's configuration beside them,
 the CI run of 2d58744 took 29 minutes and 209 CPU-minutes on eight cores,
-with no CPU taken by the host. That passes the 180 CPU-minutes, and the
+and that of 61d1807 28 minutes and 207 CPU-minutes, with no CPU taken by the
+host. That passes the 180 CPU-minutes, and the
 design notes give the split (CI time with the differential follow-on). The
 main configuration's THD runs and model bench and the macro's staircase and
 ripple runs, side by side, set the length.
