@@ -9,13 +9,14 @@ Cref avdd iref 0.5p
 Vcm vcm 0 {vdd/2}
 Rcm vcm inp 1k
 
-* hold loop, Cs flipped around the core and the next stage closed on OUT
+* hold loop, Cs flipped around the core and the next stage on OUT
 Xcore avdd 0 iref inp inn out agr_core
 XCs out fb cap_cmim w=25.8u l=25.8u
 Cx fb 0 20f
 Vnext next_gate 0 {vdd}
 Vnextb next_gateb 0 0
 Xnext out next_gate next_gateb next_plate avdd 0 agr_next_stage
+Rnext_rest next_plate vcm 1G noisy=0
 
 * X has no dc path in hold. Lfix with Vfix closes the loop at dc only and
 * sets OUT to the level under test; 1 GH is open over the analysed band.
@@ -26,7 +27,17 @@ Vfix fix fb dc 0
 Vinj fb inn dc 0 ac 1
 
 .control
-* every printed hold_pm_deg is judged, so the worst level sets the row
+op
+let supply = v(avdd)
+set supply_volts = $&supply
+
+* every printed hold_pm_deg is judged, so the worst level sets the row; the
+* next stage may connect at any time in hold, so its switch open is a case too
+foreach next 1 0
+  if $next = 0
+    alter vnext dc = 0
+    alter vnextb dc = $supply_volts
+  end
 foreach level 0 0.8 -0.8
   alter vfix dc = $level
   ac dec 40 1k 10G
@@ -38,10 +49,12 @@ foreach level 0 0.8 -0.8
   meas ac lag find phase when mag=0
   let margin = 180 + lag
   let mhz = crossover/1e6
+  echo "hold_next_stage_closed = $next"
   echo "hold_out_offset_v = $level"
   echo "hold_loop_gain_db = $&gain"
   echo "hold_ugf_mhz = $&mhz"
   echo "hold_pm_deg = $&margin"
+end
 end
 .endc
 .end

@@ -45,7 +45,14 @@ op
 let supply = v(avdd)
 set supply_volts = $&supply
 
-* hold at vcm, vcm + 0.8 V and vcm - 0.8 V
+* hold at vcm, vcm + 0.8 V and vcm - 0.8 V, with the next stage's switch
+* closed and open: the next stage may connect at any time in hold, and until
+* it does the loop is compensated by the amplifier's own load alone
+foreach next 1 0
+  if $next = 0
+    alter vnext dc = 0
+    alter vnextb dc = $supply_volts
+  end
 foreach level 0 0.8 -0.8
   alter vhold dc = $level
   alter vinject acmag = 1
@@ -65,10 +72,12 @@ foreach level 0 0.8 -0.8
   meas ac lag find phase when mag=0
   let margin = 180 + lag
   let mhz = crossover/1e6
+  echo "hold_next_stage_closed = $next"
   echo "hold_out_offset_v = $level"
   echo "hold_loop_gain_db = $&gain"
   echo "hold_ugf_mhz = $&mhz"
   echo "hold_pm_deg = $&margin"
+end
 end
 
 * track: reset switch and input switch closed, flip switch and next stage open
