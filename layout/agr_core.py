@@ -20,19 +20,19 @@ devices = {
     "XMP5": ("p", 96.0, 0.5, 8, "p5", "vbp", "sp5"),
     "XMP6": ("p", 240.0, 0.5, 16, "vbnc", "vbpc", "p5"),
     "XMNC": ("n", 2.4, 0.5, 1, "vbnc", "vbnc", "snc"),
-    "XMT1": ("n", 32.96, 2.0, 16, "tail", "vbn", "vss"),
+    "XMT1": ("n", 41.2, 2.0, 20, "tail", "vbn", "vss"),
     "XM1":  ("n", 140.0, 0.6, 28, "pd_d", "inp", "tail"),
     "XM2":  ("n", 140.0, 0.6, 28, "pd_o", "inn", "tail"),
     "XMA1": ("n", 48.0, 0.45, 8, "fold_d", "avdd", "pd_d"),
     "XMA2": ("n", 48.0, 0.45, 8, "fold_o", "avdd", "pd_o"),
-    "XMF1": ("p", 240.0, 0.5, 16, "fold_d", "vbp", "sf_d"),
-    "XMF2": ("p", 240.0, 0.5, 16, "fold_o", "vbp", "sf_o"),
+    "XMF1": ("p", 300.0, 0.5, 20, "fold_d", "vbp", "sf_d"),
+    "XMF2": ("p", 300.0, 0.5, 20, "fold_o", "vbp", "sf_o"),
     "XMC1": ("p", 180.0, 0.5, 12, "mirror", "vbpc", "fold_d"),
     "XMC2": ("p", 360.0, 0.5, 24, "out", "vbpc", "fold_o"),
     "XMK1": ("n", 192.0, 1.5, 8, "mirror", "vbnc", "src_d"),
     "XMK2": ("n", 192.0, 1.5, 8, "out", "vbnc", "src_o"),
-    "XMM1": ("n", 14.0, 0.45, 2, "src_d", "mirror", "sm_d"),
-    "XMM2": ("n", 14.0, 0.45, 2, "src_o", "mirror", "sm_o"),
+    "XMM1": ("n", 17.5, 0.45, 2, "src_d", "mirror", "sm_d"),
+    "XMM2": ("n", 17.5, 0.45, 2, "src_o", "mirror", "sm_o"),
     "dummy": ("n", 10.0, 0.6, 2, "vss", "vss", "vss"),  # one finger at each end of the pair
     #        type   w      l     ng  plus      minus
     "XRPC": ("r", 2.0, 59.5, 4, "avdd", "spc"),
@@ -40,11 +40,11 @@ devices = {
     "XRP3": ("r", 2.0, 238.0, 16, "avdd", "sp3"),
     "XRP5": ("r", 2.0, 59.5, 4, "avdd", "sp5"),
     "XRNC": ("r", 2.0, 35.7, 2, "snc", "vss"),
-    "XRF1": ("r", 2.0, 23.8, 2, "avdd", "sf_d"),
-    "XRF2": ("r", 2.0, 23.8, 2, "avdd", "sf_o"),
-    "XRM1": ("r", 2.0, 23.8, 2, "sm_d", "vss"),
-    "XRM2": ("r", 2.0, 23.8, 2, "sm_o", "vss"),
-    "XCO":  ("c", 25.82, 25.82, 1, "out", "vss"),
+    "XRF1": ("r", 2.5, 23.8, 2, "avdd", "sf_d"),
+    "XRF2": ("r", 2.5, 23.8, 2, "avdd", "sf_o"),
+    "XRM1": ("r", 2.5, 23.8, 2, "sm_d", "vss"),
+    "XRM2": ("r", 2.5, 23.8, 2, "sm_o", "vss"),
+    "XCO":  ("c", 33.67, 33.67, 1, "out", "vss"),
     "XCM":  ("c", 8.2, 8.2, 1, "mirror", "avdd"),
 }
 
@@ -71,7 +71,7 @@ gap = 1.0
 pitch = 0.8
 source_width = 0.5
 well_gap = 3.0
-segment_pitch = 2.9  # rppd segments 0.9 apart, clear of SalBlock, pSD and EXTBlock spacing
+segment_gap = 0.9  # rppd segments apart, clear of SalBlock, pSD and EXTBlock spacing
 
 begin("agr_core")
 
@@ -83,7 +83,7 @@ def unit_cell(name):
         # an even number of segments brings both ends to the band side
         assert split == 1 and ng % 2 == 0, name
         return pcell("rppd", w=f"{w:g}u", l=f"{round(l / ng, 3):g}u", NumberOfSegments=str(ng),
-                     SegmentSpacing=f"{segment_pitch:g}u")
+                     SegmentSpacing=f"{w + segment_gap:g}u")
     assert ng % split == 0, name
     finger = w / ng
     assert finger >= 0.3 and abs(finger * 100 - round(finger * 100)) < 1e-6, name
@@ -129,7 +129,7 @@ def draw_resistor(name, x0, edge, facing, rail, metal, buses):
     end_y = y0 - facing * min(b.center().y for b in shapes(cell, "Metal1"))
     risers = []
     for net, segment in zip(ends, (0, ng - 1)):
-        x = x0 - frame.left + segment * segment_pitch + w / 2
+        x = x0 - frame.left + segment * (w + segment_gap) + w / 2
         stack(x, end_y, 1, metal)
         box(f"Metal{metal}", x - 0.15, end_y, x + 0.15, buses[net])
         stack(x, buses[net], min(metal, 4), max(metal, 4))

@@ -67,10 +67,10 @@ top = begin("agr_top")
 # floor plan, relative to the core's origin. The amplifier's input pair sits
 # level with the sampler's axis, so x and xr reach it over equal runs.
 channel = 16.0
-pair = {"xr": 104.965, "x": 106.565}
-core_shields = (103.365, 108.165)
-pair_axis = sum(pair.values()) / 2
 core_pins, core_box = block("agr_core", "build/layout/agr_core.gds", (0.0, 0.0))
+pair = {"xr": core_pins["inp"][1], "x": core_pins["inn"][1]}
+core_shields = (pair["xr"] - 1.6, pair["x"] + 1.6)
+pair_axis = sum(pair.values()) / 2
 _, sampler_cell, sampler_local = read_block("agr_sampler", "build/layout/agr_sampler.gds")
 sampler_axis = (sampler_local["x"][1] + sampler_local["xr"][1]) / 2
 sampler_origin = (core_box.left - channel - sampler_cell.dbbox().right, pair_axis - sampler_axis)
@@ -82,7 +82,7 @@ sampler_pins, sampler_box = block("agr_sampler", "build/layout/agr_sampler.gds",
 # up from below, over equal lengths.
 east = sampler_box.right
 columns = {"xr": east + 5.0, "x": east + 7.0}
-core_bus_start = 15.3 + 0.4
+core_bus_start = core_pins["inp"][0] + 0.2
 for net in ("x", "xr"):
     x_pin, y_pin, _ = sampler_pins[net]
     column = columns[net]
@@ -113,8 +113,10 @@ out_y = sampler_box.bottom + 8.25
 out_column = east + 3.0
 hline(out_y, out_riser - 0.25, out_column + 0.4, 3, 0.25)
 up(out_column, out_y, "Metal3", "TopMetal2", 2, 2)
-# the load capacitor's TopMetal1 plate in the core
-plate = pya.DBox(108.12, 77.965, 152.65, 103.165)
+# the load capacitor's TopMetal1 plate in the core, with its tab
+core_layout, core_cell, _ = read_block("agr_core", "build/layout/agr_core.gds")
+plates = pya.Region(core_cell.begin_shapes_rec(core_layout.layer(*gds["TopMetal1"]))).merged()
+plate = max((piece.bbox() for piece in plates.each()), key=lambda b: b.area()).to_dtype(core_layout.dbu)
 plate_x = plate.left + 8.0
 box("TopMetal2", out_column - 1.5, out_y - 1.5, plate_x + 1.5, out_y + 1.5)
 box("TopMetal2", plate_x - 1.5, out_y - 1.5, plate_x + 1.5, plate.center().y + 1.5)

@@ -9,9 +9,9 @@ Cw_p1a p1a vss 2.4f
 Cw_p1ab p1ab vss 2.7f
 Cw_p2 p2 vss 2.1f
 Cw_p2b p2b vss 1.8f
-Cw_x x vss 9.0f
-Cw_xr xr vss 8.9f
-Cw_out out vss 17.1f
+Cw_x x vss 9.8f
+Cw_xr xr vss 9.7f
+Cw_out out vss 17.8f
 Cw_vcm vcm vss 8.0f
 Cw_iref iref vss 7.0f
 Cw_vin vin vss 5.4f
