@@ -46,8 +46,8 @@ settles to the sampled VIN. The offset stored on X is subtracted. S4, a copy
 of S3 on the same phases, opens at the same instant and leaves the same charge
 on the amplifier's non-inverting input xr, which sits on its own 1 pF (Cr),
 so the pedestal of S3 cancels to the two switches' difference. The mean
-offset with the pedestal is 0.17 mV at the typical corner (offset bench, 30
-samples, drawn blocks extracted, CI run of 7dddd79). A 1 pF capacitor on VCM beside S4 gives S4's far side the
+offset with the pedestal is 0.20 mV at the typical corner (offset bench, 30
+samples, drawn blocks extracted, CI run of dbeb3bd). A 1 pF capacitor on VCM beside S4 gives S4's far side the
 capacitance that OUT gives S3, so both split their charge alike.
 
 The clock phases come from CLK through a latch on DVDD, one level shifter to
@@ -64,7 +64,9 @@ samples it. p2 falls after that edge by the read window below, which is the
 hold time that the next stage's sampling edge may use after CLK rises. The next
 stage must connect its capacitor no earlier than the start of hold (p2
 rising), because connecting it during track would dump the previous sample
-onto OUT while S3 is still closed.
+onto OUT while S3 is still closed. It may connect at any time after that,
+because the hold loop keeps its phase margin on the amplifier's own 1.7 pF
+load alone.
 
 ======================================= =========== ======= ======= ======= =======
 Interval (ns)                           Limit       tt      ss_cold ss_hot  ff_hot
@@ -79,14 +81,14 @@ smallest non-overlap gap                at least 1  2.32    2.78    3.20    2.07
 
 These are the drawn clock generator extracted, with the drawn sampler's
 switch gates and the macro's phase lines as load (phases bench, CI run of
-7dddd79). On the whole extracted macro the advance is 1.96 to 2.84 ns, the
+dbeb3bd). On the whole extracted macro the advance is 1.96 to 2.84 ns, the
 smallest gap 2.07 ns and the read window 3.02 ns at least (staircase bench
-of the macro configuration, ``signoff sim`` at the four corners on commit
-89c8956, whose staircase reads the phases at VCM - 0.4 V). At the range crossings the least
+of the macro configuration, which reads the phases at VCM - 0.4 V, CI run of
+dbeb3bd). At the range crossings the least
 margins are at ff, 0 C and 3.6 V, where the read window falls to 2.62 ns,
 the advance to 1.77 ns and the smallest gap to 1.80 ns, and the hold starts
 10.30 ns after CLK falls at ss, 85 C with the passives at their best case
-(``make crossings`` on commit 4725be1, the circuits of 7dddd79). Over 30
+(``make crossings`` on commit 34e1597, the circuits of dbeb3bd). Over 30
 mismatch samples at the typical corner the smallest gap stays at or above
 2.31 ns, the advance within 2.17 to 2.21 ns and the read window at or above
 3.55 ns.
@@ -106,11 +108,11 @@ second stretch. A new stretch needs TEST_EN low and high again.
 Supplies and power
 ------------------
 
-The IP draws 1.23 mW from both supplies at the typical corner with CLK
-running (power bench, CI run of 7dddd79), against the specification's
+The IP draws 1.39 mW from both supplies at the typical corner with CLK
+running (power bench, CI run of dbeb3bd), against the specification's
 2.1 mW. The device-voltage rows at the top of the supply range are listed
 under Unmet rows below. No hv device shorter than the kit's rated lengths
-sees more than 3.20 V (stress bench, CI run of 7dddd79). The level shifter,
+sees more than 3.20 V (stress bench, CI run of dbeb3bd). The level shifter,
 non-overlap gates and drivers see the full AVDD between gate and source,
 which is above the kit's 3.3 V rating for AVDD above 3.3 V.
 
@@ -122,18 +124,18 @@ row banding. The rejection below is 50 mV of ripple on one supply over its
 image on 16 held samples read at the rising edge of CLK, with VIN at VCM and
 VCM clean, the drawn blocks extracted. The rows at 3/16 and 7/16 of the
 sample rate are the supply_avdd, supply_avdd_nyquist and supply_dvdd benches
-of the CI run of 7dddd79. The row at 1/16 is the supply_avdd_low bench, run by
-hand at each corner on the circuits of commit a9b5307 (the same as 7dddd79).
+of the CI run of dbeb3bd. The row at 1/16 is the supply_avdd_low bench, run by
+hand at each corner on commit 34e1597 (the circuits of dbeb3bd).
 On the whole extracted macro the AVDD rejection at 3/16 and ff_hot is
-57.7 dB (CI run of 7dddd79).
+58.7 dB (CI run of dbeb3bd).
 
 =============================== =========== ======= ======= ======= =======
 Rejection (dB)                  Own row     tt      ss_cold ss_hot  ff_hot
 =============================== =========== ======= ======= ======= =======
-AVDD, 1/16 (312.5 kHz)                      66.5    66.8    66.0    65.9
-AVDD, 3/16 (937.5 kHz)          at least 50 58.3    58.6    58.0    57.7
-AVDD, 7/16 (2.1875 MHz)         at least 50 61.6    62.5    68.1    60.3
-DVDD, 3/16 (937.5 kHz)          at least 60 94.4    98.2    97.2    98.1
+AVDD, 1/16 (312.5 kHz)                      67.2    67.4    66.8    66.7
+AVDD, 3/16 (937.5 kHz)          at least 50 59.1    59.4    58.9    58.6
+AVDD, 7/16 (2.1875 MHz)         at least 50 62.0    61.8    66.5    62.7
+DVDD, 3/16 (937.5 kHz)          at least 60 93.7    96.2    96.3    97.6
 =============================== =========== ======= ======= ======= =======
 
 In hold the amplifier's output carries currents from nodes that follow AVDD
@@ -151,7 +153,7 @@ benches drive IREF from AVDD through 10 MOhm and 0.5 pF.
 Macro
 -----
 
-agr_top is delivered as one macro of 435.3 by 220.0 um (95 751 um2) whose
+agr_top is delivered as one macro of 452.7 by 221.7 um (100 363 um2) whose
 blocks are drawn on the kit's PCells and standard cells: the routed test
 logic, the clock generator, the sampler under its VSS shield and the core,
 west to east, inside a VSS ring and an AVDD ring on TopMetal2 (4.8 um each).
@@ -164,7 +166,7 @@ Pin      Edge   Layer      Position (um)        Note
 AVDD     south  TopMetal2  x 58.6 to 68.6       the AVDD ring, 10 um wide at the edge
 VSS      south  TopMetal1  x 40.6 to 50.6       tied to the VSS ring by TopVia2
 DVDD     south  TopMetal1  x 19.86 to 24.86     the test logic's VDD ring
-VIN      south  Metal2     x 216.52             0.3 um
+VIN      south  Metal2     x 217.04             0.3 um
 FLAG     south  Metal2     x 140.1              0.4 um
 IREF     south  Metal5     x 253.24             0.4 um
 CLK      north  Metal2     x 73.8               0.4 um
@@ -185,7 +187,7 @@ S3's own source and drain fingers, and the macro's wiring 0.015 fF. In hold
 that capacitance is a gain error of about 0.09 %. X's and xr's couplings to
 the phase lines, the clock generator's AVDD nets and AVDD agree within
 0.21 fF (coupling bench, layout/merge_fingers.py's netlist of the macro,
-CI run of 7dddd79).
+CI run of dbeb3bd).
 
 The views delivered are the SPICE netlist of each block (spice/), the GDS
 of each block and of the macro as drawn by the scripts in layout/ from
@@ -221,234 +223,234 @@ passives at their matching extremes.
      - Run
    * - transfer error, typical corner
      - ≤ 10 mV
-     - 1.15 mV at tt
+     - 1.23 mV at tt
      -
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - transfer error
      - ≤ 10 mV
-     - 1.41 mV at ff_hot
-     - tt 1.15, ss_cold 0.96, ss_hot 0.95
+     - 1.52 mV at ff_hot
+     - tt 1.23, ss_cold 1.02, ss_hot 1.01
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - transfer error of the whole macro
      - ≤ 10 mV
-     - 1.45 mV at ff_hot
-     - tt 1.19, ss_cold 0.99, ss_hot 0.98
+     - 1.56 mV at ff_hot
+     - tt 1.27, ss_cold 1.05, ss_hot 1.04
      - macro
-     - CI 7dddd79
+     - CI dbeb3bd
    * - hold settling error 80 ns after a 1.6 V step
      - ≤ 0.5 mV
-     - 0.0069 mV at ss_hot
-     - tt 0.0023, ss_cold 0.0037, ff_hot 0.0020
+     - 0.0152 mV at ss_hot
+     - tt 0.0056, ss_cold 0.0100, ff_hot 0.0044
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - settling error at 60 ns (stretch row)
      - ≤ 0.5 mV
-     - 0.122 mV at ss_hot
-     - tt 0.024, ss_cold 0.058, ff_hot 0.016
+     - 0.179 mV at ss_cold
+     - tt 0.052, ss_hot 0.083, ff_hot 0.032
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - THD, 1.6 Vpp at 7/64 of 5 MS/s, 64 samples
      - ≤ -60 dBc (stretch -66)
      - -76.7 dBc at ss_hot
-     - tt -79.9, ss_cold -76.9, ff_hot -78.7
+     - tt -79.7, ss_cold -77.0, ff_hot -78.3
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - THD, 1.6 Vpp at 31/64 of 5 MS/s, 64 samples (own row)
      - ≤ -60 dBc
-     - -63.7 dBc at ss_hot
-     - ss_cold -64.1
+     - -64.0 dBc at ss_hot
+     - ss_cold -64.3
      - extracted
-     - CI 7dddd79
-   * - hold-loop phase margin, three output levels
+     - CI dbeb3bd
+   * - hold-loop phase margin, three output levels, next stage open and closed
      - ≥ 60 deg
-     - 69.8 deg at ss_cold
-     - tt 69.8, ss_hot 72.3, ff_hot 70.5
+     - 64.5 deg at ss_cold, next stage open
+     - tt 64.7, ss_hot 67.3, ff_hot 65.9; next stage closed 73.4 to 75.5
      - extracted
-     - CI 7dddd79
-   * - hold-loop phase margin, core alone
+     - CI dbeb3bd
+   * - hold-loop phase margin, core alone, next stage open and closed
      - ≥ 60 deg
-     - 77.2 deg at ss_cold
-     - tt 77.7, ss_hot 80.4, ff_hot 79.3
+     - 71.1 deg at ss_cold, next stage open
+     - tt 71.3, ss_hot 74.4, ff_hot 72.8; next stage closed 81.0 to 83.7
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - track-loop phase margin
      - ≥ 45 deg
-     - 51.5 deg at ss_cold
-     - tt 53.5, ss_hot 54.7, ff_hot 55.3
+     - 54.9 deg at ss_cold
+     - tt 57.2, ss_hot 57.7, ff_hot 59.1
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - bias start-up to 1 %
      - ≤ 200 ns
-     - 111.4 ns at ss_hot
-     - tt 101.8, ss_cold 101.4, ff_hot 106.3
+     - 111.8 ns at ss_hot
+     - tt 102.2, ss_cold 101.7, ff_hot 106.5
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - offset incl. pedestal, sigma of 30 samples
      - ≤ 4 mV
      - 0.035 mV at tt
-     - mean 0.17 mV
+     - mean 0.20 mV
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - droop over a 10 us stretched hold
      - ≤ 1 mV
-     - 0.0010 mV at ff_hot
+     - 0.0018 mV at ff_hot
      -
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - droop of the drawn sampler alone over 10 us
      - ≤ 1 mV
      - 0.00006 mV at tt
      - ss_cold 0.00006, ss_hot 0.00006, ff_hot 0.00004
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - output noise, a .noise estimate
      - ≤ 250 uV
-     - 170.0 uV at ff_hot
-     - tt 144.1, ss_cold 130.1, ss_hot 151.8
+     - 156.2 uV at ff_hot
+     - tt 132.3, ss_cold 119.3, ss_hot 139.2
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - amplifier noise factor (own row)
      - ≤ 3
-     - 2.89 at ff_hot
-     - ss_hot 2.77
+     - 2.95 at ff_hot
+     - ss_hot 2.83
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - power from both supplies
      - ≤ 2.1 mW
-     - 1.23 mW at tt
+     - 1.39 mW at tt
      -
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - AVDD ripple rejection at 3/16 of the rate (own row)
      - ≥ 50 dB
-     - 57.7 dB at ff_hot
-     - tt 58.3, ss_cold 58.6, ss_hot 58.0
+     - 58.6 dB at ff_hot
+     - tt 59.1, ss_cold 59.4, ss_hot 58.9
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - AVDD ripple rejection at 7/16 of the rate (own row)
      - ≥ 50 dB
-     - 60.3 dB at ff_hot
-     - tt 61.6, ss_cold 62.5, ss_hot 68.1
+     - 61.8 dB at ss_cold
+     - tt 62.0, ss_hot 66.5, ff_hot 62.7
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - AVDD ripple rejection of the whole macro at 3/16 (own row)
      - ≥ 50 dB
-     - 57.7 dB at ff_hot
+     - 58.7 dB at ff_hot
      -
      - macro
-     - CI 7dddd79
+     - CI dbeb3bd
    * - DVDD ripple rejection (own row)
      - ≥ 60 dB
-     - 94.4 dB at tt
-     - ss_cold 98.2, ss_hot 97.2, ff_hot 98.1
+     - 93.7 dB at tt
+     - ss_cold 96.2, ss_hot 96.3, ff_hot 97.6
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - largest \|VGS\| of any device
      - ≤ 3.6 V
      - 3.73 V at ff_hot (unmet)
      -
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - largest \|VGD\| of any device
      - ≤ 3.6 V
      - 3.73 V at ff_hot (unmet)
      -
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - largest \|VDS\| of any device
      - ≤ 3.6 V
      - 3.85 V at ff_hot (unmet)
      -
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - node above AVDD
      - ≤ 0.3 V
      - 0.16 V at ff_hot
      -
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - node below VSS, junction forward bias
      - ≤ 0.3 V
      - 0.25 V at ff_hot
      -
      - extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - capacitance from X to OUT in the macro (own row)
      - ≤ 1 fF
      - 0.89 fF
      -
      - macro
-     - CI 7dddd79
+     - CI dbeb3bd
    * - X against xr on the phase lines and AVDD (own row)
      - ≤ 0.5 fF
      - 0.21 fF, on AVDD
      -
      - macro
-     - CI 7dddd79
+     - CI dbeb3bd
    * - model THD against the transistors'
      - ≤ 3 dB
-     - 0.25 dB at tt
-     - model -80.15, transistors -79.90 dBc
+     - 0.26 dB at tt
+     - model -79.97, transistors -79.71 dBc
      - model and extracted
-     - CI 7dddd79
+     - CI dbeb3bd
    * - stretch p2 time, transistors minus model
      - ±0.5 ns (own row)
      - 0.00002 ns at tt
      -
      - extracted and model
-     - CI 7dddd79
+     - CI dbeb3bd
    * - FLAG delay, transistors minus model
      - ±0.5 ns (own row)
      - -0.032 ns at tt
      -
      - extracted and model
-     - CI 7dddd79
+     - CI dbeb3bd
    * - test logic bench, failed checks
      - 0
      - 0
      -
      - model
-     - CI 7dddd79
+     - CI dbeb3bd
    * - outputs unknown after reset, Icarus
      - 0
      - 0
      -
      - RTL
-     - CI 7dddd79
+     - CI dbeb3bd
    * - setup slack, slow and fast Liberty, 5 % derate
      - ≥ 0 ns
      - 59.05 ns
      -
      - flow
-     - CI 7dddd79
+     - CI dbeb3bd
    * - hold slack, slow and fast Liberty, 5 % derate
      - ≥ 0 ns
      - 0.127 ns
      -
      - flow
-     - CI 7dddd79
+     - CI dbeb3bd
    * - routing violations
      - 0
      - 0
      -
      - flow
-     - CI 7dddd79
+     - CI dbeb3bd
    * - LU.b tie distance (own script)
      - ≤ 20 um
      - 13.6 um (core, macro)
      - sampler 10.5, clock generator 4.3
      - layout
-     - CI 7dddd79
+     - CI dbeb3bd
    * - spaces beside wide lines below the rule (own script)
      - 0
      - 0 in every drawn block
      - macro 0
      - layout
-     - CI 7dddd79
+     - CI dbeb3bd
 
-The runs are the CI run of commit 7dddd79 (``bash .ci/run`` on a fresh clone
+The runs are the CI run of commit dbeb3bd (``bash .ci/run`` on a fresh clone
 with an empty HOME) and the long runs of the make targets named below. The
 phase timing is in the table under Timing. Rows from the model are the
 model's figures with its parameters from the block benches at the same
@@ -459,8 +461,10 @@ offset with the pedestal had a mean of 0.59 mV, a sigma of 0.095 mV and a
 largest sample of 0.80 mV. Over 30 samples the mean offset at tt was 0.50 mV
 in the CI run of 29a8af1, 0.92 mV once the clock generator was drawn and the
 sampler shielded (CI run of cf64014), 0.17 mV with the narrower S3 and
-replica (CI run of 8a5df76), and is 0.17 mV with the input switch and the
-amplifier of this release (CI run of 7dddd79).
+replica (CI run of 8a5df76), 0.17 mV with the wider input switch (CI run of
+7dddd79), and is 0.20 mV with the amplifier of this release, whose load and
+currents were raised for the hold loop before the next stage connects (CI
+run of dbeb3bd).
 
 THD against input frequency
 ---------------------------
@@ -470,27 +474,27 @@ behind the column through S1 grows with it and S1's resistance changes over
 the range. The curves are the model at each corner's parameters, 64 coherent
 samples at 1.6 Vpp on the odd bins up to 31/64 of the rate, and the circles
 the transistors with the drawn blocks extracted at 7/64 (thd deck) and 31/64
-(thd_nyquist deck), all from ``make thd-sweep`` on commit 4725be1. The model
-stays within 0.6 dB of the transistors at both frequencies and every corner.
+(thd_nyquist deck), all from ``make thd-sweep`` on commit 34e1597. The model
+stays within 0.5 dB of the transistors at both frequencies and every corner.
 The thd_nyquist row holds 31/64 at ss_hot and ss_cold, the corners with the
 least margin.
 
 .. figure:: thd_frequency.png
 
    THD against input frequency at every corner (``make thd-sweep`` on commit
-   4725be1).
+   34e1597).
 
 =========================  =======  =======  =======  =======  ===========
 THD (dBc), input           tt       ss_cold  ss_hot   ff_hot   Source
 =========================  =======  =======  =======  =======  ===========
-1/64 (78 kHz)              -86.45   -90.85   -86.94   -82.34   model
-7/64 (547 kHz)             -80.15   -77.01   -76.55   -79.18   model
-7/64 (547 kHz)             -79.90   -76.95   -76.73   -78.72   transistors
-15/64 (1.17 MHz)           -74.43   -70.56   -70.27   -74.59   model
-23/64 (1.80 MHz)           -70.99   -67.00   -66.74   -71.35   model
-27/64 (2.11 MHz)           -69.70   -65.69   -65.44   -70.08   model
-31/64 (2.42 MHz)           -68.60   -64.59   -64.34   -68.97   model
-31/64 (2.42 MHz)           -68.04   -64.06   -63.74   -68.76   transistors
+1/64 (78 kHz)              -85.66   -90.17   -86.05   -81.51   model
+7/64 (547 kHz)             -79.97   -76.99   -76.46   -78.77   model
+7/64 (547 kHz)             -79.71   -76.97   -76.72   -78.28   transistors
+15/64 (1.17 MHz)           -74.39   -70.56   -70.25   -74.46   model
+23/64 (1.80 MHz)           -70.98   -67.00   -66.74   -71.31   model
+27/64 (2.11 MHz)           -69.70   -65.70   -65.44   -70.05   model
+31/64 (2.42 MHz)           -68.60   -64.59   -64.34   -68.96   model
+31/64 (2.42 MHz)           -68.25   -64.29   -64.02   -68.80   transistors
 =========================  =======  =======  =======  =======  ===========
 
 Model
@@ -511,24 +515,24 @@ a file that the plusarg +agr_parameters names.
 ============================== ============ ============ ============ ============
 Model parameter or figure      tt           ss_cold      ss_hot       ff_hot
 ============================== ============ ============ ============ ============
-hold-loop crossover            41.1 MHz     39.9 MHz     32.8 MHz     39.4 MHz
-least loop gain over the range 72.7 dB      71.4 dB      66.0 dB      70.5 dB
-slew rate, rising              26.9 V/us    24.4 V/us    24.3 V/us    29.8 V/us
-slew rate, falling             26.2 V/us    23.5 V/us    23.8 V/us    29.1 V/us
+hold-loop crossover            38.4 MHz     37.2 MHz     30.6 MHz     37.1 MHz
+least loop gain over the range 71.1 dB      69.3 dB      64.4 dB      69.2 dB
+slew rate, rising              27.1 V/us    24.5 V/us    24.5 V/us    30.2 V/us
+slew rate, falling             26.2 V/us    23.3 V/us    23.8 V/us    29.4 V/us
 largest S1 resistance          304 ohm      354 ohm      415 ohm      285 ohm
-mean pedestal                  0.21 mV      0.13 mV      0.12 mV      0.29 mV
-hold noise (.noise estimate)   144.1 uV     130.1 uV     151.8 uV     170.0 uV
-droop over 10 us               -0.0006 mV   -0.0014 mV   -0.0023 mV   -0.0010 mV
-model THD, 64 samples          -80.15 dBc   -77.02 dBc   -76.55 dBc   -79.18 dBc
-transistor THD, same bench     -79.90 dBc   -76.95 dBc   -76.73 dBc   -78.72 dBc
-THD difference (3 dB at tt)    0.25 dB      0.07 dB      0.19 dB      0.46 dB
+mean pedestal                  0.25 mV      0.15 mV      0.15 mV      0.36 mV
+hold noise (.noise estimate)   132.3 uV     119.3 uV     139.2 uV     156.2 uV
+droop over 10 us               -0.0009 mV   -0.0019 mV   -0.0024 mV   -0.0018 mV
+model THD, 64 samples          -79.97 dBc   -76.99 dBc   -76.46 dBc   -78.77 dBc
+transistor THD, same bench     -79.71 dBc   -76.97 dBc   -76.72 dBc   -78.28 dBc
+THD difference (3 dB at tt)    0.26 dB      0.02 dB      0.26 dB      0.50 dB
 ============================== ============ ============ ============ ============
 
 Each column is the model bench at its corner with every block drawn and
-extracted, run by ``make thd-sweep`` on commit 4725be1, whose parameter files
+extracted, run by ``make thd-sweep`` on commit 34e1597, whose parameter files
 also carry the sweep under THD against input frequency. The model bench of
-the CI run of 7dddd79 gave the same figures at tt: -80.15 dBc
-for the model and -79.90 dBc for the transistors.
+the CI run of dbeb3bd gave the same figures at tt: -79.97 dBc
+for the model and -79.71 dBc for the transistors.
 The THD comparison runs with noise and droop off. The long records below
 were run by ``make spectrum`` and ``make static`` on the tt and ss_hot
 parameter files of the same runs.
@@ -536,12 +540,12 @@ parameter files of the same runs.
 =================================== ================ ================
 Model record                        tt               ss_hot
 =================================== ================ ================
-THD, 4096 samples, noise on         -79.91 dBc       -76.59 dBc
+THD, 4096 samples, noise on         -79.78 dBc       -76.50 dBc
 SFDR                                84.1 dB          77.4 dB
-SNDR                                71.30 dB         70.31 dB
-worst static error, 1024 levels     1.15 mV          0.95 mV
-gain error                          -0.12 %          -0.10 %
-departure from the best line        0.042 mV         0.057 mV
+SNDR                                71.91 dB         70.85 dB
+worst static error, 1024 levels     1.23 mV          1.01 mV
+gain error                          -0.12 %          -0.11 %
+departure from the best line        0.046 mV         0.066 mV
 =================================== ================ ================
 
 With S3 at 7u and 30u the held output carried a gain error of about
@@ -558,30 +562,30 @@ Curves
 .. figure:: held_output.png
 
    Held output over a nine-level staircase at the typical corner (transfer
-   bench, drawn blocks extracted, ``make held-plot`` on commit 7dddd79).
+   bench, drawn blocks extracted, ``make held-plot`` on commit 34e1597).
 
 .. figure:: settling.png
 
    Hold settling after a 1.6 V step in both directions at the typical corner
    (settling bench, drawn blocks extracted, ``make settling-plot`` on commit
-   7dddd79: 0.0023 mV at 80 ns, 0.024 mV at 60 ns).
+   34e1597: 0.0056 mV at 80 ns, 0.052 mV at 60 ns).
 
 .. figure:: model_spectrum.png
 
    Spectrum of 4096 coherent samples of the model at the typical corner, noise
    on (``make spectrum`` on the parameters of ``make thd-sweep`` on commit
-   4725be1).
+   34e1597).
 
 .. figure:: model_static.png
 
    Static transfer error of the model over 1024 levels at the typical corner,
    noise off (``make static`` on the parameters of ``make thd-sweep`` on
-   commit 4725be1).
+   commit 34e1597).
 
 .. figure:: agr_core_layout.png
 
-   Drawn core, 158.5 by 182.8 um, with the mirror's 100 fF capacitor to AVDD
-   above the load capacitor (``make layout-plot`` on commit 7dddd79).
+   Drawn core, 175.8 by 184.5 um, with the mirror's 100 fF capacitor to AVDD
+   above the 1.7 pF load capacitor (``make layout-plot`` on commit 34e1597).
 
 .. figure:: agr_sampler_layout.png
 
@@ -599,9 +603,9 @@ Curves
 
 .. figure:: agr_top_layout.png
 
-   The macro, 435.3 by 220.0 um: the routed test logic, the clock generator,
+   The macro, 452.7 by 221.7 um: the routed test logic, the clock generator,
    the sampler and the core, west to east, inside the VSS and AVDD rings
-   (``make layout-plot`` on commit 7dddd79).
+   (``make layout-plot`` on commit 34e1597).
 
 Fully differential follow-on
 ----------------------------
@@ -710,12 +714,13 @@ common mode: transfer error at most 2.21 mV (ff, 0 C, 3.6 V), settling error
 at 80 ns at most 0.0047 mV (ss, 0 C, 3.6 V), output common mode within
 6.6 mV of VCM and within 10 mV from the first clock at all five crossings.
 
-Against the single-ended IP the follow-on has twice the signal for 1.04 to
-1.06 times its noise voltage at each corner, so 5.5 to 5.7 dB more
-signal-to-noise at the same capacitors (the single-ended figures are on the
-drawn blocks, the follow-on's on schematics), and its even harmonics
+Against the single-ended IP the follow-on has twice the signal for 1.14 to
+1.15 times its noise voltage at each corner, so 4.8 to 4.9 dB more
+signal-to-noise with the same sampling capacitors (the single-ended figures
+are on the drawn blocks with the 1.7 pF amplifier load, the follow-on's on
+schematics with 1 pF on each output), and its even harmonics
 cancel. It takes 1.97 mW against
-1.23 mW, needs two columns and a differential next stage, and holds its
+1.39 mW, needs two columns and a differential next stage, and holds its
 common mode to VCM, so the next stage must accept VCM ± 15 mV on its inputs
 while the common mode starts and a few millivolts after.
 
@@ -724,7 +729,7 @@ Unmet rows and runs not made
 
 The three device-voltage rows are unmet: the largest gate-source,
 gate-drain and drain-source voltages at ff_hot (3.6 V) are 3.73, 3.73 and
-3.85 V against 3.6 V (CI run of 7dddd79). The excess is the overshoot of the CMOS stages of the
+3.85 V against 3.6 V (CI run of dbeb3bd). The excess is the overshoot of the CMOS stages of the
 clock generator, and three recorded attempts showed it out of reach. The
 level shifter, non-overlap gates and drivers therefore run above the kit's
 3.3 V rating whenever AVDD is above 3.3 V.

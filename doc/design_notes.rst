@@ -1581,3 +1581,74 @@ the first run folder's deck to the last run's log) and 207 CPU-minutes
 (204.7 user and 2.7 system), its thd run at tt 8.3 CPU-minutes (ratio 25.0).
 The run folders give 401.8 run-minutes, 107.7 of them for the differential
 configuration.
+
+Hold loop before the next stage connects
+----------------------------------------
+
+The amplifier is compensated by its load, and the next stage may connect its
+capacitor at any time from p2 rising. Until it does, the hold loop sees the
+amplifier's own load capacitor alone. The loop decks closed the next stage's
+switch in every hold case, so that state was never run. With the switch
+open and the amplifier's own 1 pF, the loop deck on the extracted core gave
+56.3 deg at tt and 54.2 deg at ff, 0 C, 3.6 V (``signoff sim`` of the main
+and crossings configurations on commit ccac9c8), against 60 deg. The loop
+and core_loop decks now print hold_pm_deg at each output level with the next
+stage's switch closed and open, and the phase rows judge both.
+
+The change was chosen by ``signoff sim`` runs of the loop deck (worst output
+level, next stage open, in deg) and the settling deck at ss_cold on scratch
+copies. The first three rows are the extracted core with only the load
+capacitor's size changed in its netlist, the others the core as schematic,
+with the sampler and the clock generator extracted throughout.
+
+==========================================  =====  =======  ======  ======  ==========  ===========
+Change                                      tt     ss_cold  ss_hot  ff_hot  ff, 0 C,    settling at
+                                                                            3.6 V       60 ns (mV)
+==========================================  =====  =======  ======  ======  ==========  ===========
+none                                        56.3   56.4     59.5    57.5    54.2        0.058
+load 1.5 pF                                 63.3   63.2     66.0    64.5    61.5        1.39
+load 1.7 pF                                 65.5   65.3     68.0    66.6    63.7        3.0
+mirror's 100 fF to AVDD removed             60.3   60.5     64.0    61.3    57.6
+XMK1 and XMK2 at 102.4/0.8 um               59.8   59.8     62.5    60.9    58.1
+XMC1 at half width                          57.4   57.4     60.8    58.7    55.1
+load 1.3 pF, XMK1 and XMK2 at 128/1 um      63.2   63.1     65.8    64.2    61.4        0.28
+load 1.5 pF, currents x 1.25                62.2   62.2     65.3    63.5    60.0        0.091
+load 1.5 pF, currents x 1.25, XMK at l=1    64.3   64.3     66.9    65.4    62.4        0.091
+load 1.7 pF, currents x 1.25, XMK at l=1    66.3   66.2     68.8    67.4    64.5        0.15
+load 1.7 pF, currents x 1.25 (kept)         64.5   64.4     67.3    65.7    62.3        0.15
+==========================================  =====  =======  ======  ======  ==========  ===========
+
+A larger load alone meets the margin but slows the slewing with the next
+stage connected (27.7 V/us at 1 pF and 23.2 V/us at 1.5 pF on the rising
+step at ss_cold, read from the settling deck), so the 60 ns settling of the
+stretch row was missed at ss_cold and ss_hot. The mirror's
+capacitor is what holds the AVDD rejection at 7/16, and the shorter mirror
+cascodes cost up to 4 dB of loop gain. The load is now 1.7 pF, and the tail
+(100 uA), the folding sources (125 uA) and the mirror (75 uA) are scaled by
+1.25 with their degeneration resistors, so the slewing on the larger load
+keeps its speed and the bias branches stay as they were. At ss_hot the
+scratch copy gave THD -76.7 dBc at 7/64 and -64.0 dBc at 31/64 against
+-76.7 and -63.8 dBc before, and at ff_hot 58.6 dB of AVDD rejection at 3/16
+against 57.6 dB and a noise factor of 2.96 against 2.89. The power at tt
+rose from 1.23 to 1.39 mW.
+
+The core is redrawn with the wider folding sources, tail and mirror, the
+wider rppd and the larger capacitor. The rppd segments keep 0.9 um apart at
+either width. The macro takes the input pair's height, the start of the
+input buses and the load capacitor's plate from the core's GDS, and the
+wiring loads on x, xr and out follow its new extraction (9.8, 9.7 and
+17.8 fF). With the core extracted, the range crossings gave 62.7 deg at
+ff, 0 C, 3.6 V (``make crossings`` on commit 34e1597), and the loop deck
+64.5 deg at ss_cold with the next stage open and 73.4 deg with it closed
+(CI run of dbeb3bd). In that run the settling error at 60 ns was 0.179 mV at
+ss_cold, the noise factor 2.95 at ff_hot, the power 1.39 mW at tt and the
+AVDD rejection at least 58.6 dB at 3/16 and 61.8 dB at 7/16.
+
+The CI run of dbeb3bd took 31 minutes on eight cores (31.5 minutes from
+.ci/run's start to its end) and 227 CPU-minutes (223.4 user and 3.3 system),
+with the host taking at most 1.5 % of the CPU time (/proc/stat every
+minute). Its thd run at tt took 9.0 CPU-minutes, read from the process while
+it ran, a ratio of 25.1 against 25.0 in the run of 61d1807, so the work is
+the same and the machine ran about 9 % slower. The run folders give 446
+run-minutes: 227.7 for the main configuration, 120.2 for the differential
+one, 94.0 for the macro and 4.5 for the three drawn blocks.

@@ -354,6 +354,27 @@ Differential follow-on.
        track_phase_margin (design notes, Coupling of X to OUT).
 
 
+Found after landing
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A-1
+     - Before the next stage connects, the hold loop had 56.3 deg at tt and
+       54.2 deg at ff, 0 C, 3.6 V.
+     - medium
+     - Load 1.7 pF, tail and folding currents scaled by 1.25.
+     - loop deck with the next stage open and closed, every corner and
+       crossing.
+
+
 Differential follow-on
 ----------------------
 

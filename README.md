@@ -49,10 +49,12 @@ side the capacitance that OUT gives S3. In hold (CLK low after p2 rises) S2
 joins the bottom plate to OUT. OUT is valid from 80 ns after p2 rises until
 the rising edge of CLK at the pin, which is where the next stage should
 sample it. p2 falls at least 2.6 ns after that edge at every corner and
-crossing (drawn clock generator, phases bench of the CI run of 7dddd79 and
-`make crossings` on commit 4725be1, the same circuits), so the next stage's sampling edge may
-lag CLK by up to that hold time. The next stage must connect its capacitor no earlier than the start of
-hold.
+crossing (drawn clock generator, phases bench of the CI run of dbeb3bd and
+`make crossings` on commit 34e1597, the same circuits), so the next stage's
+sampling edge may lag CLK by up to that hold time. The next stage must
+connect its capacitor no earlier than the start of hold, and may connect it
+at any time after: the hold loop keeps its phase margin with the
+amplifier's own 1.7 pF load alone.
 
 ## Blocks
 
@@ -62,7 +64,7 @@ hold.
 | agr_top_wiring | spice/agr_top_wiring.spice | the wiring between the blocks as loads sized from the macro's extraction, for the main configuration (empty in spice/agr_top_wiring_drawn.spice, for the macro's own) |
 | agr_core | spice/agr_core.spice, layout/agr_core.py | agr_bias and agr_ota, drawn by a klayout.db script on the kit's PCells |
 | agr_bias | spice/agr_bias.spice | wide-swing cascode current mirror from IREF |
-| agr_ota | spice/agr_ota.spice | single-ended folded cascode, cascoded NMOS input pair, rppd-degenerated folding sources and mirror, compensated by its load, with 100 fF from the mirror to AVDD that cancels the output's AVDD coupling in hold |
+| agr_ota | spice/agr_ota.spice | single-ended folded cascode, cascoded NMOS input pair, rppd-degenerated folding sources and mirror, compensated by its load (1.7 pF of its own plus the next stage's 1 pF), with 100 fF from the mirror to AVDD that cancels the output's AVDD coupling in hold |
 | agr_sampler | spice/agr_sampler.spice, layout/agr_sampler.py | S1, S2, S3 and the replica S4 as transmission gates (S1's NMOS leg behind an rppd), Cs, Cr and Cv on cap_cmim, drawn by a klayout.db script on the kit's PCells |
 | agr_clockgen | spice/agr_clockgen.spice, layout/agr_clockgen.py | latch gate on DVDD, cross-coupled level shifter, non-overlap, p1a advance, drivers, drawn on the kit's standard cells and PCells |
 | agr_logic | rtl/agr_logic.sv, flow/ | test logic: armed TEST_EN edge, 50-clock stretch, FLAG, routed by the stock OpenROAD flow |
@@ -100,86 +102,87 @@ The table follows the datasheet, with the same sources and runs.
 drawn sampler and the drawn clock generator as their extracted netlists with
 wiring capacitance, and the wiring between them as loads sized from the
 macro's extraction. "Macro" is the whole drawn macro extracted, test logic
-included as kit standard cells. "CI 7dddd79" is the CI run of that commit
-(`bash .ci/run` on a fresh clone with an empty HOME, 26 min and 175
+included as kit standard cells. "CI dbeb3bd" is the CI run of that commit
+(`bash .ci/run` on a fresh clone with an empty HOME, 31 min and 227
 CPU-minutes on eight cores), which ended SIGNOFF OPEN for
 signoff/agrtrackhold.toml with only the three device-voltage rows open, and
 SIGNOFF PASS for the core, sampler, clock generator and macro
-configurations. "sim 89c8956" is `signoff sim` of the macro's staircase at
-the four corners on that commit, whose transfer decks read the staircase
-two periods earlier, so the phases are read at another input level. The
-worst corner is named, and the other corners follow.
+configurations. The worst corner is named, and the other corners follow.
+The hold phase margin is the worst of three output levels, with the next
+stage's switch open (the amplifier's own load alone) and closed.
 
 | Row | Limit | Worst | Other corners | Source | Run |
 |---|---|---|---|---|---|
-| transfer error, typical | at most 10 mV | 1.15 mV at tt |  | extracted | CI 7dddd79 |
-| transfer error | at most 10 mV | 1.41 mV at ff_hot | tt 1.15, ss_cold 0.96, ss_hot 0.95 | extracted | CI 7dddd79 |
-| transfer error of the macro | at most 10 mV | 1.45 mV at ff_hot | tt 1.19, ss_cold 0.99, ss_hot 0.98 | macro | CI 7dddd79 |
-| settling error at 80 ns | at most 0.5 mV | 0.0069 mV at ss_hot | tt 0.0023, ss_cold 0.0037, ff_hot 0.0020 | extracted | CI 7dddd79 |
-| settling error at 60 ns (stretch) | at most 0.5 mV | 0.122 mV at ss_hot | tt 0.024, ss_cold 0.058, ff_hot 0.016 | extracted | CI 7dddd79 |
-| THD, 1.6 Vpp at 7/64 of the rate | at most -60 dBc (stretch -66) | -76.7 dBc at ss_hot | tt -79.9, ss_cold -76.9, ff_hot -78.7 | extracted | CI 7dddd79 |
-| THD, 1.6 Vpp at 31/64 of the rate (own row) | at most -60 dBc | -63.7 dBc at ss_hot | ss_cold -64.1 | extracted | CI 7dddd79 |
-| hold phase margin, three output levels | at least 60 deg | 69.8 deg at ss_cold | tt 69.8, ss_hot 72.3, ff_hot 70.5 | extracted | CI 7dddd79 |
-| hold phase margin, core alone | at least 60 deg | 77.2 deg at ss_cold | tt 77.7, ss_hot 80.4, ff_hot 79.3 | extracted | CI 7dddd79 |
-| track phase margin | at least 45 deg | 51.5 deg at ss_cold | tt 53.5, ss_hot 54.7, ff_hot 55.3 | extracted | CI 7dddd79 |
-| bias start-up | at most 200 ns | 111.4 ns at ss_hot | tt 101.8, ss_cold 101.4, ff_hot 106.3 | extracted | CI 7dddd79 |
-| offset, sigma of 30 samples | at most 4 mV | 0.035 mV at tt | mean 0.17 mV | extracted | CI 7dddd79 |
+| transfer error, typical | at most 10 mV | 1.23 mV at tt |  | extracted | CI dbeb3bd |
+| transfer error | at most 10 mV | 1.52 mV at ff_hot | tt 1.23, ss_cold 1.02, ss_hot 1.01 | extracted | CI dbeb3bd |
+| transfer error of the macro | at most 10 mV | 1.56 mV at ff_hot | tt 1.27, ss_cold 1.05, ss_hot 1.04 | macro | CI dbeb3bd |
+| settling error at 80 ns | at most 0.5 mV | 0.0152 mV at ss_hot | tt 0.0056, ss_cold 0.0100, ff_hot 0.0044 | extracted | CI dbeb3bd |
+| settling error at 60 ns (stretch) | at most 0.5 mV | 0.179 mV at ss_cold | tt 0.052, ss_hot 0.083, ff_hot 0.032 | extracted | CI dbeb3bd |
+| THD, 1.6 Vpp at 7/64 of the rate | at most -60 dBc (stretch -66) | -76.7 dBc at ss_hot | tt -79.7, ss_cold -77.0, ff_hot -78.3 | extracted | CI dbeb3bd |
+| THD, 1.6 Vpp at 31/64 of the rate (own row) | at most -60 dBc | -64.0 dBc at ss_hot | ss_cold -64.3 | extracted | CI dbeb3bd |
+| hold phase margin, three output levels, next stage open and closed | at least 60 deg | 64.5 deg at ss_cold, next stage open | tt 64.7, ss_hot 67.3, ff_hot 65.9; closed 73.4 to 75.5 | extracted | CI dbeb3bd |
+| hold phase margin, core alone, next stage open and closed | at least 60 deg | 71.1 deg at ss_cold, next stage open | tt 71.3, ss_hot 74.4, ff_hot 72.8; closed 81.0 to 83.7 | extracted | CI dbeb3bd |
+| track phase margin | at least 45 deg | 54.9 deg at ss_cold | tt 57.2, ss_hot 57.7, ff_hot 59.1 | extracted | CI dbeb3bd |
+| bias start-up | at most 200 ns | 111.8 ns at ss_hot | tt 102.2, ss_cold 101.7, ff_hot 106.5 | extracted | CI dbeb3bd |
+| offset, sigma of 30 samples | at most 4 mV | 0.035 mV at tt | mean 0.20 mV | extracted | CI dbeb3bd |
 | offset, sigma of 300 samples | at most 4 mV | 0.095 mV at tt | mean 0.59, largest 0.80 mV, S3 at 7u and 30u, clock generator schematic | schematic | make mismatch d381c74 |
-| droop over a 10 us stretched hold | at most 1 mV | 0.0010 mV at ff_hot |  | extracted | CI 7dddd79 |
-| droop of the drawn sampler alone | at most 1 mV | 0.00006 mV at tt | ss_cold 0.00006, ss_hot 0.00006, ff_hot 0.00004 | extracted | CI 7dddd79 |
-| output noise (.noise estimate) | at most 250 uV | 170.0 uV at ff_hot | tt 144.1, ss_cold 130.1, ss_hot 151.8 | extracted | CI 7dddd79 |
-| amplifier noise factor (own row) | at most 3 | 2.89 at ff_hot | ss_hot 2.77 | extracted | CI 7dddd79 |
-| power | at most 2.1 mW | 1.23 mW at tt |  | extracted | CI 7dddd79 |
-| AVDD ripple rejection at 3/16 of the rate (own row) | at least 50 dB | 57.7 dB at ff_hot | tt 58.3, ss_cold 58.6, ss_hot 58.0 | extracted | CI 7dddd79 |
-| AVDD ripple rejection at 7/16 of the rate (own row) | at least 50 dB | 60.3 dB at ff_hot | tt 61.6, ss_cold 62.5, ss_hot 68.1 | extracted | CI 7dddd79 |
-| AVDD ripple rejection of the macro at 3/16 (own row) | at least 50 dB | 57.7 dB at ff_hot |  | macro | CI 7dddd79 |
-| DVDD ripple rejection (own row) | at least 60 dB | 94.4 dB at tt | ss_cold 98.2, ss_hot 97.2, ff_hot 98.1 | extracted | CI 7dddd79 |
-| CLK falling to p2 rising | at most 12 ns | 11.50 ns at ss_hot | tt 8.14, ss_cold 10.40, ff_hot 7.02 | extracted | CI 7dddd79 |
-| read window, CLK rising to p2 falling | at least 1 ns | 2.99 ns at ff_hot | tt 3.58, ss_cold 4.95, ss_hot 5.37 | extracted | CI 7dddd79 |
-| read window of the macro (own row) | at least 1 ns | 3.02 ns at ff_hot | tt 3.61, ss_cold 4.99, ss_hot 5.41 | macro | sim 89c8956 |
-| p2 high time | at least 92 ns | 93.88 ns at ss_hot | tt 95.46, ss_cold 94.57, ff_hot 95.97 | extracted | CI 7dddd79 |
-| p1a high time | at least 93 ns | 96.26 ns at ss_hot | tt 97.31, ss_cold 96.84, ff_hot 97.47 | extracted | CI 7dddd79 |
-| p1a advance on p1 | 1.5 to 3 ns | 1.94 ns at ff_hot, 2.80 ns at ss_hot | tt 2.18, ss_cold 2.55 | extracted | CI 7dddd79 |
-| p1a advance of the macro (own row) | 1.5 to 3 ns | 1.96 ns at ff_hot, 2.84 ns at ss_hot | tt 2.21, ss_cold 2.58 | macro | sim 89c8956 |
-| smallest non-overlap gap | at least 1 ns | 2.07 ns at ff_hot | tt 2.32, ss_cold 2.78, ss_hot 3.20 | extracted | CI 7dddd79 |
-| smallest gap of the macro (own row) | at least 1 ns | 2.07 ns at ff_hot | tt 2.33, ss_cold 2.79, ss_hot 3.20 | macro | sim 89c8956 |
-| smallest gap of the drawn clock generator alone | at least 1 ns | 2.04 ns at ff_hot | tt 2.29, ss_cold 2.74, ss_hot 3.14 | extracted | CI 7dddd79 |
-| phases, 30 mismatch samples at tt | as above | gap 2.31, advance 2.17 to 2.21, read window 3.55 ns |  | extracted | CI 7dddd79 |
-| largest \|VGS\|, unmet | at most 3.6 V | 3.73 V at ff_hot |  | extracted | CI 7dddd79 |
-| largest \|VGD\|, unmet | at most 3.6 V | 3.73 V at ff_hot |  | extracted | CI 7dddd79 |
-| largest \|VDS\|, unmet | at most 3.6 V | 3.85 V at ff_hot |  | extracted | CI 7dddd79 |
-| node above AVDD | at most 0.3 V | 0.16 V at ff_hot |  | extracted | CI 7dddd79 |
-| node below VSS, junction forward bias | at most 0.3 V | 0.25 V at ff_hot |  | extracted | CI 7dddd79 |
-| X to OUT in the macro (own row) | at most 1 fF | 0.89 fF |  | macro | CI 7dddd79 |
-| X against xr on the AVDD lines (own row) | at most 0.5 fF | 0.21 fF, on AVDD |  | macro | CI 7dddd79 |
-| model THD against the transistors' | at most 3 dB | 0.25 dB at tt | model -80.15, transistors -79.90 dBc | model and extracted | CI 7dddd79 |
-| stretch p2 time, transistors minus model (own row) | within 0.5 ns | 0.00002 ns at tt |  | extracted and model | CI 7dddd79 |
-| FLAG delay, transistors minus model (own row) | within 0.5 ns | -0.032 ns at tt |  | extracted and model | CI 7dddd79 |
-| test logic bench, failed checks | 0 | 0 |  | model | CI 7dddd79 |
-| outputs unknown after reset in Icarus | 0 | 0 |  | RTL | CI 7dddd79 |
-| setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 59.05 ns |  | flow | CI 7dddd79 |
-| hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.127 ns |  | flow | CI 7dddd79 |
-| routing violations | 0 | 0 |  | flow | CI 7dddd79 |
-| LU.b tie distance (own script) | at most 20 um | 13.6 um (core, macro) | sampler 10.5, clock generator 4.3 | layout | CI 7dddd79 |
-| spaces beside wide lines (own script) | 0 violations | 0 in every drawn block and the macro |  | layout | CI 7dddd79 |
+| droop over a 10 us stretched hold | at most 1 mV | 0.0018 mV at ff_hot |  | extracted | CI dbeb3bd |
+| droop of the drawn sampler alone | at most 1 mV | 0.00006 mV at tt | ss_cold 0.00006, ss_hot 0.00006, ff_hot 0.00004 | extracted | CI dbeb3bd |
+| output noise (.noise estimate) | at most 250 uV | 156.2 uV at ff_hot | tt 132.3, ss_cold 119.3, ss_hot 139.2 | extracted | CI dbeb3bd |
+| amplifier noise factor (own row) | at most 3 | 2.95 at ff_hot | ss_hot 2.83 | extracted | CI dbeb3bd |
+| power | at most 2.1 mW | 1.39 mW at tt |  | extracted | CI dbeb3bd |
+| AVDD ripple rejection at 3/16 of the rate (own row) | at least 50 dB | 58.6 dB at ff_hot | tt 59.1, ss_cold 59.4, ss_hot 58.9 | extracted | CI dbeb3bd |
+| AVDD ripple rejection at 7/16 of the rate (own row) | at least 50 dB | 61.8 dB at ss_cold | tt 62.0, ss_hot 66.5, ff_hot 62.7 | extracted | CI dbeb3bd |
+| AVDD ripple rejection of the macro at 3/16 (own row) | at least 50 dB | 58.7 dB at ff_hot |  | macro | CI dbeb3bd |
+| DVDD ripple rejection (own row) | at least 60 dB | 93.7 dB at tt | ss_cold 96.2, ss_hot 96.3, ff_hot 97.6 | extracted | CI dbeb3bd |
+| CLK falling to p2 rising | at most 12 ns | 11.50 ns at ss_hot | tt 8.14, ss_cold 10.40, ff_hot 7.02 | extracted | CI dbeb3bd |
+| read window, CLK rising to p2 falling | at least 1 ns | 2.99 ns at ff_hot | tt 3.58, ss_cold 4.95, ss_hot 5.37 | extracted | CI dbeb3bd |
+| read window of the macro (own row) | at least 1 ns | 3.02 ns at ff_hot | tt 3.61, ss_cold 4.99, ss_hot 5.42 | macro | CI dbeb3bd |
+| p2 high time | at least 92 ns | 93.88 ns at ss_hot | tt 95.46, ss_cold 94.57, ff_hot 95.97 | extracted | CI dbeb3bd |
+| p1a high time | at least 93 ns | 96.26 ns at ss_hot | tt 97.31, ss_cold 96.84, ff_hot 97.47 | extracted | CI dbeb3bd |
+| p1a advance on p1 | 1.5 to 3 ns | 1.94 ns at ff_hot, 2.80 ns at ss_hot | tt 2.18, ss_cold 2.55 | extracted | CI dbeb3bd |
+| p1a advance of the macro (own row) | 1.5 to 3 ns | 1.96 ns at ff_hot, 2.84 ns at ss_hot | tt 2.21, ss_cold 2.58 | macro | CI dbeb3bd |
+| smallest non-overlap gap | at least 1 ns | 2.07 ns at ff_hot | tt 2.32, ss_cold 2.78, ss_hot 3.20 | extracted | CI dbeb3bd |
+| smallest gap of the macro (own row) | at least 1 ns | 2.07 ns at ff_hot | tt 2.33, ss_cold 2.79, ss_hot 3.20 | macro | CI dbeb3bd |
+| smallest gap of the drawn clock generator alone | at least 1 ns | 2.04 ns at ff_hot | tt 2.29, ss_cold 2.74, ss_hot 3.14 | extracted | CI dbeb3bd |
+| phases, 30 mismatch samples at tt | as above | gap 2.31, advance 2.17 to 2.21, read window 3.55 ns |  | extracted | CI dbeb3bd |
+| largest \|VGS\|, unmet | at most 3.6 V | 3.73 V at ff_hot |  | extracted | CI dbeb3bd |
+| largest \|VGD\|, unmet | at most 3.6 V | 3.73 V at ff_hot |  | extracted | CI dbeb3bd |
+| largest \|VDS\|, unmet | at most 3.6 V | 3.85 V at ff_hot |  | extracted | CI dbeb3bd |
+| node above AVDD | at most 0.3 V | 0.16 V at ff_hot |  | extracted | CI dbeb3bd |
+| node below VSS, junction forward bias | at most 0.3 V | 0.25 V at ff_hot |  | extracted | CI dbeb3bd |
+| X to OUT in the macro (own row) | at most 1 fF | 0.89 fF |  | macro | CI dbeb3bd |
+| X against xr on the AVDD lines (own row) | at most 0.5 fF | 0.21 fF, on AVDD |  | macro | CI dbeb3bd |
+| model THD against the transistors' | at most 3 dB | 0.26 dB at tt | model -79.97, transistors -79.71 dBc | model and extracted | CI dbeb3bd |
+| stretch p2 time, transistors minus model (own row) | within 0.5 ns | 0.00002 ns at tt |  | extracted and model | CI dbeb3bd |
+| FLAG delay, transistors minus model (own row) | within 0.5 ns | -0.032 ns at tt |  | extracted and model | CI dbeb3bd |
+| test logic bench, failed checks | 0 | 0 |  | model | CI dbeb3bd |
+| outputs unknown after reset in Icarus | 0 | 0 |  | RTL | CI dbeb3bd |
+| setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 59.05 ns |  | flow | CI dbeb3bd |
+| hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.127 ns |  | flow | CI dbeb3bd |
+| routing violations | 0 | 0 |  | flow | CI dbeb3bd |
+| LU.b tie distance (own script) | at most 20 um | 13.6 um (core, macro) | sampler 10.5, clock generator 4.3 | layout | CI dbeb3bd |
+| spaces beside wide lines (own script) | 0 violations | 0 in every drawn block and the macro |  | layout | CI dbeb3bd |
 
 The model's long records were run by `make spectrum` and `make static` on
-the parameter files of `make thd-sweep` of commit 4725be1. At tt, 4096
-coherent samples with noise on gave -79.91 dBc of THD, 84.1 dB of SFDR and
-71.30 dB of SNDR, and 1024 static levels with noise off a worst error of
-1.15 mV, a gain error of -0.12 % and 0.042 mV of departure from the best
-straight line. At ss_hot, the worst THD corner, they gave -76.59 dBc of THD,
-77.4 dB of SFDR, 70.31 dB of SNDR, and a worst static error of 0.95 mV with
-0.057 mV of departure. The same target plots THD against input frequency up
+the parameter files of `make thd-sweep` of commit 34e1597. At tt, 4096
+coherent samples with noise on gave -79.78 dBc of THD, 84.1 dB of SFDR and
+71.91 dB of SNDR, and 1024 static levels with noise off a worst error of
+1.23 mV, a gain error of -0.12 % and 0.046 mV of departure from the best
+straight line. At ss_hot, the worst THD corner, they gave -76.50 dBc of THD,
+77.4 dB of SFDR, 70.85 dB of SNDR, and a worst static error of 1.01 mV with
+0.066 mV of departure. The same target plots THD against input frequency up
 to 31/64 of the rate at every corner (doc/thd_frequency.png): at 31/64 the
-transistors give -68.0, -64.1, -63.7 and -68.8 dBc at tt, ss_cold, ss_hot and
-ff_hot, and the model is within 0.6 dB of them there and at 7/64.
+transistors give -68.2, -64.3, -64.0 and -68.8 dBc at tt, ss_cold, ss_hot and
+ff_hot, and the model is within 0.5 dB of them there and at 7/64. The range
+crossings (`make crossings` on commit 34e1597) ended SIGNOFF PASS, with the
+least hold margin 62.7 deg at ff, 0 C, 3.6 V with the next stage open.
 
-The drawn core measures 158.5 by 182.8 um (28961 um2), the sampler 32.0 by
+The drawn core measures 175.8 by 184.5 um (32443 um2), the sampler 32.0 by
 117.0 um (3745 um2), the clock generator 53.6 by 73.0 um (3914 um2) and the
-macro 435.3 by 220.0 um (95751 um2). Each is clean in the kit's DRC deck and
-matches its schematic in Magic and netgen LVS, with 1170, 134, 267 and
-2407 fF of extracted wiring capacitance in the netlists that are simulated.
+macro 452.7 by 221.7 um (100363 um2). Each is clean in the kit's DRC deck and
+matches its schematic in Magic and netgen LVS, with 1223, 134, 267 and
+2469 fF of extracted wiring capacitance in the netlists that are simulated.
 The three device-voltage rows miss the 3.6 V at the top of the supply range
 by 0.13 to 0.25 V. What is left is the overshoot of ordinary CMOS stages in
 the clock generator, and three recorded attempts show it out of reach
@@ -282,20 +285,16 @@ faults, then print each configuration's log and the pending list.
 
     bash .ci/run
 
-`make check` runs the same tests without installing anything. A whole run
-took 26 minutes and 175 CPU-minutes on eight cores in the CI run of 7dddd79,
-which .ci/run prints at its end, and 36 minutes and 231 CPU-minutes in that
-of 8d27535, while the host took about a quarter of the machine's CPU time
-(design notes, CI time with the rows near half the rate). The CI run of
-c21d9b8, on a machine with no CPU taken by the host, took 20.5 minutes and
-144 CPU-minutes, within the project's budget of 30 minutes and 180
-CPU-minutes. With the differential follow-on's configuration beside them,
-the CI run of 2d58744 took 29 minutes and 209 CPU-minutes on eight cores,
-and that of 61d1807 28 minutes and 207 CPU-minutes, with no CPU taken by the
-host. That passes the 180 CPU-minutes, and the
-design notes give the split (CI time with the differential follow-on). The
-main configuration's THD runs and model bench and the macro's staircase and
-ripple runs, side by side, set the length.
+`make check` runs the same tests without installing anything. The CI run
+of dbeb3bd took 31 minutes and 227 CPU-minutes on eight cores, which .ci/run
+prints at its end, with the host taking at most 1.5 % of the CPU time. Its
+thd run at tt took 9.0 CPU-minutes, so CI took 25.1 times the CPU of that
+run, against 25.0 in the CI run of 61d1807 (28 minutes and 207
+CPU-minutes): the work is the same, and the machine ran about 9 % slower.
+Both exceed the project's budget of 180 CPU-minutes, and the run of
+dbeb3bd exceeds its 30 minutes too. The design notes give the split (CI time with the
+differential follow-on). The main configuration's THD runs and model bench
+and the macro's staircase and ripple runs, side by side, set the length.
 
 | Target | Does |
 |---|---|
@@ -347,7 +346,7 @@ settling error of both step directions, start-up, power).
 | settling | error_80ns_mv, error_60ns_mv |
 | thd | thd_dbc |
 | thd_nyquist | thd_dbc with the input at 31/64 of the rate (2.42 MHz), at ss_hot and ss_cold |
-| loop | hold_pm_deg at three output levels, track_pm_deg (Tian probe) |
+| loop | hold_pm_deg at three output levels with the next stage's switch closed and open, track_pm_deg (Tian probe) |
 | startup | bias_settle_ns |
 | offset | offset_mv over 30 mismatch samples |
 | droop | droop_mv over a 10 us stretched hold |
@@ -359,7 +358,7 @@ settling error of both step directions, start-up, power).
 | phases | clock-phase delays, widths, gaps and the p1a advance |
 | block_ota_noise | noise_factor of the amplifier in its hold loop, the pair found by its nodes so that the extraction is measured too |
 | stress | largest device voltages and node excursions of the IP at ff_hot, from power-up with full-scale steps |
-| core_loop | hold_pm_deg of the drawn core alone (core configuration) |
+| core_loop | hold_pm_deg of the drawn core alone, next stage closed and open (core configuration) |
 | sampler_hold | droop_mv, the drift of X against xr over a 10 us hold from the drawn sampler's leakage, OUT at VCM and VCM ± 0.8 V (sampler configuration) |
 | clockgen_phases | the drawn clock generator alone with the sampler's switch gates as load: min_gap_ns and the other phase figures (clock generator configuration) |
 | top_transfer | the nine-level staircase on the whole extracted macro, test logic as transistors: max_error_mv, and the phase figures on the drawn lines (macro configuration) |
