@@ -1634,8 +1634,11 @@ rose from 1.23 to 1.39 mW.
 
 The core is redrawn with the wider folding sources, tail and mirror, the
 wider rppd and the larger capacitor. The rppd segments keep 0.9 um apart at
-either width. The macro takes the input pair's height, the start of the
-input buses and the load capacitor's plate from the core's GDS, and the
+either width. The wider rows moved the core's input buses 9.5 um east and
+its load capacitor's plate, whose places the macro script had typed in, so
+the first macro would have left the buses short of the channel's lines. The
+macro now takes the input pair's height, the start of the input buses and
+the load capacitor's plate from the core's GDS, and the
 wiring loads on x, xr and out follow its new extraction (9.8, 9.7 and
 17.8 fF). With the core extracted, the range crossings gave 62.7 deg at
 ff, 0 C, 3.6 V (``make crossings`` on commit 34e1597), and the loop deck

@@ -36,9 +36,9 @@ First review
        allows on the folding sources and the mirror.
      - block_ota_noise bench at ss_hot and ff_hot, as the own row
        ota_noise_factor, and the noise bench at every corner. With rppd
-       degeneration of the folding sources and the mirror the factor is 2.75
-       at ss_hot and 2.88 at ff_hot, and the noise row is at most 154 uV
-       (design notes, noise redesign).
+       degeneration of the folding sources and the mirror the factor is 2.83
+       at ss_hot and 2.95 at ff_hot, and the noise row is at most 156 uV
+       (CI run of dbeb3bd; design notes, noise redesign).
    * - DR-3
      - Four THD contributors at -70 dBc add to about -62 dBc, because gain and
        settling errors add in amplitude.
@@ -168,8 +168,8 @@ Third review
        OUT would have pushed it over.
      - high
      - Pair in weak inversion and cascoded, folding sources and mirror
-       degenerated with rppd, 1 pF at OUT. At most 225 uV at every corner on
-       the extracted core.
+       degenerated with rppd, 1.7 pF at OUT. At most 156 uV at every corner
+       on the extracted core (CI run of dbeb3bd).
      - noise bench at every corner on the extracted core, printing its
        shares; ota_noise_factor row at ss_hot and ff_hot, now measured on
        the extracted core with the pair found by its nodes.

@@ -71,7 +71,7 @@ gap = 1.0
 pitch = 0.8
 source_width = 0.5
 well_gap = 3.0
-segment_gap = 0.9  # rppd segments apart, clear of SalBlock, pSD and EXTBlock spacing
+segment_gap = 0.9  # between rppd segments, clear of SalBlock, pSD and EXTBlock spacing
 
 begin("agr_core")
 

@@ -113,10 +113,10 @@ out_y = sampler_box.bottom + 8.25
 out_column = east + 3.0
 hline(out_y, out_riser - 0.25, out_column + 0.4, 3, 0.25)
 up(out_column, out_y, "Metal3", "TopMetal2", 2, 2)
-# the load capacitor's TopMetal1 plate in the core, with its tab
-core_layout, core_cell, _ = read_block("agr_core", "build/layout/agr_core.gds")
-plates = pya.Region(core_cell.begin_shapes_rec(core_layout.layer(*gds["TopMetal1"]))).merged()
-plate = max((piece.bbox() for piece in plates.each()), key=lambda b: b.area()).to_dtype(core_layout.dbu)
+# the load capacitor's TopMetal1 plate in the core, with its tab, the largest
+# TopMetal1 shape there; the core sits at the origin
+plates = pya.Region(layout.cell("agr_core").begin_shapes_rec(layout.layer(*gds["TopMetal1"]))).merged()
+plate = max((piece.bbox() for piece in plates.each()), key=lambda b: b.area()).to_dtype(layout.dbu)
 plate_x = plate.left + 8.0
 box("TopMetal2", out_column - 1.5, out_y - 1.5, plate_x + 1.5, out_y + 1.5)
 box("TopMetal2", plate_x - 1.5, out_y - 1.5, plate_x + 1.5, plate.center().y + 1.5)

@@ -30,10 +30,9 @@ XRM1 sm_d vss vss rppd w=2.5u l=23.8u $ 2.5 kohm, 0.19 V at 75 uA; more empties 
 XRM2 sm_o vss vss rppd w=2.5u l=23.8u $ matched to XRM1
 
 * load capacitance inside the amplifier
-* The next stage may connect at any time in hold, so until it does this is the
-* whole load that compensates the hold loop, and it alone must keep 60 deg. It
-* also narrows the hold noise band. The tail and folding currents are scaled
-* with it, so the slewing with the next stage connected stays as fast.
+* The next stage may connect at any time in hold, so this load alone must keep
+* the hold loop at 60 deg. The tail and folding currents grew with it, to keep
+* the slew rate with the next stage connected.
 XCO out vss cap_cmim w=33.67u l=33.67u $ 1.7 pF, 62 deg at ff, 0 C, 3.6 V with the next stage open
 
 * avdd coupling of out copied onto the mirror

@@ -181,8 +181,9 @@ least hold margin 62.7 deg at ff, 0 C, 3.6 V with the next stage open.
 The drawn core measures 175.8 by 184.5 um (32443 um2), the sampler 32.0 by
 117.0 um (3745 um2), the clock generator 53.6 by 73.0 um (3914 um2) and the
 macro 452.7 by 221.7 um (100363 um2). Each is clean in the kit's DRC deck and
-matches its schematic in Magic and netgen LVS, with 1223, 134, 267 and
-2469 fF of extracted wiring capacitance in the netlists that are simulated.
+matches its schematic in Magic and netgen LVS, with 1223, 137, 267 and
+2469 fF of extracted wiring capacitance in the netlists that are simulated
+(drc, lvs and pex checks of the CI run of dbeb3bd).
 The three device-voltage rows miss the 3.6 V at the top of the supply range
 by 0.13 to 0.25 V. What is left is the overshoot of ordinary CMOS stages in
 the clock generator, and three recorded attempts show it out of reach
